@@ -1,0 +1,62 @@
+# necmix: layout primitives for IHP SG13G2 and the quadrature mixer built from them.
+#   make mixer   build every netlist and layout, then sign off what exists (the main job)
+#   make test    the project's tests, then the whole sign-off
+# Every step runs with the SG13G2 kit, whatever the machine's default kit is.
+
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: necmix needs the ihp-sg13g2 kit under it)
+endif
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+# the kit's ngspice start-up file (PSP103 models through OSDI), copied beside each own deck
+export NECMIX_SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+# ngspice runs one thread each; signoff runs independent simulations one per core
+export OMP_NUM_THREADS := 1
+
+PYTHON ?= python3
+VENV := .venv
+KLAYOUT := klayout -zz
+CELLS := $(shell $(PYTHON) -m necmix.testcells --list)
+
+.PHONY: mixer test netlists layouts signoff venv check-env clean
+
+mixer: signoff
+
+check-env:
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "kit $(PDK) not found under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@for t in klayout ngspice magic netgen signoff; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@mkdir -p "$(HOME)/.xschem"   # xschem needs it when HOME is empty
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+netlists: check-env
+	$(PYTHON) -m necmix.testcells --out build/cells
+
+layouts: netlists $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: build/cells/%.spice cells/sizes.toml $(wildcard necmix/*.py necmix/primitives/*.py)
+	$(KLAYOUT) -r necmix/build.py -rd cell=$* -rd out=$@
+
+build/cells/%.spice: netlists ;
+
+# Both sign-offs side by side, one per core; each prints its verdict as its last line.
+signoff: layouts
+	@mkdir -p build
+	@signoff run signoff/primitives.toml > build/signoff-primitives.txt 2>&1 & p1=$$!; \
+	 signoff run signoff/qmixer.toml > build/signoff-qmixer.txt 2>&1 & p2=$$!; \
+	 wait $$p1; r1=$$?; wait $$p2; r2=$$?; \
+	 cat build/signoff-primitives.txt; echo; cat build/signoff-qmixer.txt; \
+	 echo "signoff exit codes: primitives $$r1, qmixer $$r2"; \
+	 test $$r1 -eq 0 && test $$r2 -eq 0
+
+test: venv check-env
+	$(VENV)/bin/pytest -q tests
+	$(MAKE) mixer
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+"""SG13G2 layers and rule values, read from the kit's own KLayout files.
+
+Nothing here is retyped from the design rule manual: layer numbers come from the
+kit's layer properties (sg13g2.lyp) and rule values from the DRC deck's default
+table (sg13g2_tech_default.json). A missing kit is an error, never a default.
+"""
+
+import json
+import os
+import xml.etree.ElementTree as ET
+
+KIT = "ihp-sg13g2"
+DBU_UM = 0.001  # the kit's database unit
+
+
+class KitError(RuntimeError):
+    """The kit or its KLayout files are not where the environment says."""
+
+
+def kit_root():
+    """The kit's folder, from PDK_ROOT and PDK; refuses any kit but SG13G2."""
+    root = os.environ.get("PDK_ROOT", "")
+    pdk = os.environ.get("PDK", "")
+    if not root:
+        raise KitError("PDK_ROOT is not set: necmix needs the ihp-sg13g2 kit under it")
+    if pdk != KIT:
+        raise KitError(f"PDK is '{pdk}': necmix draws for {KIT} only (set PDK={KIT})")
+    path = os.path.join(root, pdk)
+    if not os.path.isdir(path):
+        raise KitError(f"kit {pdk} not found under PDK_ROOT ({path} is missing)")
+    return path
+
+
+def klayout_tech_dir():
+    """The kit's KLayout technology folder, checked against KLAYOUT_PATH."""
+    kpath = os.environ.get("KLAYOUT_PATH", "")
+    if not kpath:
+        raise KitError("KLAYOUT_PATH is not set: it must name "
+                       f"$PDK_ROOT/{KIT}/libs.tech/klayout for the SG13_dev PCells")
+    tech = os.path.join(kpath.split(os.pathsep)[0], "tech")
+    if not os.path.isfile(os.path.join(tech, "sg13g2.lyp")):
+        raise KitError(f"KLAYOUT_PATH={kpath} holds no sg13g2 technology (no tech/sg13g2.lyp)")
+    return tech
+
+
+def _read_layers(lyp_path):
+    layers = {}
+    for props in ET.parse(lyp_path).getroot().iter("properties"):
+        name, source = props.findtext("name"), props.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        layer, datatype = source.split("@")[0].split("/")
+        layers[name] = (int(layer), int(datatype))
+    if not layers:
+        raise KitError(f"no layers read from {lyp_path}")
+    return layers
+
+
+def _read_rules(json_path):
+    with open(json_path) as fh:
+        rules = json.load(fh).get("drc_rules")
+    if not rules:
+        raise KitError(f"no drc_rules table in {json_path}")
+    return rules
+
+
+class Tech:
+    """Layer numbers by the kit's names ('Metal1.drawing') and rules by the deck's keys ('M1_b')."""
+
+    def __init__(self):
+        kit_root()  # a wrong or missing kit stops here, before any layer is looked up
+        tech = klayout_tech_dir()
+        self.layers = _read_layers(os.path.join(tech, "sg13g2.lyp"))
+        self.rules = _read_rules(os.path.join(tech, "drc", "rule_decks", "sg13g2_tech_default.json"))
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise KitError(f"layer {name} is not in the kit's layer table")
+        return self.layers[name]
+
+    def rule(self, key):
+        """A rule value in um (or a count, where the deck's key names one)."""
+        if key not in self.rules:
+            raise KitError(f"rule {key} is not in the kit's DRC table")
+        return float(self.rules[key])
+
+
+# Metal stack as the kit names it; index 1 is Metal1. Via k joins metal k and k+1.
+METALS = ["", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["", "Via1", "Via2", "Via3", "Via4"]
+# Rule-key prefixes of each metal and via in the DRC table (Metal2..5 share Mn_, Via2..4 Vn_).
+METAL_RULES = ["", "M1", "Mn", "Mn", "Mn", "Mn"]
+VIA_RULES = ["", "V1", "Vn", "Vn", "Vn"]
+
+_TECH = None
+
+
+def tech():
+    """The one Tech of this process, read once."""
+    global _TECH
+    if _TECH is None:
+        _TECH = Tech()
+    return _TECH

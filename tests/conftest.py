@@ -1,0 +1,77 @@
+"""Shared helpers of the tests: the kit's environment, KLayout and ngspice runs in a folder each."""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def kit_env(**changes):
+    """The environment every step runs in (as the Makefile sets it), with changes; None removes a key."""
+    env = dict(os.environ)
+    root = env.get("PDK_ROOT", "")
+    env["PDK"] = "ihp-sg13g2"
+    env["KLAYOUT_PATH"] = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout")
+    env["OMP_NUM_THREADS"] = "1"
+    for k, v in changes.items():
+        if v is None:
+            env.pop(k, None)
+        else:
+            env[k] = v
+    return env
+
+
+@pytest.fixture(autouse=True)
+def _kit(monkeypatch):
+    for k, v in kit_env().items():
+        monkeypatch.setenv(k, v)
+
+
+def klayout(script, tmp_path, env=None, **rd):
+    """Run a script under klayout -zz from the project's root; returns the CompletedProcess."""
+    cmd = ["klayout", "-zz", "-r", script]
+    for k, v in rd.items():
+        cmd += ["-rd", f"{k}={v}"]
+    return subprocess.run(cmd, cwd=ROOT, env=env or kit_env(), capture_output=True, text=True, timeout=300)
+
+
+def probe(tmp_path, **rd):
+    """Draw a primitive with tests/kl_probe.py; returns its report (which may hold 'error')."""
+    out = tmp_path / f"probe_{len(list(tmp_path.iterdir()))}.json"
+    proc = klayout("tests/kl_probe.py", tmp_path, out=str(out), **rd)
+    if not out.exists():
+        raise AssertionError(f"kl_probe wrote nothing: {proc.stdout}{proc.stderr}")
+    report = json.loads(out.read_text())
+    assert ("error" in report) == (proc.returncode != 0), proc.stderr
+    return report
+
+
+def ngspice(deck_text, tmp_path, name="deck.spice"):
+    """Run a deck in batch ngspice, one thread, with the kit's .spiceinit beside it; returns stdout."""
+    run = tmp_path / name.replace(".spice", "")
+    run.mkdir()
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), run)
+    (run / name).write_text(deck_text)
+    proc = subprocess.run(["ngspice", "-b", name], cwd=run, env=kit_env(), capture_output=True,
+                          text=True, timeout=300)
+    return proc.returncode, proc.stdout + proc.stderr
+
+
+def figures(text):
+    """'name = value' lines of a run, as floats."""
+    out = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2:
+            try:
+                out[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                pass
+    return out

@@ -1,0 +1,103 @@
+"""Test driver, run under klayout -zz: draws one primitive and reports what was drawn as JSON.
+
+    klayout -zz -r tests/kl_probe.py -rd primitive=diffpair -rd w=16 -rd l=0.13 \
+        -rd fingers=8 -rd pattern=ABBABAAB -rd out=OUT.json [-rd gds=OUT.gds]
+    klayout -zz -r tests/kl_probe.py -rd gds_in=build/gds/diffpair.gds -rd out=OUT.json
+
+The report holds the ports the primitive returned, the labels found on pin layers of the
+top cell, and the MOS devices that KLayout's netlist extractor finds, merged where they are
+parallel, each with its gate, source/drain nets and total width. An error is reported as
+{"error": "..."} and exits non-zero.
+"""
+
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import klayout.db as db  # noqa: E402
+
+from necmix.tech import tech  # noqa: E402
+
+
+def extract(layout, top):
+    """Devices and nets of the drawn cell, from the kit's layer numbers."""
+    def L(name):
+        return layout.layer(*tech().layer(name))
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    act, poly, cont = (l2n.make_layer(L(n), n) for n in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing"))
+    psd = l2n.make_layer(L("pSD.drawing"), "psd")
+    metals = [l2n.make_layer(L(f"Metal{k}.drawing"), f"m{k}") for k in (1, 2, 3)]
+    vias = [l2n.make_layer(L(f"Via{k}.drawing"), f"v{k}") for k in (1, 2)]
+    texts = [l2n.make_text_layer(L(f"Metal{k}.pin"), f"t{k}") for k in (1, 2, 3)]
+    gate = act & poly
+    nsd = act - poly - psd
+    ptap = act & psd
+    ex = db.DeviceExtractorMOS3Transistor("NMOS")
+    l2n.extract_devices(ex, {"SD": nsd, "G": gate, "P": poly})
+    for lay in (act, poly, cont, nsd, ptap, gate, *metals, *vias):
+        l2n.connect(lay)
+    l2n.connect(poly, cont)
+    l2n.connect(nsd, cont)
+    l2n.connect(ptap, cont)
+    l2n.connect(cont, metals[0])
+    for k in range(2):
+        l2n.connect(metals[k], vias[k])
+        l2n.connect(vias[k], metals[k + 1])
+    for k in range(3):
+        l2n.connect(metals[k], texts[k])
+    l2n.extract_netlist()
+    nl = l2n.netlist()
+    nl.flatten()
+    nl.combine_devices()
+    circuit = nl.circuit_by_name(top.name)
+    devices = []
+    for d in circuit.each_device():
+        def net(t):
+            n = d.net_for_terminal(t)
+            return n.name or n.expanded_name()
+        devices.append({"g": net("G"), "sd": sorted([net("S"), net("D")]),
+                        "w_um": round(d.parameter("W"), 4), "l_um": round(d.parameter("L"), 4)})
+    return devices
+
+
+def labels(layout, top):
+    found = []
+    for k in (1, 2, 3):
+        li = layout.layer(*tech().layer(f"Metal{k}.pin"))
+        for s in top.shapes(li).each():
+            if s.is_text():
+                found.append({"text": s.text_string, "metal": k,
+                              "x": s.text_pos.x / 1000, "y": s.text_pos.y / 1000})
+    return found
+
+
+def main():
+    from necmix.primitives.diffpair import diffpair
+    from necmix.primitives.quad import quad
+    g = globals()
+    if g.get("gds_in"):  # report on a layout that necmix/build.py wrote
+        layout = db.Layout()
+        layout.read(g["gds_in"])
+        top = layout.top_cell()
+        return {"top": top.name, "labels": labels(layout, top), "devices": extract(layout, top)}
+    draw = {"diffpair": diffpair, "quad": quad}[g["primitive"]]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top, ports = draw(layout, float(g["w"]), float(g["l"]), int(g["fingers"]), g["pattern"], name="probe")
+    if g.get("gds"):
+        layout.write(g["gds"])
+    return {"ports": {k: {"metal": m, "box": b} for k, (m, b) in ports.items()},
+            "labels": labels(layout, top), "devices": extract(layout, top)}
+
+
+try:
+    report = main()
+    code = 0
+except Exception as e:
+    report, code = {"error": f"{type(e).__name__}: {e}"}, 1
+with open(globals()["out"], "w") as fh:
+    json.dump(report, fh, indent=1)
+sys.exit(code)

@@ -1,0 +1,59 @@
+# necmix
+
+Analog layout primitives for IHP SG13G2, written as short KLayout Python (klayout.db under
+`klayout -zz`) on the kit's SG13_dev PCells, and the proof that they work: a 2.4 GHz
+quadrature down-mixer whose two Gilbert cells share one transconductor pair, laid out whole
+from those primitives and signed off after parasitic extraction over corners and mismatch.
+It is for RF designers building 2.4 GHz receivers on SG13G2 at 1.2 V.
+
+## Set-up and the two commands
+
+On a fresh machine with the tools below, from a clone:
+
+    make mixer    # the main job: write every netlist, draw every layout, sign off what exists
+    make test     # the project's tests (pytest in .venv), then the whole sign-off
+
+Nothing else needs setting: the Makefile sets `PDK=ihp-sg13g2` (the machine's default kit
+may be another), `KLAYOUT_PATH` to the kit's KLayout folder, the kit's ngspice start-up file
+for the project's own decks, one thread for each ngspice run, and makes `~/.xschem` when
+HOME is empty. `make test` makes the venv from `pyproject.toml` (pinned) on its first run.
+CI runs `.ci/run`, which installs what is missing, runs `make test` and prints the pending
+list.
+
+What they need on the machine:
+
+- the ihp-sg13g2 kit under `$PDK_ROOT` (its KLayout PCells, DRC deck and ngspice models);
+- KLayout 0.30 (`klayout -zz`), ngspice 45 with OSDI, Magic and Netgen, Python 3.11 or newer;
+- `signoff`, the machine's sign-off command, which the project needs and does not carry.
+  `make mixer` runs `signoff run signoff/primitives.toml` and `signoff run signoff/qmixer.toml`
+  side by side. Each run's **last line** is its verdict, and only `SIGNOFF PASS` is signed
+  off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its
+  reason; it is not a sign-off.
+
+## What is where
+
+| path | what |
+|---|---|
+| `necmix/tech.py` | layers and rule values, read from the kit's KLayout files |
+| `necmix/pcells.py` | SG13_dev PCell variants; refuses sizes the PCells draw broken |
+| `necmix/wiring.py` | wires, vias, pins and labels on metal |
+| `necmix/patterns.py` | placement patterns as strings ('ABBABAAB') |
+| `necmix/primitives/` | one function a primitive: `diffpair`, `quad` (and their shared `row`), `guardring` |
+| `necmix/netlist.py` | reads SPICE subcircuits: instance -> model, w, l, ng |
+| `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` |
+| `necmix/build.py` | `klayout -zz -r necmix/build.py -rd cell=NAME -rd out=PATH` |
+| `cells/sizes.toml` | the primitive test cells: primitive, size, placement pattern |
+| `benches/` | ngspice decks that signoff runs (`dp`: the pair's offset) |
+| `signoff/` | signoff configurations, the locked limits, and `pending` |
+| `docs/` | datasheets and the design review table (`docs/review.md`) |
+| `tests/` | pytest; `cases/` inputs the project writes, `fixtures/` inputs from elsewhere |
+
+Built files go to `build/` and are never committed.
+
+## State
+
+The interdigitated pair and the commutating quad are drawn, clean in the kit's DRC and in LVS
+at the core's first-cut size and one smaller size, and extracted with wiring resistance. The
+mirror, load, capacitor and guard-ring test cells, the core block, its reference design and
+their benches are not built yet; each stands in `signoff/pending` with its reason. Figures
+and the runs that made them are in `docs/primitives.md`.
