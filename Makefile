@@ -44,11 +44,11 @@ build/gds/%.gds: build/cells/%.spice cells/sizes.toml $(wildcard necmix/*.py nec
 
 build/cells/%.spice: netlists ;
 
-# Both sign-offs side by side, one per core; each prints its verdict as its last line.
+# Both sign-offs side by side, one core each (-j 1); each prints its verdict as its last line.
 signoff: layouts
 	@mkdir -p build
-	@signoff run signoff/primitives.toml > build/signoff-primitives.txt 2>&1 & p1=$$!; \
-	 signoff run signoff/qmixer.toml > build/signoff-qmixer.txt 2>&1 & p2=$$!; \
+	@signoff run -v -j 1 signoff/primitives.toml > build/signoff-primitives.txt 2>&1 & p1=$$!; \
+	 signoff run -v -j 1 signoff/qmixer.toml > build/signoff-qmixer.txt 2>&1 & p2=$$!; \
 	 wait $$p1; r1=$$?; wait $$p2; r2=$$?; \
 	 cat build/signoff-primitives.txt; echo; cat build/signoff-qmixer.txt; \
 	 echo "signoff exit codes: primitives $$r1, qmixer $$r2"; \

@@ -36,3 +36,10 @@ def test_offset_past_the_sweep_gives_no_figure(tmp_path):
     code, out = ngspice(_deck(5100.0), tmp_path)
     f = figures(out)
     assert "offset_abs_uv" not in f and "offset_uv" not in f
+
+
+def test_missing_device_under_test_gives_no_figure(tmp_path):
+    deck = _deck(0.0).replace(".subckt diffpair ", ".subckt other_cell ")
+    code, out = ngspice(deck, tmp_path)
+    f = figures(out)
+    assert "offset_abs_uv" not in f and "offset_uv" not in f
