@@ -50,10 +50,6 @@ def via_size(k):
     return tech().rule(f"{VIA_RULES[k]}_a")
 
 
-def via_space(k):
-    return tech().rule(f"{VIA_RULES[k]}_b")
-
-
 def via_pad(k):
     """Side of the square metal pad that encloses via k with its end-cap on every side."""
     return via_size(k) + 2 * ENDCAP_UM
@@ -76,22 +72,13 @@ def _check_width(k, w):
         raise ValueError(f"{METALS[k]} wire of {w} um is under the kit's minimum width {metal_width(k)} um")
 
 
-def via(cell, k, x, y, nx=1, ny=1):
-    """An nx by ny array of via k (metal k to k+1) centred on (x, y), with pads on both metals.
-
-    Returns the pad box in um (x1, y1, x2, y2), the same on both metals.
-    """
-    s, sp = via_size(k), via_space(k)
-    if nx > 1 or ny > 1:
-        # Via1 arrays of three or more in a row need the wider space of V1.b1
-        sp = max(sp, tech().rule(f"{VIA_RULES[k]}_b1")) if max(nx, ny) >= 3 else sp
-    wx, wy = nx * s + (nx - 1) * sp, ny * s + (ny - 1) * sp
-    x0, y0 = x - wx / 2, y - wy / 2
-    for i in range(nx):
-        for j in range(ny):
-            vx, vy = x0 + i * (s + sp), y0 + j * (s + sp)
-            rect(cell, f"{VIAS[k]}.drawing", vx, vy, vx + s, vy + s)
-    pad = (x0 - ENDCAP_UM, y0 - ENDCAP_UM, x0 + wx + ENDCAP_UM, y0 + wy + ENDCAP_UM)
+def via(cell, k, x, y):
+    """One via k (metal k to k+1) centred on (x, y), with a pad on both metals that holds the
+    end-cap enclosure on every side. Returns the pad box in um (x1, y1, x2, y2)."""
+    s = via_size(k)
+    rect(cell, f"{VIAS[k]}.drawing", x - s / 2, y - s / 2, x + s / 2, y + s / 2)
+    p = via_pad(k) / 2
+    pad = (x - p, y - p, x + p, y + p)
     for m in (k, k + 1):
         rect(cell, f"{METALS[m]}.drawing", *pad)
     return pad

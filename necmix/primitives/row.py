@@ -15,6 +15,7 @@ sees too; this is what keeps the extracted pair free of systematic offset.
 import klayout.db as db
 
 from necmix import pcells, wiring
+from necmix.tech import tech
 from necmix.patterns import PatternError, expand_pattern
 
 LINE_W_UM = 0.30   # gate lines on Metal1: wide enough to cover a contact with end-caps, not 'wide'
@@ -22,6 +23,7 @@ LINE_GAP_UM = 0.22  # M1.e holds even if a line is drawn wider later
 CONNECT_GAP_UM = 0.24  # Metal2 space to a wide strap (M2.e)
 EXIT_UM = 0.60     # Metal3 stub that carries each drain strap out past the gate connector
 S_PAD_H_UM = 0.50  # height of the source's Metal3 pad
+POLY_IN_UM = 0.10  # where added gate poly starts outside the active: more than Gat.d
 
 
 def _unit_geometry(layout, ci):
@@ -76,9 +78,8 @@ def draw_row(layout, name, w_um, l_um, fingers, pattern, model="sg13_lv_nmos"):
     sx = g["stripes"]
     x_left = sx[0] - pad1 / 2
     x_right = (n - 1) * P + sx[2] + pad1 / 2
-    straps = {}
-    for net, y in y_strap.items():
-        straps[net] = wiring.hwire(cell, 2, x_left, x_right, y, h)
+    for y in y_strap.values():
+        wiring.hwire(cell, 2, x_left, x_right, y, h)
 
     # stripes: via1 from each stripe to its strap
     sources = sorted({round(i * P + x, 4) for i in range(n) for x in (sx[0], sx[2])})
@@ -90,9 +91,10 @@ def draw_row(layout, name, w_um, l_um, fingers, pattern, model="sg13_lv_nmos"):
 
     # gate contacts: near and far lines on both sides
     top, bot = wf, 0.0
-    y_nT = top + 0.18 + LINE_W_UM / 2
+    m1_space = tech().rule("M1_b")  # from the stripes' ends, which stop at the active's edge
+    y_nT = top + m1_space + LINE_W_UM / 2
     y_fT = y_nT + LINE_W_UM + LINE_GAP_UM
-    y_nB = bot - 0.18 - LINE_W_UM / 2
+    y_nB = bot - m1_space - LINE_W_UM / 2
     y_fB = y_nB - LINE_W_UM - LINE_GAP_UM
     contact = {"A": (y_nT, y_fB), "B": (y_fT, y_nB), "Dl": (y_fT, y_nB), "Dr": (y_nT, y_fB)}
     xc_units = []
@@ -139,16 +141,13 @@ def draw_row(layout, name, w_um, l_um, fingers, pattern, model="sg13_lv_nmos"):
     geo = {
         "letters": letters,
         "unit_x": xc_units,
-        "straps": {k: _um_box(b) for k, b in straps.items()},
         "y_strap": y_strap,
         "exits": {k: _um_box(v) for k, v in exits.items()},
         "conn": {"g_A": _um_box(conn_A), "g_B": _um_box(conn_B)},
-        "x_conn": (x_cL, x_cR),
         # dummy gate ties: (x where the tie starts, y, direction) for the caller to carry to the ring
         "ties": [(xc_units[0] + hw, y_fT, -1), (xc_units[0] + hw, y_nB, -1),
                  (xc_units[-1] - hw, y_nT, +1), (xc_units[-1] - hw, y_fB, +1)],
         "bbox": (bb.left * um, bb.bottom * um, bb.right * um, bb.top * um),
-        "active": (0.0, 0.0, (n - 1) * P + g["act"][2], wf),
     }
     return cell, geo
 
@@ -160,18 +159,18 @@ def _um_box(b):
 def _gate_contact(cell, x1, x2, fingers, top, bot, y, xc):
     """Join a unit's two fingers with a poly bar on line y, contact it, and cover it with Metal1."""
     hw = LINE_W_UM / 2
-    c = 0.16
+    c = tech().rule("Cnt_a")
     above = y > top
     edge = top if above else bot
-    # fingers from just outside the active to the bar (the PCell stops them 0.18 out)
+    # poly from POLY_IN_UM outside the active (the PCell's own end-caps overlap it) to the bar
     for a, b in fingers:
         if above:
-            wiring.rect(cell, "GatPoly.drawing", a, edge + 0.10, b, y + hw)
+            wiring.rect(cell, "GatPoly.drawing", a, edge + POLY_IN_UM, b, y + hw)
         else:
-            wiring.rect(cell, "GatPoly.drawing", a, y - hw, b, edge - 0.10)
-    near = abs(y - edge) < 0.18 + LINE_W_UM
+            wiring.rect(cell, "GatPoly.drawing", a, y - hw, b, edge - POLY_IN_UM)
+    near = abs(y - edge) < tech().rule("M1_b") + LINE_W_UM
     if near:  # the bar reaches down to the fingers' ends
-        y_in = (edge + 0.10) if above else (edge - 0.10)
+        y_in = (edge + POLY_IN_UM) if above else (edge - POLY_IN_UM)
         wiring.rect(cell, "GatPoly.drawing", x1, y_in, x2, (y + hw) if above else (y - hw))
     else:
         wiring.rect(cell, "GatPoly.drawing", x1, y - hw, x2, y + hw)
