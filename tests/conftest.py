@@ -57,7 +57,9 @@ def ngspice(deck_text, tmp_path, name="deck.spice"):
     """Run a deck in batch ngspice, one thread, with the kit's .spiceinit beside it; returns stdout."""
     run = tmp_path / name.replace(".spice", "")
     run.mkdir()
-    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), run)
+    spiceinit = os.environ.get("NECMIX_SPICEINIT") or os.path.join(
+        os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")  # as the Makefile sets it
+    shutil.copy(spiceinit, run)
     (run / name).write_text(deck_text)
     proc = subprocess.run(["ngspice", "-b", name], cwd=run, env=kit_env(), capture_output=True,
                           text=True, timeout=300)

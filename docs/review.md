@@ -19,15 +19,17 @@ which part of which issue brings it. Later issues fill their rows.
 
 ## DR-3 times
 
-Measured on the landing of the first primitives issue (2026-12-23):
+Measured on 2026-12-23, `.ci/run` on clean clones of the first primitives issue's work,
+with an empty HOME (signoff runs with `-j 1` each, the two side by side):
 
 | run | time |
 |---|---|
-| whole `.ci/run`, clean clone, empty HOME, 8 cores | see the closing note of that issue |
-| whole `.ci/run`, `taskset -c 0,1` | see the closing note of that issue |
-| signoff primitives: drc of 4 cells / lvs / pex (rc) | 4 s / 0 s / 1 s |
-| signoff primitives: spec, `dp` at 3 corners | 3 s |
-| pytest (83 tests, 24 of them KLayout runs) | 38 s |
+| whole `.ci/run`, all 8 cores of the machine | 81 s |
+| whole `.ci/run`, `taskset -c 0,1` | 75 s |
+| pytest (84 tests, 23 of them KLayout runs), two cores | 41 s |
+| signoff primitives on two cores: drc of 4 cells / lvs / pex ("rc") | 18 s / 1 s / 2 s |
+| signoff primitives on two cores: spec, `dp` at 3 corners | 13 s |
 
-The architecture's ledger (4.7) budgets about 1 core-minute for the primitive benches and
-10 for DRC, LVS and extraction of every cell; the primitives so far use a few seconds.
+The ledger of the necmix architecture (section "Budgets") gives about 1 core-minute to the primitive
+benches and 10 to DRC, LVS and extraction of all cells; the four cells drawn so far use
+well under a minute of it.
