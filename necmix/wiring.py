@@ -1,16 +1,14 @@
 """Wires, vias, via stacks, pins and labels on metal, in um, meeting the kit's rules once.
 
 Every helper takes coordinates in um and draws into a klayout.db.Cell. Rule values
-(widths, enclosures, minimum areas) are read from necmix.tech, so a pad drawn here
-meets the via enclosure (with its end-cap) and the metal's minimum area.
+(widths, via sizes, enclosures) are read from necmix.tech, so a pad drawn here meets the
+via's end-cap enclosure on every side. A lone pad is under Metal2's minimum area: the
+caller's wires, which join the pads, carry that rule.
 """
 
 import klayout.db as db
 
 from necmix.tech import tech, METALS, VIAS, METAL_RULES, VIA_RULES
-
-ENDCAP_UM = 0.05  # V1.c1 / Vn.c1: the via enclosure that holds on every side
-
 
 GRID_DBU = 5  # the kit's drawing grid, 5 nm
 
@@ -51,8 +49,8 @@ def via_size(k):
 
 
 def via_pad(k):
-    """Side of the square metal pad that encloses via k with its end-cap on every side."""
-    return via_size(k) + 2 * ENDCAP_UM
+    """Side of the square metal pad that encloses via k with its end-cap (V1.c1, Vn.c1) on every side."""
+    return via_size(k) + 2 * tech().rule(f"{VIA_RULES[k]}_c1")
 
 
 def hwire(cell, k, x1, x2, y, w):

@@ -3,6 +3,7 @@
     klayout -zz -r tests/kl_probe.py -rd primitive=diffpair -rd w=16 -rd l=0.13 \
         -rd fingers=8 -rd pattern=ABBABAAB -rd out=OUT.json [-rd gds=OUT.gds]
     klayout -zz -r tests/kl_probe.py -rd gds_in=build/gds/diffpair.gds -rd out=OUT.json
+    klayout -zz -r tests/kl_probe.py -rd stack=3 -rd out=OUT.json
 
 The report holds the ports the primitive returned, the labels found on pin layers of the
 top cell, and the MOS devices that KLayout's netlist extractor finds, merged where they are
@@ -78,6 +79,18 @@ def main():
     from necmix.primitives.diffpair import diffpair
     from necmix.primitives.quad import quad
     g = globals()
+    if g.get("stack"):  # a via stack from Metal1 to Metal<stack>: shapes a layer
+        from necmix import wiring
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell("stack")
+        wiring.via_stack(top, 1, int(g["stack"]), 1.0, 1.0)
+        count = {}
+        for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"):
+            li = layout.layer(*tech().layer(f"{name}.drawing"))
+            boxes = [s.box for s in top.shapes(li).each()]
+            count[name] = [[b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000] for b in boxes]
+        return {"shapes": count}
     if g.get("gds_in"):  # report on a layout that necmix/build.py wrote
         layout = db.Layout()
         layout.read(g["gds_in"])

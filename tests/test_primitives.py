@@ -95,3 +95,16 @@ def test_build_fails_loudly_without_the_kit(tmp_path, changes, words):
     assert proc.returncode != 0
     assert words in proc.stderr + proc.stdout
     assert not (tmp_path / "x.gds").exists()
+
+
+def test_via_stack_draws_each_level_with_enclosing_pads(tmp_path):
+    shapes = probe(tmp_path, stack=3)["shapes"]
+    assert len(shapes["Via1"]) == 1 and len(shapes["Via2"]) == 1 and not shapes["Via3"]
+    for via, metals in (("Via1", ("Metal1", "Metal2")), ("Via2", ("Metal2", "Metal3"))):
+        vx1, vy1, vx2, vy2 = shapes[via][0]
+        assert vx2 - vx1 == pytest.approx(0.19)               # V1.a, V2.a
+        for m in metals:
+            assert any(x1 <= vx1 - 0.05 + 1e-9 and y1 <= vy1 - 0.05 + 1e-9 and
+                       x2 >= vx2 + 0.05 - 1e-9 and y2 >= vy2 + 0.05 - 1e-9
+                       for x1, y1, x2, y2 in shapes[m]), (via, m)   # end-cap on every side
+    assert not shapes["Metal4"]
