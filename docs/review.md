@@ -24,11 +24,11 @@ with an empty HOME (signoff runs with `-j 1` each, the two side by side):
 
 | run | time |
 |---|---|
-| whole `.ci/run`, all 8 cores of the machine | 81 s |
-| whole `.ci/run`, `taskset -c 0,1` | 75 s |
-| pytest (84 tests, 23 of them KLayout runs), two cores | 41 s |
-| signoff primitives on two cores: drc of 4 cells / lvs / pex ("rc") | 18 s / 1 s / 2 s |
-| signoff primitives on two cores: spec, `dp` at 3 corners | 13 s |
+| whole `.ci/run`, all 8 cores of the machine | 69 s |
+| whole `.ci/run`, `taskset -c 0,1` | 76 s |
+| pytest (85 tests, 24 of them KLayout runs), two cores | 45 s |
+| signoff primitives on two cores: drc of 4 cells / lvs / pex ("rc") | 12 s / 2 s / 2 s |
+| signoff primitives on two cores: spec, `dp` at 3 corners | 17 s |
 
 The ledger of the necmix architecture (section "Budgets") gives about 1 core-minute to the primitive
 benches and 10 to DRC, LVS and extraction of all cells; the four cells drawn so far use
