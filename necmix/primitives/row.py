@@ -96,6 +96,7 @@ def draw_row(layout, name, w_um, l_um, fingers, pattern, model="sg13_lv_nmos"):
     y_fT = y_nT + LINE_W_UM + LINE_GAP_UM
     y_nB = bot - m1_space - LINE_W_UM / 2
     y_fB = y_nB - LINE_W_UM - LINE_GAP_UM
+    near = {y_nT, y_nB}  # the lines next to the active; the bar there reaches the fingers' ends
     contact = {"A": (y_nT, y_fB), "B": (y_fT, y_nB), "Dl": (y_fT, y_nB), "Dr": (y_nT, y_fB)}
     xc_units = []
     for i, c in enumerate(letters):
@@ -106,7 +107,7 @@ def draw_row(layout, name, w_um, l_um, fingers, pattern, model="sg13_lv_nmos"):
         xc_units.append(xc)
         for y in contact[key]:
             _gate_contact(cell, xu + f0[0], xu + f1[1], [(xu + a, xu + b) for a, b in g["fingers"]],
-                          top, bot, y, xc)
+                          top, bot, y, xc, y in near)
 
     # gate lines and the connectors that join each device's top and bottom lines
     x_cL = x_left - CONNECT_GAP_UM - pad1 / 2
@@ -156,7 +157,7 @@ def _um_box(b):
     return (b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3)
 
 
-def _gate_contact(cell, x1, x2, fingers, top, bot, y, xc):
+def _gate_contact(cell, x1, x2, fingers, top, bot, y, xc, near):
     """Join a unit's two fingers with a poly bar on line y, contact it, and cover it with Metal1."""
     hw = LINE_W_UM / 2
     c = tech().rule("Cnt_a")
@@ -168,7 +169,6 @@ def _gate_contact(cell, x1, x2, fingers, top, bot, y, xc):
             wiring.rect(cell, "GatPoly.drawing", a, edge + POLY_IN_UM, b, y + hw)
         else:
             wiring.rect(cell, "GatPoly.drawing", a, y - hw, b, edge - POLY_IN_UM)
-    near = abs(y - edge) < tech().rule("M1_b") + LINE_W_UM
     if near:  # the bar reaches down to the fingers' ends
         y_in = (edge + POLY_IN_UM) if above else (edge - POLY_IN_UM)
         wiring.rect(cell, "GatPoly.drawing", x1, y_in, x2, (y + hw) if above else (y - hw))
