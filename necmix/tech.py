@@ -1,10 +1,3 @@
-"""SG13G2 layers and rule values, read from the kit's own KLayout files.
-
-Nothing here is retyped from the design rule manual: layer numbers come from the
-kit's layer properties (sg13g2.lyp) and rule values from the DRC deck's default
-table (sg13g2_tech_default.json). A missing kit is an error, never a default.
-"""
-
 import json
 import os
 import xml.etree.ElementTree as ET
@@ -14,7 +7,7 @@ DBU_UM = 0.001  # the kit's database unit
 
 
 class KitError(RuntimeError):
-    """The kit or its KLayout files are not where the environment says."""
+    pass
 
 
 def kit_root():
@@ -91,6 +84,33 @@ VIAS = ["", "Via1", "Via2", "Via3", "Via4"]
 # Rule-key prefixes of each metal and via in the DRC table (Metal2..5 share Mn_, Via2..4 Vn_).
 METAL_RULES = ["", "M1", "Mn", "Mn", "Mn", "Mn"]
 VIA_RULES = ["", "V1", "Vn", "Vn", "Vn"]
+
+# CURRENT DENSITY
+# The kit ships these limits only in the SG13G2 Process Specification, section 2.15
+# "Maximum Current Densities" (11 years at 105 C), so they are typed in here, once.
+CUT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4}  # a cut each
+NARROW_UM = {"Metal1": 0.36, "Metal2": 0.3, "Metal3": 0.3, "Metal4": 0.3, "Metal5": 0.3}
+NARROW_MA = {"Metal1": 0.36, "Metal2": 0.6, "Metal3": 0.6, "Metal4": 0.6, "Metal5": 0.6}
+WIDE_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0}
+
+
+def line_capacity_ma(metal, width_um):
+    """DC current a line of this width may carry; metal is 'Metal2' or its index 2."""
+    name = METALS[metal] if isinstance(metal, int) else metal
+    if name not in NARROW_UM:
+        raise KitError(f"no current limit for {name!r}")
+    if width_um <= NARROW_UM[name] + 1e-9:
+        return NARROW_MA[name]
+    return WIDE_MA_PER_UM[name] * width_um
+
+
+def cut_capacity_ma(cut, count):
+    """DC current through `count` contacts or vias of one kind ('Via2' or its index 2)."""
+    name = VIAS[cut] if isinstance(cut, int) else cut
+    if name not in CUT_MA:
+        raise KitError(f"no current limit for {name!r}")
+    return CUT_MA[name] * count
+
 
 _TECH = None
 
