@@ -39,8 +39,11 @@ netlists: check-env
 
 layouts: netlists $(CELLS:%=build/gds/%.gds)
 
+# Every KLayout run gets its own TMPDIR, because the kit's PCell library loads through one
+# fixed file in the temporary folder and runs that start together race on it.
 build/gds/%.gds: build/cells/%.spice cells/sizes.toml $(wildcard necmix/*.py necmix/primitives/*.py)
-	$(KLAYOUT) -r necmix/build.py -rd cell=$* -rd out=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r necmix/build.py -rd cell=$* -rd out=$@; \
+	 status=$$?; rm -rf "$$tmp"; exit $$status
 
 build/cells/%.spice: netlists ;
 

@@ -1,10 +1,9 @@
-"""Shared helpers of the tests: the kit's environment, KLayout and ngspice runs in a folder each."""
-
 import json
 import os
 import shutil
 import subprocess
 import sys
+import tempfile
 
 import pytest
 
@@ -39,7 +38,10 @@ def klayout(script, tmp_path, env=None, **rd):
     cmd = ["klayout", "-zz", "-r", script]
     for k, v in rd.items():
         cmd += ["-rd", f"{k}={v}"]
-    return subprocess.run(cmd, cwd=ROOT, env=env or kit_env(), capture_output=True, text=True, timeout=300)
+    env = dict(kit_env() if env is None else env)
+    # a fresh TMPDIR for every run, because the kit's PCell library loads through one fixed file there
+    env["TMPDIR"] = tempfile.mkdtemp(prefix="klayout_", dir=tmp_path)
+    return subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
 
 
 def probe(tmp_path, **rd):
