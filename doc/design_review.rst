@@ -1,0 +1,220 @@
+Design review
+=============
+
+This is the project's own table of the findings of the reviews of the plan ("Design review of
+the necmix plan" and its later findings), each with the test or run that covers it today. A
+finding is rated high when it would let a wrong sign-off or a missed binding row through,
+medium when it would give a wrong figure or a run that cannot finish, and low when it costs
+only time or touches a stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 24 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - DR-1 Headroom with legal LO pins, a real mirror tail and every corner
+     - The only gain trial drove the switch gates at 1.05 +- 0.45 V (peak 1.5 V, above the pin
+       rule) with an ideal tail. With a real 1:40 mirror tail and a legal DC-coupled LO
+       (0.7 +- 0.5 V), nodes a and b sat at 0.3 V and the tail was in triode at 1.8 mA. The
+       gain was 5.1 to 5.8 dB over tt, ss and ff against the 8 dB row.
+     - high
+     - The block may AC-couple its LO and RF inputs and bias the gates inside, because the rule
+       is on the pins. Sizing works under the benches' own conditions at every corner and
+       checks the whole headroom chain at the LO crossover at ss before anything is drawn.
+     - Not built yet. size.py's tests refuse a declared LO outside 0 to vdd and report a
+       headroom chain that fails at ss. The sizing report (doc/sizing.md) shows the chain at
+       every corner. Both come with "Sizing study", parts 3, 6 and 7.
+   * - DR-2 core_current counted the bias reference twice, and its sign was open
+     - The reference source hung from the one vdd source and the figure added I(ibias) to
+       I(vdd) again, so a true 3.0 mA read 3.2 mA and failed. ngspice gives a negative I(vdd)
+       for a source that delivers current, and a figure with that sign would pass the 3 mA
+       limit at any current.
+     - high
+     - One vdd source feeds the pin and the reference. core_current is minus its mean current,
+       so each current is counted once.
+     - Not built yet. A test of the post script with a resistor on vdd and a known bias current
+       fails on a double count and on a flipped sign. It comes with "The core in xschem",
+       part 3.
+   * - DR-3 The CI budget did not add up
+     - 40 samples at 60 s each are 40 core-minutes, not the 20 written. With twotone, noise,
+       compare at three corners and the W fault, the simulations alone came to about 82
+       core-minutes, more than 60 minutes on 2 cores before DRC, LVS and installs.
+     - medium
+     - A ledger by run count (necmix architecture, "Budgets") with conv at 25 s, twotone at
+       75 s, noise at 6 minutes in CI and compare at tt only, about 50 core-minutes in all. It
+       is measured on the first extracted core before more rows are added.
+     - Partly built. The whole ``.ci/run`` time on two cores (``taskset -c 0,1``) and the
+       per-check times from signoff's log stand in "DR-3 times" below, for the primitives run
+       only. The conv and twotone times at schematic level come with "The core in xschem"
+       (its closing note), and the extracted per-run times and the whole CI time on two cores
+       with "The core laid out whole", part 7.
+   * - DR-4 The noise bench could not work as a plain deck, nor give a steady figure
+     - A deck cannot place trnoise sources inside the extracted subcircuit. A 15-minute record
+       holds about 4 to 14 independent bins in 9 to 11 MHz, which gives 1 to 2 dB of spread
+       that moves between landings.
+     - low
+     - A ``command`` bench edits a copy of $SIGNOFF_NETLIST, and the band is widened to 2 to
+       18 MHz. N_source is computed from 4kT * 100 ohm and the sideband gains measured in the
+       same run. The bench prints its bin count and 1-sigma spread, and the long record goes
+       in the datasheet.
+     - Not built yet, and no open issue brings it. The planned tests size each trnoise source
+       against 4kTR and 4kT gamma gm by hand and run the bench on a resistor-only netlist of
+       known noise figure. The row stands pending as necmix:spec:nf_dsb.
+   * - DR-5 A 40-sample image-rejection pass can flip after an unrelated layout edit
+     - Samples are drawn per device, so a changed device list draws a new set. With 1 % of
+       samples under 30 dB, a later run fails with probability 1 - 0.99^40 = 33 %.
+     - high
+     - The issue that brings the row also runs 300 samples and records both worsts. A
+       300-sample worst under 30 dB is a listed miss until the design removes it.
+     - Not built yet. The 300-sample long form at schematic level, with its worst and the
+       40-sample worst in doc/qmixer.md, comes with "The core in xschem", part 6. It stands
+       pending as necmix:image_rejection_300.
+   * - DR-6 The core's sizes were kept in four places
+     - After the core is resized, the hand-written primitive test netlists, the bench bias
+       values and the reference design's half widths stay stale. CI keeps passing rows on
+       cells that the core no longer uses, and the study compares against a stale design.
+     - high
+     - The schematic is the one source of sizes, and xschem/drive.toml of the drive. The
+       primitive test cells' LVS netlists are written at build time from cells/sizes.toml and
+       the core's netlist.
+     - Partly built. In tests/test_testcells.py,
+       test_a_size_changed_in_one_place_reaches_the_layout builds from a resized copy of
+       cells/sizes.toml and finds the new widths in the drawn devices, and
+       test_every_listed_cell_gets_its_schematic writes a schematic for every listed cell
+       (pytest output of ``make test``). Not built yet are the test that resizes the core's
+       schematic in a copy and sees the test cells follow (no open issue names it; "The core
+       laid out whole", part 5, resizes a copy for the block's own layout), the test that holds
+       gilbert_pair to half the core's transconductor width and tail current (no open issue),
+       and the dp bench's operating point read from the core (pending as
+       necmix:dp_operating_point).
+   * - DR-7 CACE and signoff read different deck dialects
+     - signoff decks use {vdd} and get models, corner and cells from signoff, while CACE
+       substitutes only CACE{...}. A datasheet sweep would run every point at 1.2 V and 27 C
+       while labelling it otherwise, or stop on an unknown parameter.
+     - medium
+     - Each testbench is written once with CACE tokens, and a committed substitution makes the
+       signoff form. The fallback runs it in plain ngspice with the corner's .lib lines.
+     - Not built yet. tb_conv and tb_twotone with CACE tokens and the committed substitution
+       come with "The core in xschem", part 2. The test that each datasheet point's deck holds
+       its condition's value comes with the CACE datasheets, which no open issue brings. The
+       dp bench is a plain signoff deck until then.
+   * - DR-8 Issues of three hours cannot hold whole flow runs
+     - One whole qmixer run takes 30 to 60 minutes and CI as long again, so an issue that
+       iterates on whole runs gets one or two attempts.
+     - low
+     - Iterate with ``signoff sim ... --corner tt`` and ``signoff run ... --only
+       drc,lvs,pex``, and keep the whole run for the landing. Each layout stage and each
+       recorded attempt at a missed row is an issue of its own.
+     - Nothing in the product, because this is a way of working. The dp bench was iterated
+       with ``signoff sim signoff/primitives.toml dp --corner tt``.
+   * - R2-1 The budget's fallback to "c" would sign off the block without wiring resistance
+     - The plan let the blocks drop to parasitics "c" when a run was over budget. The ``dp``
+       bench on the diffpair cell at tt gives a dc gain of 4.482 with "rc" and 4.574 with "c"
+       (0.18 dB of the pair's gain lost in its own wiring), and an offset of 2.78 uV with "rc"
+       against 1.6e-7 uV with "c". In the block the same loss, the supply and tail drops and
+       the resistive I/Q imbalance would all vanish.
+     - high
+     - qmixer and gilbert_pair are signed off with "rc" always. An over-budget run is met by
+       sharing the cores and moving long forms to the datasheet, never by a condition or the
+       extraction.
+     - signoff/qmixer.toml signs off qmixer and gilbert_pair with "rc" and says why. In
+       tests/test_config.py, test_core_and_reference_are_signed_off_with_rc holds that, and
+       test_every_mos_test_cell_is_extracted_with_rc holds "rc" on every MOS test cell. The dp
+       figures are in doc/primitives.md (offset section), from runs of 2026-12-23. The block
+       is not built, so the rule stands pending as necmix:qmixer_rc_always until "The core laid
+       out whole", part 3, extracts it.
+   * - R3 Parts of the specification that the plan had not placed
+     - The plan had no own measure of the kit's LU.b and wide-metal space rules, no run at the
+       crossings of the supply and temperature range, no rule against m= on the project's own
+       subcircuits, and its review table lived where the specification does not put it. Each
+       would have left a part of the specification unbuilt with nothing in the pending list to
+       show it.
+     - high
+     - The plan places each of them (necmix architecture, "Crossings", "qmixer, the core
+       block", "The project's own checks", "Review table" and "Sign-off"), with a named
+       ``necmix:`` row in signoff/pending for each part until it exists.
+     - The review table is this document. Not built yet are the checks' own tests with planted
+       shapes just inside and past each number ("The project's own layout checks", part 5) and
+       the crossings' figures in each block's datasheet with their runs (no open issue runs
+       the crossings). The rule against m= applies to the core's schematic from "The core in
+       xschem", part 1, and no test of it is planned yet.
+   * - R4-1 Budget under "rc"
+     - A 150 ns conv-like run of the extracted pair and two quads took 104 s, against 25 s in
+       the ledger. With the block's own wiring the total passes 60 minutes on 2 cores.
+     - medium
+     - ``options = "klu"`` in [spice] (27 s, the same figures to six digits), held by a test
+       that runs one conv bench under both solvers. The noise record is a step count.
+     - Not built yet. The solver test, which holds the gains within 0.01 dB, comes with "The
+       core in xschem", part 4. The extracted per-run times join "DR-3 times" with "The core
+       laid out whole", part 7.
+   * - R4-2 Gain budget under "rc"
+     - The same deck lost 2.45 dB to wiring. 1.3 dB of it came from the pair's drain network
+       only because the deck held the pair in triode (nodes a and b at 0.21 V, 90 mV across
+       it). A bench with a mirror tail and the LO at 1.0 +- 0.45 V lost 0.37 dB.
+     - high
+     - The pair keeps 100 mV above its Vdsat at ss, size.py sizes for 8 dB plus the measured
+       loss plus 1 dB, and the via arrays follow the kit's current table (necmix
+       architecture, "qmixer, the core block", layout loss).
+     - Not built yet. size.py's report with the measured loss and its run comes with "Sizing
+       study", parts 4 and 6. The block's own loss on the schematic and on the "rc" netlist
+       comes with "The core laid out whole", part 6.
+   * - R4-3 Crossings at 1.08 V drive the LO above the rail
+     - A fixed 0.7 +- 0.5 V LO peaks at 1.20 V on a 1.08 V supply.
+     - high
+     - LO and RF levels are declared as fractions of vdd and written as {vdd} expressions
+       (necmix architecture, "Conditions shared by every block bench").
+     - Not built yet. size.py checks the pin rule at 1.08, 1.2 and 1.32 V ("Sizing study",
+       parts 3 and 7). The datasheet's LO levels at each crossing come with the crossing runs,
+       which no open issue brings.
+   * - R4-4 Passive crossings cannot run as written
+     - ``signoff sim --corner`` takes only corners of the configuration. At res_bcs the rload
+       error reads about 10 % against the 2 % row, so the value rows miss there by
+       construction.
+     - medium
+     - signoff/crossings.toml, run only by ``signoff sim``. A value error is taken against the
+       kit model at that corner (necmix architecture, "Crossings").
+     - Not built yet, and no open issue brings signoff/crossings.toml.
+   * - R4-5 Own checks differ from the kit
+     - M1.f (0.6 um beside Metal1 wider than 10 um) was missing. Planted spaces of 0.219 and
+       0.221 um are off the 5 nm grid, so a check written with <= passes both and still flags
+       a legal 0.220 um gap. TopMetal2 under IND is exempt in the kit, and a check keyed on
+       nSD finds no N+ in the kit's nmos.
+     - medium
+     - Rule numbers are read from the kit's table, planted values lie on the grid, and N+ is
+       Activ outside pSD and NWell (necmix architecture, "The project's own checks"). The
+       project's LU.b check is stricter than the kit's deck, which flags only N+ that touches
+       nothing within 20 um.
+     - Not built yet. The planted shapes at and one grid step past each number, one planted
+       violation of each rule compared with the kit's deck, and an LU.b strip that runs past
+       20 um (passed by the deck, failed by the project's check) come with "The project's own
+       layout checks", part 5.
+
+DR-3 times
+----------
+
+Measured on 2026-12-23 by ``.ci/run`` on clean clones of the first primitives issue's work,
+with an empty HOME. Each signoff run used ``-j 1``, and the two ran side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time
+   * - whole ``.ci/run``, all 8 cores of the machine
+     - 69 s
+   * - whole ``.ci/run``, ``taskset -c 0,1``
+     - 76 s
+   * - pytest (85 tests, 24 of them KLayout runs), two cores
+     - 45 s
+   * - signoff primitives on two cores, drc of 4 cells / lvs / pex ("rc")
+     - 12 s / 2 s / 2 s
+   * - signoff primitives on two cores, spec (``dp`` at 3 corners)
+     - 17 s
+
+The necmix architecture ("Budgets") gives about 1 core-minute to the primitive benches and 10
+to DRC, LVS and extraction of all cells. The four cells drawn so far use well under a minute
+of it.

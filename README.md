@@ -13,22 +13,25 @@ On a fresh machine with the tools below, from a clone:
     make mixer    # the main job: write every netlist, draw every layout, sign off what exists
     make test     # the project's tests (pytest in .venv), then the whole sign-off
 
-Nothing else needs setting: the Makefile sets `PDK=ihp-sg13g2` (the machine's default kit
-may be another), `KLAYOUT_PATH` to the kit's KLayout folder, the kit's ngspice start-up file
-for the project's own decks, one thread for each ngspice run, and makes `~/.xschem` when
-HOME is empty. `make test` makes the venv from `pyproject.toml` (pinned) on its first run.
-CI runs `.ci/run`, which installs what is missing, runs `make test` and prints the pending
-list.
+The Makefile sets up the environment, so nothing else needs setting. It sets
+`PDK=ihp-sg13g2` (the machine's default kit may be another) and `KLAYOUT_PATH` to the kit's
+KLayout folder, points the project's own decks at the kit's ngspice start-up file, runs
+ngspice on one thread, and makes `~/.xschem` when HOME is empty. Every KLayout run gets its
+own TMPDIR, because the kit's PCell library loads through one fixed file in the temporary
+folder and runs that start together race on it. `make test` makes the venv from
+`pyproject.toml` (pinned) on its first run. CI runs `.ci/run`, which installs what is
+missing, runs `make test` and prints the pending list.
 
-What they need on the machine:
+The machine must have:
 
-- the ihp-sg13g2 kit under `$PDK_ROOT` (its KLayout PCells, DRC deck and ngspice models);
-- KLayout 0.30 (`klayout -zz`), ngspice 45 with OSDI, Magic and Netgen, Python 3.11 or newer;
-- `signoff`, the machine's sign-off command, which the project needs and does not carry.
-  `make mixer` runs `signoff run signoff/primitives.toml` and `signoff run signoff/qmixer.toml`
-  side by side. Each run's **last line** is its verdict, and only `SIGNOFF PASS` is signed
-  off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its
-  reason; it is not a sign-off.
+- the ihp-sg13g2 kit under `$PDK_ROOT` (its KLayout PCells, DRC deck and ngspice models)
+- KLayout 0.30 (`klayout -zz`), ngspice 45 with OSDI, Magic, Netgen and Python 3.11 or newer
+- `signoff`, the machine's sign-off command, which the project needs and does not carry
+
+`make mixer` runs `signoff run signoff/primitives.toml` and `signoff run signoff/qmixer.toml`
+side by side. The last line of each signoff run is its verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that failed stands in
+`signoff/pending` with its reason.
 
 ## What is where
 
@@ -45,15 +48,15 @@ What they need on the machine:
 | `cells/sizes.toml` | the primitive test cells: primitive, size, placement pattern |
 | `benches/` | ngspice decks that signoff runs (`dp`: the pair's offset) |
 | `signoff/` | signoff configurations, the locked limits, and `pending` |
-| `docs/` | datasheets and the design review table (`docs/review.md`) |
-| `tests/` | pytest; `cases/` inputs the project writes, `fixtures/` inputs from elsewhere |
+| `doc/` | datasheets and the design review table (`doc/design_review.rst`) |
+| `tests/` | pytest, with inputs the project writes in `cases/` and inputs from elsewhere in `fixtures/` |
 
 Built files go to `build/` and are never committed.
 
 ## State
 
-The interdigitated pair and the commutating quad are drawn, clean in the kit's DRC and in LVS
-at the core's first-cut size and one smaller size, and extracted with wiring resistance. The
-mirror, load, capacitor and guard-ring test cells, the core block, its reference design and
-their benches are not built yet; each stands in `signoff/pending` with its reason. Figures
-and the runs that made them are in `docs/primitives.md`.
+The interdigitated pair and the commutating quad are drawn at the core's first-cut size and
+one smaller size. Both are clean in the kit's DRC and in LVS, and extracted with wiring
+resistance. The mirror, load, capacitor and guard-ring test cells, the core block, its
+reference design and their benches are not built yet, and each stands in `signoff/pending`
+with its reason. Figures and the runs that made them are in `doc/primitives.md`.
