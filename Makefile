@@ -47,12 +47,16 @@ build/gds/%.gds: build/cells/%.spice cells/sizes.toml $(wildcard necmix/*.py nec
 
 build/cells/%.spice: netlists ;
 
+# the test cells' schematics stay for signoff runs by hand
+.SECONDARY:
+
 # Both sign-offs side by side, one core each (-j 1); each prints its verdict as its last line.
 signoff: layouts
 	@mkdir -p build
-	@signoff run -v -j 1 signoff/primitives.toml > build/signoff-primitives.txt 2>&1 & p1=$$!; \
-	 signoff run -v -j 1 signoff/qmixer.toml > build/signoff-qmixer.txt 2>&1 & p2=$$!; \
-	 wait $$p1; r1=$$?; wait $$p2; r2=$$?; \
+	@t1=$$(mktemp -d); t2=$$(mktemp -d); \
+	 TMPDIR=$$t1 signoff run -v -j 1 signoff/primitives.toml > build/signoff-primitives.txt 2>&1 & p1=$$!; \
+	 TMPDIR=$$t2 signoff run -v -j 1 signoff/qmixer.toml > build/signoff-qmixer.txt 2>&1 & p2=$$!; \
+	 wait $$p1; r1=$$?; wait $$p2; r2=$$?; rm -rf "$$t1" "$$t2"; \
 	 cat build/signoff-primitives.txt; echo; cat build/signoff-qmixer.txt; \
 	 echo "signoff exit codes: primitives $$r1, qmixer $$r2"; \
 	 test $$r1 -eq 0 && test $$r2 -eq 0

@@ -1,12 +1,3 @@
-"""Draws one cell to GDS under KLayout:
-
-    klayout -zz -r necmix/build.py -rd cell=NAME -rd out=build/gds/NAME.gds
-
-A primitive test cell takes its device sizes from its LVS schematic, build/cells/NAME.spice
-(written by necmix/testcells.py), and its primitive and placement pattern from
-cells/sizes.toml. Any error stops KLayout with a non-zero exit and a one-line reason.
-"""
-
 import os
 import sys
 
@@ -14,7 +5,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import klayout.db as db  # noqa: E402
 
-from necmix import netlist, testcells  # noqa: E402
+from necmix import netlist, testcells, wiring  # noqa: E402
+from necmix.primitives import guardring  # noqa: E402
 from necmix.primitives.diffpair import diffpair  # noqa: E402
 from necmix.primitives.quad import quad  # noqa: E402
 
@@ -42,10 +34,44 @@ def device_size(cell, sub, primitive):
     model, w_um, l_um, ng = sizes.pop()
     wf = w_um / ng
     want = (model, round(testcells.DUMMY_FINGERS * wf, 4), l_um, testcells.DUMMY_FINGERS)
-    for n, _ in prim["dummies"]:
+    for n, net in prim["dummies"]:
         if _size(sub["instances"][n]) != want:
             raise ValueError(f"{cell}: dummy {n} is {_size(sub['instances'][n])}, the layout draws {want}")
+        if sub["instances"][n]["nodes"][:3] != [net] * 3:
+            raise ValueError(f"{cell}: dummy {n} is not tied to {net} on all three terminals, as the layout draws it")
     return model, w_um, l_um, ng
+
+
+def draw(layout, cell, spec, sub):
+    model, w_um, l_um, ng = device_size(cell, sub, spec["primitive"])
+    return DRAW[spec["primitive"]](layout, w_um, l_um, ng, spec["pattern"], model, name=cell, i_ma=spec["i_ma"])
+
+
+def side_by_side(layout, cell, parts, sub):
+    """Two test cells whose rings share a side: the second's left side on the first's right side,
+    bottoms on one line. Each part's pins are labelled again in the top cell."""
+    top = layout.create_cell(cell)
+    (name1, spec1), (name2, spec2) = parts
+    first, ports1 = draw(layout, name1, spec1, sub)
+    second, ports2 = draw(layout, name2, spec2, sub)
+    # both rings' bottom sides are their vss pins: outer edges to centre lines
+    hw = guardring.ACT_W_UM / 2
+    (_, b1), (_, b2) = ports1[testcells.BODY][0], ports2[testcells.BODY][0]
+    dx = (b1[2] - hw) - (b2[0] + hw)
+    dy = b1[1] - b2[1]
+    pitch = wiring.dbu(guardring.CNT_PITCH_UM)
+    if wiring.dbu(dx) % pitch or wiring.dbu(dy) % pitch:
+        raise ValueError(f"{cell}: the rings of {name1} and {name2} are off the contact pitch")
+    top.insert(db.CellInstArray(first.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(second.cell_index(), db.Trans(wiring.dbu(dx), wiring.dbu(dy))))
+    ports = {}
+    for shift, part_ports in (((0.0, 0.0), ports1), ((dx, dy), ports2)):
+        for net, pieces in part_ports.items():
+            for k, (x1, y1, x2, y2) in pieces:
+                box = (x1 + shift[0], y1 + shift[1], x2 + shift[0], y2 + shift[1])
+                wiring.pin(top, k, *box, net)
+                ports.setdefault(net, []).append((k, box))
+    return top, ports
 
 
 def build(cell, out, sizes_path="cells/sizes.toml", cells_dir="build/cells"):
@@ -56,10 +82,12 @@ def build(cell, out, sizes_path="cells/sizes.toml", cells_dir="build/cells"):
     subs = netlist.read_file(os.path.join(cells_dir, f"{cell}.spice"))
     if cell not in subs:
         raise ValueError(f"{cells_dir}/{cell}.spice has no subcircuit {cell}")
-    model, w_um, l_um, ng = device_size(cell, subs[cell], spec["primitive"])
     layout = db.Layout()
     layout.dbu = 0.001
-    top, ports = DRAW[spec["primitive"]](layout, w_um, l_um, ng, spec["pattern"], model, name=cell)
+    if spec["primitive"] == testcells.ABUT:
+        top, ports = side_by_side(layout, cell, [(p, table[p]) for p in spec["cells"]], subs[cell])
+    else:
+        top, ports = draw(layout, cell, spec, subs[cell])
     expected = set(subs[cell]["ports"])
     if set(ports) != expected:
         raise ValueError(f"{cell}: layout ports {sorted(ports)} differ from the schematic's {sorted(expected)}")

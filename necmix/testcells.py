@@ -1,10 +1,3 @@
-"""Writes the LVS schematic of each primitive test cell, build/cells/CELL.spice, from
-cells/sizes.toml. It reads sizes, never the layout.
-
-    python3 -m necmix.testcells [--sizes cells/sizes.toml] [--out build/cells] [CELL ...]
-    python3 -m necmix.testcells --list      the cells that cells/sizes.toml names
-"""
-
 import argparse
 import os
 import sys
@@ -12,30 +5,35 @@ import tomllib
 
 from necmix.pcells import check_mos, um_str
 
-# Each primitive's ports, in order; its devices (instance, drain, gate, source); and its
-# dummies (instance, the net of their source and drain). The body is vss. Each row of
-# units ends in a two-finger dummy at both ends, gate on vss, so a row's two dummies are
-# one device of four fingers in the schematic.
+# Each primitive's ports in order, its devices (instance, drain, gate, source), its dummies
+# (instance, the net of all three terminals) and the ports that carry DC current. The body is
+# vss. A row ends in a two-finger dummy at both ends with its gate on its own source, so a row's
+# two dummies are one device of four fingers in the schematic.
 PRIMITIVES = {
     "diffpair": {
         "ports": ["d_p", "d_n", "g_p", "g_n", "tail", "vss"],
         "devices": [("XM_A", "d_p", "g_p", "tail"), ("XM_B", "d_n", "g_n", "tail")],
         "dummies": [("XM_DUM", "tail")],
+        "currents": ["d_p", "d_n", "tail"],
     },
     "quad": {
         "ports": ["a", "b", "lo_p", "lo_n", "out_p", "out_n", "vss"],
         "devices": [("XM1", "out_p", "lo_p", "a"), ("XM2", "out_n", "lo_n", "a"),
                     ("XM3", "out_n", "lo_p", "b"), ("XM4", "out_p", "lo_n", "b")],
         "dummies": [("XM_DUMA", "a"), ("XM_DUMB", "b")],
+        "currents": ["a", "b", "out_p", "out_n"],
     },
 }
 DUMMY_FINGERS = 4
 BODY = "vss"
-KEYS = {"primitive", "model", "w_um", "l_um", "fingers", "pattern"}
+KEYS = {"primitive", "model", "w_um", "l_um", "fingers", "pattern", "i_ma"}
+# two test cells side by side, sharing a ring side: the parts are other cells of the table
+ABUT = "abut"
+ABUT_KEYS = {"primitive", "cells"}
 
 
 class SizesError(ValueError):
-    """cells/sizes.toml names something that cannot be built."""
+    pass
 
 
 def load(path):
@@ -49,6 +47,9 @@ def load(path):
     for cell, spec in table.items():
         if not isinstance(spec, dict):
             raise SizesError(f"{path}: '{cell}' is not a table")
+        if spec.get("primitive") == ABUT:
+            _check_abut(path, table, cell, spec)
+            continue
         missing, extra = KEYS - spec.keys(), spec.keys() - KEYS
         if missing or extra:
             raise SizesError(f"{path}: cell {cell} lacks {sorted(missing)} or has unknown {sorted(extra)}")
@@ -56,7 +57,34 @@ def load(path):
             raise SizesError(f"{path}: cell {cell} names primitive '{spec['primitive']}', "
                              f"which is none of {sorted(PRIMITIVES)}")
         check_mos(spec["w_um"], spec["l_um"], spec["fingers"])
+        ports = PRIMITIVES[spec["primitive"]]["currents"]
+        i_ma = spec["i_ma"]
+        if not isinstance(i_ma, dict) or set(i_ma) != set(ports):
+            raise SizesError(f"{path}: cell {cell} must give i_ma for exactly {ports}")
+        bad = [p for p, v in i_ma.items() if isinstance(v, bool) or not isinstance(v, (int, float)) or v < 0]
+        if bad:
+            raise SizesError(f"{path}: cell {cell} gives no current of zero or more mA for {bad}")
     return table
+
+
+def _check_abut(path, table, cell, spec):
+    if spec.keys() != ABUT_KEYS:
+        raise SizesError(f"{path}: cell {cell} of two parts takes exactly {sorted(ABUT_KEYS)}")
+    parts = spec["cells"]
+    if not isinstance(parts, list) or len(parts) != 2 or any(
+            p not in table or table[p].get("primitive") not in PRIMITIVES for p in parts):
+        raise SizesError(f"{path}: cell {cell} must name two primitive test cells of the table, not {parts!r}")
+    shared = set(ports(table, parts[0])) & set(ports(table, parts[1]))
+    if shared != {BODY}:
+        raise SizesError(f"{path}: the parts of {cell} share {sorted(shared)}; only {BODY} may be common")
+
+
+def ports(table, cell):
+    spec = table[cell]
+    if spec["primitive"] == ABUT:
+        first, second = spec["cells"]
+        return [p for p in ports(table, first) if p != BODY] + ports(table, second)
+    return PRIMITIVES[spec["primitive"]]["ports"]
 
 
 def dummy_size(spec):
@@ -65,23 +93,29 @@ def dummy_size(spec):
     return f"w={um_str(DUMMY_FINGERS * wf_nm / 1000)} l={um_str(spec['l_um'])} ng={DUMMY_FINGERS} m=1"
 
 
-def schematic(cell, spec):
-    """The LVS schematic of one test cell, as SPICE text."""
+def _devices(spec):
     prim = PRIMITIVES[spec["primitive"]]
-    size = (f"w={um_str(spec['w_um'])} l={um_str(spec['l_um'])} ng={spec['fingers']} m=1")
+    size = f"w={um_str(spec['w_um'])} l={um_str(spec['l_um'])} ng={spec['fingers']} m=1"
+    lines = [f"{inst} {d} {g} {s} {BODY} {spec['model']} {size}" for inst, d, g, s in prim["devices"]]
+    lines += [f"{inst} {net} {net} {net} {BODY} {spec['model']} {dummy_size(spec)}" for inst, net in prim["dummies"]]
+    return lines
+
+
+def schematic(cell, table):
+    """The LVS schematic of one test cell, as SPICE text."""
+    spec = table[cell]
+    parts = spec["cells"] if spec["primitive"] == ABUT else [cell]
     lines = [f"* {cell}: LVS schematic of the {spec['primitive']} test cell.",
              "* Generated by necmix/testcells.py from cells/sizes.toml; do not edit.",
-             f".subckt {cell} " + " ".join(prim["ports"])]
-    for inst, d, g, s in prim["devices"]:
-        lines.append(f"{inst} {d} {g} {s} {BODY} {spec['model']} {size}")
-    for inst, net in prim["dummies"]:
-        lines.append(f"{inst} {net} {BODY} {net} {BODY} {spec['model']} {dummy_size(spec)}")
+             f".subckt {cell} " + " ".join(ports(table, cell))]
+    for part in parts:
+        lines += _devices(table[part])
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Write each primitive test cell's LVS schematic from cells/sizes.toml.")
     ap.add_argument("--sizes", default="cells/sizes.toml")
     ap.add_argument("--out", default="build/cells")
     ap.add_argument("--list", action="store_true", help="print the cell names and write nothing")
@@ -102,7 +136,7 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     for c in names:
         with open(os.path.join(args.out, f"{c}.spice"), "w") as fh:
-            fh.write(schematic(c, table[c]))
+            fh.write(schematic(c, table))
     print(f"testcells: wrote {len(names)} schematics to {args.out}")
     return 0
 

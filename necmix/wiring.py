@@ -1,11 +1,3 @@
-"""Wires, vias, via stacks, pins and labels on metal, in um, meeting the kit's rules once.
-
-Every helper takes coordinates in um and draws into a klayout.db.Cell. Rule values
-(widths, via sizes, enclosures) are read from necmix.tech, so a pad drawn here meets the
-via's end-cap enclosure on every side. A lone pad is under Metal2's minimum area: the
-caller's wires, which join the pads, carry that rule.
-"""
-
 import klayout.db as db
 
 from necmix.tech import tech, METALS, VIAS, METAL_RULES, VIA_RULES
@@ -51,6 +43,33 @@ def via_size(k):
 def via_pad(k):
     """Side of the square metal pad that encloses via k with its end-cap (V1.c1, Vn.c1) on every side."""
     return via_size(k) + 2 * tech().rule(f"{VIA_RULES[k]}_c1")
+
+
+def via_side(k):
+    """Width of a metal line that holds via k with the side enclosure (V1.c, Vn.c) only."""
+    return via_size(k) + 2 * tech().rule(f"{VIA_RULES[k]}_c")
+
+
+def via_positions(k, lo, hi):
+    """Centres of as many vias k as fit in a column between metal ends lo and hi, end-caps
+    (V1.c1, Vn.c1) included, at the via space and centred in the span."""
+    s, cap = via_size(k), tech().rule(f"{VIA_RULES[k]}_c1")
+    pitch = s + tech().rule(f"{VIA_RULES[k]}_b")
+    span = hi - lo - 2 * cap
+    if span + 1e-9 < s:
+        raise ValueError(f"{VIAS[k]} column: {hi - lo:.3f} um holds no via with its end-caps")
+    count = int((span - s) / pitch + 1e-6) + 1
+    used = (count - 1) * pitch + s
+    # the slack split on the 5 nm grid, so that every via edge stays on it
+    slack = GRID_DBU * int((span - used) / 2 * 1000 / GRID_DBU + 1e-6) / 1000
+    first = lo + cap + s / 2 + slack
+    return [round(first + i * pitch, 4) for i in range(count)]
+
+
+def cut(cell, k, x, y):
+    """The via k square alone, centred on (x, y); the caller's metal encloses it."""
+    s = via_size(k)
+    return rect(cell, f"{VIAS[k]}.drawing", x - s / 2, y - s / 2, x + s / 2, y + s / 2)
 
 
 def hwire(cell, k, x1, x2, y, w):

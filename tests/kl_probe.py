@@ -1,16 +1,11 @@
-"""Test driver, run under klayout -zz: draws one primitive and reports what was drawn as JSON.
-
-    klayout -zz -r tests/kl_probe.py -rd primitive=diffpair -rd w=16 -rd l=0.13 \
-        -rd fingers=8 -rd pattern=ABBABAAB -rd out=OUT.json [-rd gds=OUT.gds]
-    klayout -zz -r tests/kl_probe.py -rd gds_in=build/gds/diffpair.gds -rd out=OUT.json
-    klayout -zz -r tests/kl_probe.py -rd stack=3 -rd out=OUT.json
-
-The report holds the ports the primitive returned, the labels found on pin layers of the
-top cell, and the MOS devices that KLayout's netlist extractor finds, merged where they are
-parallel, each with its gate, source/drain nets and total width. An error is reported as
-{"error": "..."} and exits non-zero.
-"""
-
+# Draws one primitive under klayout -zz and reports what was drawn as JSON:
+#   -rd primitive=diffpair -rd w=16 -rd l=0.13 -rd fingers=8 -rd pattern=ABBABAAB -rd out=OUT.json
+#       [-rd i_ma=d_p:0.1,d_n:0.1,tail:0.2] [-rd gds=OUT.gds]
+#   -rd gds_in=build/gds/diffpair.gds -rd out=OUT.json
+#   -rd stack=3 -rd out=OUT.json
+# The report holds the ports, the labels on the pin layers, the MOS devices that KLayout's
+# extractor finds (merged where parallel) and, for each gate finger, which of its ends reach a
+# contact through poly. An error is reported as {"error": "..."} with a non-zero exit.
 import json
 import os
 import sys
@@ -64,6 +59,27 @@ def extract(layout, top):
     return devices
 
 
+def finger_ends(layout, top):
+    """Each gate finger (poly over active): its gate net and whether its top and bottom ends
+    reach a contact through poly."""
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*tech().layer(name))))
+
+    act, poly, cont = region("Activ.drawing"), region("GatPoly.drawing"), region("Cont.drawing")
+    poly.merge()
+    outside = (poly - act).merged()
+    report = []
+    for finger in (poly & act).each_merged():
+        fb = finger.bbox()
+        ends = {}
+        for side, y in (("top", fb.top), ("bottom", fb.bottom)):
+            edge = db.Region(db.Box(fb.left, y - 1, fb.right, y + 1))
+            piece = outside.interacting(edge)
+            ends[side] = not piece.is_empty() and not piece.interacting(cont).is_empty()
+        report.append({"x": fb.center().x / 1000, "top": ends["top"], "bottom": ends["bottom"]})
+    return report
+
+
 def labels(layout, top):
     found = []
     for k in (1, 2, 3):
@@ -95,15 +111,19 @@ def main():
         layout = db.Layout()
         layout.read(g["gds_in"])
         top = layout.top_cell()
-        return {"top": top.name, "labels": labels(layout, top), "devices": extract(layout, top)}
+        return {"top": top.name, "labels": labels(layout, top), "devices": extract(layout, top),
+                "fingers": finger_ends(layout, top)}
     draw = {"diffpair": diffpair, "quad": quad}[g["primitive"]]
+    currents = {"diffpair": "d_p:0.1,d_n:0.1,tail:0.2", "quad": "a:0.1,b:0.1,out_p:0.1,out_n:0.1"}
+    i_ma = {k: float(v) for k, v in (p.split(":") for p in g.get("i_ma", currents[g["primitive"]]).split(","))}
     layout = db.Layout()
     layout.dbu = 0.001
-    top, ports = draw(layout, float(g["w"]), float(g["l"]), int(g["fingers"]), g["pattern"], name="probe")
+    top, ports = draw(layout, float(g["w"]), float(g["l"]), int(g["fingers"]), g["pattern"], name="probe",
+                      i_ma=i_ma)
     if g.get("gds"):
         layout.write(g["gds"])
-    return {"ports": {k: {"metal": m, "box": b} for k, (m, b) in ports.items()},
-            "labels": labels(layout, top), "devices": extract(layout, top)}
+    return {"ports": {k: [{"metal": m, "box": b} for m, b in pieces] for k, pieces in ports.items()},
+            "labels": labels(layout, top), "devices": extract(layout, top), "fingers": finger_ends(layout, top)}
 
 
 try:

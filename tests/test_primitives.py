@@ -1,10 +1,10 @@
-"""The pair and the quad as drawn: pins carry their net names, each pattern draws the device
-counts it names, and sizes the layout cannot hold are refused. Each case draws the cell
-under klayout -zz (tests/kl_probe.py) and reads back labels and extracted devices."""
+import os
+import shutil
+import subprocess
 
 import pytest
 
-from conftest import probe, klayout, kit_env
+from conftest import ROOT, probe, klayout, kit_env
 
 
 def _inside(label, box):
@@ -15,12 +15,17 @@ def _inside(label, box):
 def _check_pins(report):
     assert "error" not in report, report.get("error")
     ports = report["ports"]
-    by_text = {lab["text"]: lab for lab in report["labels"]}
-    assert sorted(by_text) == sorted(ports)
-    assert len(report["labels"]) == len(ports)          # one label a port, none stray
-    for net, port in ports.items():
-        assert by_text[net]["metal"] == port["metal"], net
-        assert _inside(by_text[net], port["box"]), net
+    assert sorted({lab["text"] for lab in report["labels"]}) == sorted(ports)
+    assert len(report["labels"]) == sum(len(pieces) for pieces in ports.values())   # one label a piece
+    for lab in report["labels"]:
+        assert any(lab["metal"] == p["metal"] and _inside(lab, p["box"]) for p in ports[lab["text"]]), lab
+
+
+def _ends(report):
+    """(fingers contacted at both ends, at the top only, at the bottom only, at neither)"""
+    f = report["fingers"]
+    return (sum(x["top"] and x["bottom"] for x in f), sum(x["top"] and not x["bottom"] for x in f),
+            sum(x["bottom"] and not x["top"] for x in f), sum(not x["top"] and not x["bottom"] for x in f))
 
 
 def _devices(report):
@@ -42,8 +47,10 @@ def test_diffpair_pins_and_devices(tmp_path, w, fingers, pattern):
     assert _devices(report) == {
         ("g_p", ("d_p", "tail")): w,
         ("g_n", ("d_n", "tail")): w,
-        ("vss", ("tail", "tail")): 4 * wf,   # a two-finger dummy at each end, gate on the ring
+        ("tail", ("tail", "tail")): 4 * wf,   # a two-finger dummy at each end, gate on its source
     }
+    # g_p contacted above only, g_n below only; each dummy at one end
+    assert _ends(report) == (0, fingers + 2, fingers + 2, 0)
 
 
 @pytest.mark.parametrize("w, fingers, pattern", [(8, 4, "ABAB"), (8, 4, "ABBA"), (4, 2, "AB")])
@@ -54,8 +61,10 @@ def test_quad_pins_and_cross_coupling(tmp_path, w, fingers, pattern):
     assert _devices(report) == {
         ("lo_p", ("a", "out_p")): w, ("lo_n", ("a", "out_n")): w,
         ("lo_p", ("b", "out_n")): w, ("lo_n", ("b", "out_p")): w,
-        ("vss", ("a", "a")): 4 * wf, ("vss", ("b", "b")): 4 * wf,
+        ("a", ("a", "a")): 4 * wf, ("b", ("b", "b")): 4 * wf,
     }
+    # every switch finger at both ends; the dummies' at one end, two a row end
+    assert _ends(report) == (4 * fingers, 4, 4, 0)
 
 
 @pytest.mark.parametrize("primitive, w, fingers, pattern, words", [
@@ -69,12 +78,26 @@ def test_primitive_refuses_malformed_pattern(tmp_path, primitive, w, fingers, pa
     assert words in report["error"]
 
 
-def test_finger_too_narrow_for_the_straps_is_refused_just_past_it(tmp_path):
-    # three straps with a via each need 1.35 um fingers; 1.34 um is refused, 1.35 um is drawn
-    narrow = probe(tmp_path, primitive="diffpair", w=8 * 1.34, l=0.13, fingers=8, pattern="AB")
-    assert "straps" in narrow["error"]
-    ok = probe(tmp_path, primitive="diffpair", w=8 * 1.35, l=0.13, fingers=8, pattern="AB")
-    _check_pins(ok)
+def test_finger_too_narrow_for_a_via_column_is_refused_just_past_it(tmp_path):
+    # a stripe's Via1 with its two end-caps needs 0.29 um
+    narrow = probe(tmp_path, primitive="diffpair", w=8 * 0.28, l=0.13, fingers=8, pattern="AB")
+    assert "holds no via" in narrow["error"]
+    _check_pins(probe(tmp_path, primitive="diffpair", w=8 * 0.29, l=0.13, fingers=8, pattern="AB"))
+
+
+@pytest.mark.parametrize("primitive, pattern, ok, over, words", [
+    # a drain stub of 0.38 um carries 0.76 mA, two fingers of four: 1.52 mA a switch
+    ("quad", "ABAB", "a:1.52,b:1.52,out_p:1.52,out_n:1.52", "a:1.52,b:1.52,out_p:1.53,out_n:1.52", "drain stub"),
+    # ABBA puts two fingers of one switch on a 0.21 um source stub (0.6 mA): 1.2 mA a switch
+    ("quad", "ABBA", "a:1.2,b:1.2,out_p:1.2,out_n:1.2", "a:1.2,b:1.21,out_p:1.2,out_n:1.2", "source stub"),
+    # the 2 um source sheet carries 4 mA
+    ("diffpair", "ABBABAAB", "d_p:1.5,d_n:1.5,tail:4.0", "d_p:1.5,d_n:1.5,tail:4.01", "source sheet"),
+])
+def test_current_just_past_an_element_s_capacity_is_refused(tmp_path, primitive, pattern, ok, over, words):
+    w, fingers = (8, 4) if primitive == "quad" else (64, 32)
+    _check_pins(probe(tmp_path, primitive=primitive, w=w, l=0.13, fingers=fingers, pattern=pattern, i_ma=ok))
+    refused = probe(tmp_path, primitive=primitive, w=w, l=0.13, fingers=fingers, pattern=pattern, i_ma=over)
+    assert words in refused["error"] and "current table" in refused["error"]
 
 
 def test_pcell_limits_reach_the_primitive(tmp_path):

@@ -1,5 +1,3 @@
-"""The test cells' LVS schematics come from cells/sizes.toml, and the layout follows them."""
-
 import os
 
 import pytest
@@ -21,17 +19,27 @@ def test_every_listed_cell_gets_its_schematic(tmp_path):
             assert p["w"] == pytest.approx(spec["w_um"] * 1e-6) and p["ng"] == spec["fingers"]
         for inst, net in prim["dummies"]:
             d = sub["instances"][inst]
-            assert d["nodes"] == [net, "vss", net, "vss"]
+            assert d["nodes"] == [net, net, net, "vss"]
             assert d["params"]["w"] == pytest.approx(4 * spec["w_um"] / spec["fingers"] * 1e-6)
+
+
+QUAD_I = "i_ma = { a = 1.0, b = 1.0, out_p = 1.0, out_n = 1.0 }\n"
 
 
 @pytest.mark.parametrize("text, words", [
     ("[diffpair\nw_um = 1\n", "not valid TOML"),
     ("[diffpair]\nprimitive = 'diffpair'\n", "lacks"),
-    ("[x]\nprimitive = 'opamp'\nmodel = 'm'\nw_um = 1.0\nl_um = 0.13\nfingers = 2\npattern = 'AB'\n", "opamp"),
+    ("[x]\nprimitive = 'opamp'\nmodel = 'm'\nw_um = 1.0\nl_um = 0.13\nfingers = 2\npattern = 'AB'\n" + QUAD_I, "opamp"),
     ("[x]\nprimitive = 'quad'\nmodel = 'm'\nw_um = 1.0\nl_um = 0.13\nfingers = 2\npattern = 'AB'\nsize = 3\n",
      "unknown"),
-    ("[x]\nprimitive = 'quad'\nmodel = 'm'\nw_um = 0.29\nl_um = 0.12\nfingers = 1\npattern = 'AB'\n", "Lmin"),
+    ("[x]\nprimitive = 'quad'\nmodel = 'm'\nw_um = 0.29\nl_um = 0.12\nfingers = 1\npattern = 'AB'\n" + QUAD_I,
+     "Lmin"),
+    ("[x]\nprimitive = 'quad'\nmodel = 'm'\nw_um = 8.0\nl_um = 0.13\nfingers = 4\npattern = 'AB'\n"
+     "i_ma = { a = 1.0, b = 1.0, out_p = 1.0 }\n", "exactly"),
+    ("[x]\nprimitive = 'quad'\nmodel = 'm'\nw_um = 8.0\nl_um = 0.13\nfingers = 4\npattern = 'AB'\n"
+     "i_ma = { a = 1.0, b = 1.0, out_p = 1.0, out_n = -0.1 }\n", "zero or more"),
+    ("[x]\nprimitive = 'quad'\nmodel = 'm'\nw_um = 8.0\nl_um = 0.13\nfingers = 4\npattern = 'AB'\n"
+     "i_ma = { a = 1.0, b = 1.0, out_p = 1.0, out_n = '1' }\n", "zero or more"),
     ("x = 3\n", "not a table"),
 ])
 def test_garbled_sizes_fail(tmp_path, text, words):
@@ -57,7 +65,7 @@ def test_a_size_changed_in_one_place_reaches_the_layout(tmp_path):
     assert proc.returncode == 0, proc.stderr
     report = probe(tmp_path, gds_in=str(gds))
     widths = {d["g"]: d["w_um"] for d in report["devices"]}
-    assert widths == {"g_p": 32.0, "g_n": 32.0, "vss": 8.0}
+    assert widths == {"g_p": 32.0, "g_n": 32.0, "tail": 8.0}
 
 
 def test_build_refuses_a_schematic_that_does_not_fit_the_primitive(tmp_path):

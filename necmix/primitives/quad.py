@@ -1,32 +1,32 @@
-"""A four-switch commutating quad of sg13_lv_nmos in its own substrate ring.
-
-Two rows, each a pair on one source: row a on top (a, switches out_p/lo_p and out_n/lo_n)
-and row b under it, drawn as row a's mirror image (b, switches out_n/lo_p and out_p/lo_n),
-so every switch has the same geometry and the same wiring to its source, gate line and
-output. lo_p joins both rows' left gate connectors, lo_n the right ones; the outputs are
-cross-coupled by Metal3 columns of one length over the units.
-Ports: a, b (Metal3 pads at each row's centre), lo_p, lo_n (Metal2, left and right),
-out_p, out_n (Metal3, left and right on row a), vss (the ring, Metal1).
-"""
-
 import klayout.db as db
 
 from necmix import wiring
 from necmix.primitives import row, guardring
-from necmix.primitives.diffpair import tie_ring, RING_MARGIN_UM
+from necmix.primitives.diffpair import RING_MARGIN_UM
 
-ROW_GAP_UM = 0.60  # between the two rows' facing gate lines
+SHIELD_UM = 0.30  # vss line on Metal3 between the two rows' facing buses
 
 
-def quad(layout, w_um, l_um, fingers, pattern="ABAB", model="sg13_lv_nmos", name="quad",
-         nets=("a", "b", "lo_p", "lo_n", "out_p", "out_n", "vss")):
-    """Draw the quad: each switch w_um / l_um in `fingers` fingers; returns (cell, ports)."""
+def quad(layout, w_um, l_um, fingers, pattern="ABBA", model="sg13_lv_nmos", name="quad",
+         nets=("a", "b", "lo_p", "lo_n", "out_p", "out_n", "vss"), i_ma=None):
+    """The four-switch quad in its substrate ring, each switch w_um / l_um in `fingers` fingers.
+
+    Row a on top holds the switches on a (out_p/lo_p as A, out_n/lo_n as B); row b below is its
+    mirror image on b (out_n/lo_p as A, out_p/lo_n as B), so lo_p joins both rows' left
+    connectors and lo_n the right ones. Each switch drains into a Metal3 bus of its own: out_p
+    is row a's top bus and row b's upper bus, out_n row a's lower bus and row b's bottom bus,
+    each piece labelled, for the block to join. A grounded Metal3 line shields the two facing
+    buses between the rows. i_ma gives the DC current of a, b, out_p and out_n in mA.
+    """
     a, b, lo_p, lo_n, out_p, out_n, vss = nets
-    row_cell, geo = row.draw_row(layout, name + "_row", w_um, l_um, fingers, pattern, model)
+    i = row.currents(i_ma, (a, b, out_p, out_n))
+    row_cell, geo = row.draw_row(layout, name + "_row", w_um, l_um, fingers, pattern, model,
+                                 i_drain_ma=max(i[out_p], i[out_n]), i_source_ma=max(i[a], i[b]),
+                                 gate_ends=2)
     top = layout.create_cell(name)
     x1, y1, x2, y2 = geo["bbox"]
-    # row a as drawn; row b mirrored about the line y = y_m, below row a's bottom edge
-    y_m = y1 - ROW_GAP_UM / 2
+    gap = row.SHEET_GAP_UM
+    y_m = geo["bus"]["B"][1] - gap - SHIELD_UM / 2
     top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans()))
     mirror = db.Trans(db.Trans.M0, 0, wiring.dbu(2 * y_m))
     top.insert(db.CellInstArray(row_cell.cell_index(), mirror))
@@ -37,42 +37,31 @@ def quad(layout, w_um, l_um, fingers, pattern="ABAB", model="sg13_lv_nmos", name
     def flip_box(bx):
         return (bx[0], flip_y(bx[3]), bx[2], flip_y(bx[1]))
 
-    pad = wiring.via_pad(2)
-    # gate connectors of the two rows are one line on each side
-    for key in ("g_A", "g_B"):
-        c = geo["conn"][key]
-        xc = (c[0] + c[2]) / 2
-        wiring.vwire(top, 2, xc, flip_y(c[1]) - pad / 2, c[1] + pad / 2, pad)
-
-    # outputs: row a's top strap (out_p) to row b's top strap (its B drains, out_p), and
-    # row a's bottom strap (out_n) to row b's bottom strap (its A drains, out_n), one column a unit
-    ys = geo["y_strap"]
-    for x, c in zip(geo["unit_x"], geo["letters"]):
-        if c == "A":
-            y_hi, y_lo = ys["d_A"], flip_y(ys["d_B"])
-        elif c == "B":
-            y_hi, y_lo = ys["d_B"], flip_y(ys["d_A"])
-        else:
-            continue
-        wiring.via(top, 2, x, y_hi)
-        wiring.via(top, 2, x, y_lo)
-        wiring.vwire(top, 3, x, y_lo - pad / 2, y_hi + pad / 2, pad)
+    # LO connectors of equal length, each from row a's far top line to row b's
+    pad = wiring.via_pad(1)
+    y_hi = geo["lines"]["far_top"] + pad / 2
+    lo_conn = [wiring.vwire(top, 2, x, flip_y(y_hi), y_hi, pad) for x in geo["x_connect"]]
 
     m = RING_MARGIN_UM
     outer, sides = guardring.ring(top, x1 - m, flip_y(y2) - m, x2 + m, y2 + m)
-    tie_ring(top, geo["ties"], x1 - m, x2 + m)
-    tie_ring(top, [(x, flip_y(y), d) for x, y, d in geo["ties"]], x1 - m, x2 + m)
 
-    conn_A, conn_B = geo["conn"]["g_A"], geo["conn"]["g_B"]
+    # shield, tied to the ring at both ends
+    x_ring = [(sides[0][0] + sides[0][2]) / 2, (sides[2][0] + sides[2][2]) / 2]
+    wiring.hwire(top, 3, x_ring[0] - pad / 2, x_ring[1] + pad / 2, y_m, SHIELD_UM)
+    for x in x_ring:
+        wiring.via_stack(top, 1, 3, x, y_m)
+        wiring.vwire(top, 2, x, y_m - row.CONNECT_H_UM / 2, y_m + row.CONNECT_H_UM / 2, pad)
+
     ports = {
-        a: (3, geo["exits"]["s"]),
-        b: (3, flip_box(geo["exits"]["s"])),
-        lo_p: (2, conn_A),
-        lo_n: (2, conn_B),
-        out_p: (3, geo["exits"]["d_A"]),
-        out_n: (3, geo["exits"]["d_B"]),
-        vss: (1, sides[1]),
+        a: [(3, geo["sheet"])],
+        b: [(3, flip_box(geo["sheet"]))],
+        lo_p: [(2, row.um_box(lo_conn[0]))],
+        lo_n: [(2, row.um_box(lo_conn[1]))],
+        out_p: [(3, geo["bus"]["A"]), (3, flip_box(geo["bus"]["B"]))],
+        out_n: [(3, geo["bus"]["B"]), (3, flip_box(geo["bus"]["A"]))],
+        vss: [(1, sides[1])],
     }
-    for net, (k, bx) in ports.items():
-        wiring.pin(top, k, *bx, net)
+    for net, pieces in ports.items():
+        for k, bx in pieces:
+            wiring.pin(top, k, *bx, net)
     return top, ports

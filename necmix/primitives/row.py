@@ -1,29 +1,22 @@
-"""One row of interdigitated nmos units, two devices A and B on a common terminal: the pair's
-and the quad's shared geometry.
-
-A unit is the kit's nmos PCell with two fingers (source, drain, source), so neighbouring
-units share their outer source stripe. The row is `D + pattern + D`: a dummy at each end,
-gate tied to the ring by the caller, source and drain on the common net. Over the active
-area three Metal2 straps run the row's length: A's drains (top), the common source
-(middle) and B's drains (bottom). Every gate is contacted at both ends: A's on the near
-line above and the far line below, B's on the far line above and the near line below.
-With a pattern that reverses into its own swap ('ABBABAAB', 'ABAB') the whole row is
-then the same after a half turn with A and B exchanged, so every wire that A sees, B
-sees too; this is what keeps the extracted pair free of systematic offset.
-"""
-
 import klayout.db as db
 
 from necmix import pcells, wiring
-from necmix.tech import tech
+from necmix.tech import tech, line_capacity_ma, cut_capacity_ma
 from necmix.patterns import PatternError, expand_pattern
 
-LINE_W_UM = 0.30   # gate lines on Metal1: wide enough to cover a contact with end-caps, not 'wide'
-LINE_GAP_UM = 0.22  # M1.e holds even if a line is drawn wider later
-CONNECT_GAP_UM = 0.24  # Metal2 space to a wide strap (M2.e)
-EXIT_UM = 0.60     # Metal3 stub that carries each drain strap out past the gate connector
-S_PAD_H_UM = 0.50  # height of the source's Metal3 pad
-POLY_IN_UM = 0.10  # where added gate poly starts outside the active: more than Gat.d
+LINE_W_UM = 0.30      # gate lines on Metal1, not 'wide'
+LINE_GAP_UM = 0.22    # M1.e holds even if a line is drawn wider later
+CONNECT_GAP_UM = 0.24  # Metal2 connector to the outer stubs
+POLY_IN_UM = 0.10     # added gate poly starts this far outside the active: more than Gat.d
+D_STUB_UM = 0.38      # drain stubs on Metal2, under the 0.39 um at which Mn.e starts
+S_STUB_UM = 0.21      # source stubs: a Via1 with its side enclosure
+SHEET_GAP_UM = 0.24   # Metal3 sheet to bus (Mn.e between wide lines)
+BUS_H_UM = 1.12       # Metal3 drain bus: three Via2 a stub
+CONNECT_H_UM = 0.50   # a lone connector pad meets Mn.d
+
+
+class CurrentError(pcells.SizeError):
+    pass
 
 
 def _unit_geometry(layout, ci):
@@ -39,22 +32,54 @@ def _unit_geometry(layout, ci):
     fingers = boxes("GatPoly.drawing")
     if len(stripes) != 3 or len(fingers) != 2:
         raise RuntimeError(f"unexpected nmos PCell: {len(stripes)} stripes, {len(fingers)} fingers")
+    contacts = [b for b in boxes("Cont.drawing") if b.center().x == stripes[0].center().x]
     um = 1e-3
     return {
+        "stripe_w": stripes[0].width() * um,
         "act": (act.left * um, act.bottom * um, act.right * um, act.top * um),
         "stripes": [b.center().x * um for b in stripes],
         "fingers": [(b.left * um, b.right * um) for b in fingers],
         "pitch": (stripes[2].center().x - stripes[0].center().x) * um,
+        "contacts": len(contacts),
     }
 
 
-def draw_row(layout, name, w_um, l_um, fingers, pattern, model="sg13_lv_nmos"):
-    """Draw the row as a new cell; returns (cell, geometry) with every box in um.
+def _need(what, current_ma, capacity_ma):
+    if current_ma > capacity_ma + 1e-9:
+        raise CurrentError(f"{what} would carry {current_ma:.3f} mA, over the {capacity_ma:.3f} mA "
+                           "of the process specification's current table")
 
-    w_um, l_um and fingers are one device's (A's and B's are equal); fingers must be even.
+
+def _source_fingers(letters, k):
+    """Fingers of one device on the source stripe between units k-1 and k: 2 where both are its."""
+    left = letters[k - 1] if k > 0 else "D"
+    right = letters[k] if k < len(letters) else "D"
+    if left == right and left != "D":
+        return 2
+    return 1 if "A" in (left, right) or "B" in (left, right) else 0
+
+
+def draw_row(layout, name, w_um, l_um, fingers, pattern, model="sg13_lv_nmos",
+             i_drain_ma=0.0, i_source_ma=0.0, gate_ends=2):
+    """One row of interdigitated units of two devices A and B on a common source.
+
+    Each unit is the kit's nmos PCell of two fingers (source, drain, source); neighbours share
+    their outer source stripe, and the row is D + pattern + D with a dummy at each end whose
+    gate is tied to its own source stripe. Every stripe leaves on its own Metal2 stub with a
+    via column: sources up to a Metal3 sheet over the active, A's drains to a Metal3 bus above
+    the row and B's to one below. Gates: with gate_ends=2 every finger is contacted at both
+    ends (A on the near line above and the far line below, B the other way round); with
+    gate_ends=1 A is contacted above and B below only, so the two gate nets never run side by
+    side. A pattern that reverses into its own swap makes the row turn into itself under a
+    half turn with A and B exchanged.
+
+    i_drain_ma is one device's drain current and i_source_ma the source's; any one device may
+    carry either whole. Returns (cell, geometry) with every box in um.
     """
     if fingers % 2:
         raise PatternError(f"fingers={fingers}: each unit is two fingers, so a device needs an even count")
+    if gate_ends not in (1, 2):
+        raise ValueError(f"gate_ends={gate_ends!r}: a finger is contacted at one end or at both")
     units_each = fingers // 2
     letters = "D" + expand_pattern(pattern, units_each) + "D"
     wf = pcells.check_mos(w_um, l_um, fingers)
@@ -65,95 +90,117 @@ def draw_row(layout, name, w_um, l_um, fingers, pattern, model="sg13_lv_nmos"):
     for i in range(n):
         cell.insert(db.CellInstArray(ci, db.Trans(wiring.dbu(i * P), 0)))
 
-    pad1 = wiring.via_pad(1)
-    # straps over the active: three equal tracks
-    gap = CONNECT_GAP_UM
-    # in whole nm: a strap height of a multiple of 10 nm keeps every edge on the 5 nm grid
-    h_nm = (round(wf * 1000) - 2 * round(gap * 1000)) // 3 // 10 * 10
-    if h_nm < round(pad1 * 1000):
-        raise pcells.SizeError(f"finger width {wf} um leaves {h_nm / 1000:.3f} um straps, under the "
-                               f"{pad1:.2f} um that a via needs (fingers of {3 * pad1 + 2 * gap:.2f} um or more)")
-    h = h_nm / 1000
-    y_strap = {"d_A": wf - h / 2, "s": wf / 2, "d_B": h / 2}
+    # worst-case currents: any one device may carry a port's whole current, over its fingers
+    i_drain = 2 * i_drain_ma / fingers
+    i_source = max(_source_fingers(letters, k) for k in range(n + 1)) * i_source_ma / fingers
+    v1 = wiring.via_positions(1, 0.0, wf)
+    _need("a stripe's contacts", max(i_drain, i_source), cut_capacity_ma("Cont", g["contacts"]))
+    _need("a stripe's Via1 column", max(i_drain, i_source), cut_capacity_ma(1, len(v1)))
+    _need("a drain stub", i_drain, line_capacity_ma(2, D_STUB_UM))
+    _need("a source stub", i_source, line_capacity_ma(2, S_STUB_UM))
+    _need("a source stub's Via2 column", i_source, cut_capacity_ma(2, len(v1)))
+    _need("a drain bus", i_drain_ma, line_capacity_ma(3, BUS_H_UM))
+    _need("the source sheet", i_source_ma, line_capacity_ma(3, wf))
+
+    # STRIPES AND STUBS
     sx = g["stripes"]
-    x_left = sx[0] - pad1 / 2
-    x_right = (n - 1) * P + sx[2] + pad1 / 2
-    for y in y_strap.values():
-        wiring.hwire(cell, 2, x_left, x_right, y, h)
+    stripe_x = [round(sx[0] + j * (sx[1] - sx[0]), 4) for j in range(2 * n + 1)]
+    pad1 = wiring.via_pad(1)
+    x_left, x_right = stripe_x[0] - pad1 / 2, stripe_x[-1] + pad1 / 2
+    bus_top = (wf + SHEET_GAP_UM, wf + SHEET_GAP_UM + BUS_H_UM)
+    bus_bot = (-SHEET_GAP_UM - BUS_H_UM, -SHEET_GAP_UM)
+    v2_bus = {"A": wiring.via_positions(2, *bus_top), "B": wiring.via_positions(2, *bus_bot)}
+    _need("a drain stub's Via2 column", i_drain, cut_capacity_ma(2, len(v2_bus["A"])))
+    cap1, cap2 = tech().rule("V1_c1"), tech().rule("Vn_c1")
+    for j, x in enumerate(stripe_x):
+        c = letters[j // 2] if j % 2 else "S"
+        # every stripe: Metal1 widened over a Via1 column
+        wiring.rect(cell, "Metal1.drawing", x - wiring.via_side(1) / 2, v1[0] - wiring.via_size(1) / 2 - cap1,
+                    x + wiring.via_side(1) / 2, v1[-1] + wiring.via_size(1) / 2 + cap1)
+        for y in v1:
+            wiring.cut(cell, 1, x, y)
+        if c in "AB":
+            ys = v2_bus[c]
+            y_lo = min(v1[0], ys[0]) - wiring.via_size(2) / 2 - cap2
+            y_hi = max(v1[-1], ys[-1]) + wiring.via_size(2) / 2 + cap2
+            wiring.rect(cell, "Metal2.drawing", x - D_STUB_UM / 2, y_lo, x + D_STUB_UM / 2, y_hi)
+            for y in ys:
+                wiring.cut(cell, 2, x, y)
+        else:
+            # sources and the dummies' middle stripes go up to the sheet
+            wiring.rect(cell, "Metal2.drawing", x - S_STUB_UM / 2, v1[0] - wiring.via_size(1) / 2 - cap1,
+                        x + S_STUB_UM / 2, v1[-1] + wiring.via_size(1) / 2 + cap1)
+            for y in v1:
+                wiring.cut(cell, 2, x, y)
+    sheet = wiring.rect(cell, "Metal3.drawing", x_left, 0.0, x_right, wf)
+    bus_a = wiring.rect(cell, "Metal3.drawing", x_left, bus_top[0], x_right, bus_top[1])
+    bus_b = wiring.rect(cell, "Metal3.drawing", x_left, bus_bot[0], x_right, bus_bot[1])
 
-    # stripes: via1 from each stripe to its strap
-    sources = sorted({round(i * P + x, 4) for i in range(n) for x in (sx[0], sx[2])})
-    for x in sources:
-        wiring.via(cell, 1, x, y_strap["s"])
-    for i, c in enumerate(letters):
-        xd = i * P + sx[1]
-        wiring.via(cell, 1, xd, y_strap["s" if c == "D" else f"d_{c}"])
-
-    # gate contacts: near and far lines on both sides
+    # GATES
     top, bot = wf, 0.0
-    m1_space = tech().rule("M1_b")  # from the stripes' ends, which stop at the active's edge
-    y_nT = top + m1_space + LINE_W_UM / 2
+    y_nT = top + tech().rule("M1_b") + LINE_W_UM / 2
     y_fT = y_nT + LINE_W_UM + LINE_GAP_UM
-    y_nB = bot - m1_space - LINE_W_UM / 2
+    y_nB = bot - tech().rule("M1_b") - LINE_W_UM / 2
     y_fB = y_nB - LINE_W_UM - LINE_GAP_UM
-    near = {y_nT, y_nB}  # the lines next to the active; the bar there reaches the fingers' ends
-    contact = {"A": (y_nT, y_fB), "B": (y_fT, y_nB), "Dl": (y_fT, y_nB), "Dr": (y_nT, y_fB)}
+    if gate_ends == 2:
+        lines = {"A": (y_nT, y_fB), "B": (y_fT, y_nB)}
+    else:
+        lines = {"A": (y_nT,), "B": (y_nB,)}
+    near = {y_nT, y_nB}
     xc_units = []
+    f0, f1 = g["fingers"]
     for i, c in enumerate(letters):
-        key = c if c != "D" else ("Dl" if i == 0 else "Dr")
-        f0, f1 = g["fingers"]
         xu = i * P
         xc = xu + (f0[0] + f1[1]) / 2
         xc_units.append(xc)
-        for y in contact[key]:
-            _gate_contact(cell, xu + f0[0], xu + f1[1], [(xu + a, xu + b) for a, b in g["fingers"]],
-                          top, bot, y, xc, y in near)
+        fingers_x = [(xu + a, xu + b) for a, b in g["fingers"]]
+        if c == "D":
+            # the dummy's gate joins its middle stripe, which is on the source net
+            y = y_nB if i == 0 else y_nT
+            _gate_contact(cell, xu + f0[0], xu + f1[1], fingers_x, top, bot, y, xc, True)
+            xs = xu + sx[1]
+            wiring.rect(cell, "Metal1.drawing", xs - g["stripe_w"] / 2, min(y, bot), xs + g["stripe_w"] / 2, max(y, top))
+            continue
+        for y in lines[c]:
+            _gate_contact(cell, xu + f0[0], xu + f1[1], fingers_x, top, bot, y, xc, y in near)
 
-    # gate lines and the connectors that join each device's top and bottom lines
     x_cL = x_left - CONNECT_GAP_UM - pad1 / 2
     x_cR = x_right + CONNECT_GAP_UM + pad1 / 2
     xa = [xc_units[i] for i, c in enumerate(letters) if c == "A"]
     xb = [xc_units[i] for i, c in enumerate(letters) if c == "B"]
     hw = LINE_W_UM / 2
-    for y in (y_nT, y_fB):
+    for y in lines["A"]:
         wiring.hwire(cell, 1, x_cL, max(xa) + hw, y, LINE_W_UM)
         wiring.via(cell, 1, x_cL, y)
-    for y in (y_fT, y_nB):
+    for y in lines["B"]:
         wiring.hwire(cell, 1, min(xb) - hw, x_cR, y, LINE_W_UM)
         wiring.via(cell, 1, x_cR, y)
-    conn_A = wiring.vwire(cell, 2, x_cL, y_fB - pad1 / 2, y_nT + pad1 / 2, pad1)
-    conn_B = wiring.vwire(cell, 2, x_cR, y_nB - pad1 / 2, y_fT + pad1 / 2, pad1)
-
-    # drain straps leave on Metal3 past the connectors; the source has a pad at the centre
-    exits = {}
-    xv = x_left + pad1 / 2
-    wiring.via(cell, 2, xv, y_strap["d_A"])
-    exits["d_A"] = wiring.hwire(cell, 3, x_cL - pad1 / 2 - EXIT_UM, xv + pad1 / 2, y_strap["d_A"], pad1)
-    xv = x_right - pad1 / 2
-    wiring.via(cell, 2, xv, y_strap["d_B"])
-    exits["d_B"] = wiring.hwire(cell, 3, xv - pad1 / 2, x_cR + pad1 / 2 + EXIT_UM, y_strap["d_B"], pad1)
-    x_mid = ((n - 1) * P + g["act"][2]) / 2
-    wiring.via(cell, 2, x_mid, y_strap["s"])
-    # a tall pad: Metal3's minimum area (Mn.d) in the width of one via pad
-    exits["s"] = wiring.vwire(cell, 3, x_mid, y_strap["s"] - S_PAD_H_UM / 2, y_strap["s"] + S_PAD_H_UM / 2, pad1)
+    conn = {}
+    for key, x, ys in (("g_A", x_cL, lines["A"]), ("g_B", x_cR, lines["B"])):
+        y1, y2 = min(ys) - pad1 / 2, max(ys) + pad1 / 2
+        if y2 - y1 < CONNECT_H_UM:
+            ym = (y1 + y2) / 2
+            y1, y2 = ym - CONNECT_H_UM / 2, ym + CONNECT_H_UM / 2
+        conn[key] = wiring.vwire(cell, 2, x, y1, y2, pad1)
 
     um = 1e-3
     bb = cell.bbox()
     geo = {
         "letters": letters,
         "unit_x": xc_units,
-        "y_strap": y_strap,
-        "exits": {k: _um_box(v) for k, v in exits.items()},
-        "conn": {"g_A": _um_box(conn_A), "g_B": _um_box(conn_B)},
-        # dummy gate ties: (x where the tie starts, y, direction) for the caller to carry to the ring
-        "ties": [(xc_units[0] + hw, y_fT, -1), (xc_units[0] + hw, y_nB, -1),
-                 (xc_units[-1] - hw, y_nT, +1), (xc_units[-1] - hw, y_fB, +1)],
+        "stripe_x": stripe_x,
+        "lines": {"A": lines["A"], "B": lines["B"], "near_top": y_nT, "far_top": y_fT,
+                  "near_bottom": y_nB, "far_bottom": y_fB},
+        "x_connect": (x_cL, x_cR),
+        "sheet": um_box(sheet),
+        "bus": {"A": um_box(bus_a), "B": um_box(bus_b)},
+        "conn": {k: um_box(v) for k, v in conn.items()},
         "bbox": (bb.left * um, bb.bottom * um, bb.right * um, bb.top * um),
     }
     return cell, geo
 
 
-def _um_box(b):
+def um_box(b):
     return (b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3)
 
 
@@ -169,10 +216,23 @@ def _gate_contact(cell, x1, x2, fingers, top, bot, y, xc, near):
             wiring.rect(cell, "GatPoly.drawing", a, edge + POLY_IN_UM, b, y + hw)
         else:
             wiring.rect(cell, "GatPoly.drawing", a, y - hw, b, edge - POLY_IN_UM)
-    if near:  # the bar reaches down to the fingers' ends
+    if near:  # the bar reaches the fingers' ends
         y_in = (edge + POLY_IN_UM) if above else (edge - POLY_IN_UM)
         wiring.rect(cell, "GatPoly.drawing", x1, y_in, x2, (y + hw) if above else (y - hw))
     else:
         wiring.rect(cell, "GatPoly.drawing", x1, y - hw, x2, y + hw)
     wiring.rect(cell, "Cont.drawing", xc - c / 2, y - c / 2, xc + c / 2, y + c / 2)
     wiring.rect(cell, "Metal1.drawing", xc - hw, y - hw, xc + hw, y + hw)
+
+
+def currents(i_ma, ports):
+    """The declared DC current of each current-carrying port, in mA; refuses a missing or extra one."""
+    if not isinstance(i_ma, dict):
+        raise CurrentError(f"give the DC current of ports {', '.join(ports)} as a table of mA, not {i_ma!r}")
+    missing, extra = set(ports) - set(i_ma), set(i_ma) - set(ports)
+    if missing or extra:
+        raise CurrentError(f"currents for {sorted(i_ma)}: the ports that carry current are {list(ports)}")
+    for port, value in i_ma.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+            raise CurrentError(f"current of {port} is {value!r}: give mA as a number of zero or more")
+    return {p: float(i_ma[p]) for p in ports}

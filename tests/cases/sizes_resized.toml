@@ -7,3 +7,4 @@ w_um = 32.0
 l_um = 0.13
 fingers = 16
 pattern = "ABBABAAB"
+i_ma = { d_p = 1.5, d_n = 1.5, tail = 3.0 }
