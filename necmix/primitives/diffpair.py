@@ -19,16 +19,21 @@ def diffpair(layout, w_um, l_um, fingers, pattern="ABBABAAB", model="sg13_lv_nmo
     row_cell, geo = row.draw_row(layout, name + "_row", w_um, l_um, fingers, pattern, model,
                                  i_drain_ma=max(i[d_p], i[d_n]), i_source_ma=i[tail], gate_ends=1)
     top = layout.create_cell(name)
-    top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans()))
-    x1, y1, x2, y2 = geo["bbox"]
     m = RING_MARGIN_UM
-    outer, sides = guardring.ring(top, x1 - m, y1 - m, x2 + m, y2 + m)
+    x1, y1, x2, y2 = geo["bbox"]
+    dx, dy = guardring.centring(x1 - m, y1 - m, x2 + m, y2 + m)
+    top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(wiring.dbu(dx), wiring.dbu(dy))))
+    outer, sides = guardring.ring(top, x1 - m + dx, y1 - m + dy, x2 + m + dx, y2 + m + dy)
+
+    def moved(bx):
+        return (bx[0] + dx, bx[1] + dy, bx[2] + dx, bx[3] + dy)
+
     ports = {
-        d_p: [(3, geo["bus"]["A"])],
-        d_n: [(3, geo["bus"]["B"])],
-        g_p: [(2, geo["conn"]["g_A"])],
-        g_n: [(2, geo["conn"]["g_B"])],
-        tail: [(3, geo["sheet"])],
+        d_p: [(3, moved(geo["bus"]["A"]))],
+        d_n: [(3, moved(geo["bus"]["B"]))],
+        g_p: [(2, moved(geo["conn"]["g_A"]))],
+        g_n: [(2, moved(geo["conn"]["g_B"]))],
+        tail: [(3, moved(geo["sheet"]))],
         vss: [(1, sides[1])],
     }
     for net, pieces in ports.items():

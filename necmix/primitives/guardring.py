@@ -27,6 +27,21 @@ def _contacts(cell, x1, y1, x2, y2):
         wiring.rect(cell, "Cont.drawing", _um(x) - c, _um(y) - c, _um(x) + c, _um(y) + c)
 
 
+def _centre_lines(x1, y1, x2, y2):
+    p, hw = wiring.dbu(CNT_PITCH_UM), wiring.dbu(ACT_W_UM / 2)
+    bx1, by1, bx2, by2 = (wiring.dbu(v) for v in (x1, y1, x2, y2))
+    return (bx1 - hw) // p * p, (by1 - hw) // p * p, -((-bx2 - hw) // p) * p, -((-by2 - hw) // p) * p
+
+
+def centring(x1, y1, x2, y2):
+    """The shift (um, on the 5 nm grid) that centres the box in the ring that ring() draws
+    around it; the shifted box gets the same ring."""
+    cx1, cy1, cx2, cy2 = _centre_lines(x1, y1, x2, y2)
+    dx = wiring.dbu(((cx1 + cx2) / 2000 - (x1 + x2) / 2))
+    dy = wiring.dbu(((cy1 + cy2) / 2000 - (y1 + y2) / 2))
+    return _um(dx), _um(dy)
+
+
 def ring(cell, x1, y1, x2, y2):
     """A p+ ring around the box (x1, y1, x2, y2) in um, on the cell's contact pitch grid.
 
@@ -35,11 +50,7 @@ def ring(cell, x1, y1, x2, y2):
     sides (left, bottom, right, top).
     """
     p, hw = wiring.dbu(CNT_PITCH_UM), wiring.dbu(ACT_W_UM / 2)
-    bx1, by1, bx2, by2 = (wiring.dbu(v) for v in (x1, y1, x2, y2))
-
-    # centre lines
-    cx1, cy1 = (bx1 - hw) // p * p, (by1 - hw) // p * p
-    cx2, cy2 = -((-bx2 - hw) // p) * p, -((-by2 - hw) // p) * p
+    cx1, cy1, cx2, cy2 = _centre_lines(x1, y1, x2, y2)
 
     # the hole's facing sides keep GAP_PITCHES like any others, and pSD.l bounds its area
     nx, ny = (cx2 - cx1) // p, (cy2 - cy1) // p

@@ -23,13 +23,13 @@ def quad(layout, w_um, l_um, fingers, pattern="ABBA", model="sg13_lv_nmos", name
     row_cell, geo = row.draw_row(layout, name + "_row", w_um, l_um, fingers, pattern, model,
                                  i_drain_ma=max(i[out_p], i[out_n]), i_source_ma=max(i[a], i[b]),
                                  gate_ends=2)
-    top = layout.create_cell(name)
+    core = layout.create_cell(name + "_core")
     x1, y1, x2, y2 = geo["bbox"]
     gap = row.SHEET_GAP_UM
     y_m = geo["bus"]["B"][1] - gap - SHIELD_UM / 2
-    top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans()))
+    core.insert(db.CellInstArray(row_cell.cell_index(), db.Trans()))
     mirror = db.Trans(db.Trans.M0, 0, wiring.dbu(2 * y_m))
-    top.insert(db.CellInstArray(row_cell.cell_index(), mirror))
+    core.insert(db.CellInstArray(row_cell.cell_index(), mirror))
 
     def flip_y(y):
         return 2 * y_m - y
@@ -40,25 +40,32 @@ def quad(layout, w_um, l_um, fingers, pattern="ABBA", model="sg13_lv_nmos", name
     # LO connectors of equal length, each from row a's far top line to row b's
     pad = wiring.via_pad(1)
     y_hi = geo["lines"]["far_top"] + pad / 2
-    lo_conn = [wiring.vwire(top, 2, x, flip_y(y_hi), y_hi, pad) for x in geo["x_connect"]]
+    lo_conn = [row.um_box(wiring.vwire(core, 2, x, flip_y(y_hi), y_hi, pad)) for x in geo["x_connect"]]
 
+    # the core at the centre of its ring
+    top = layout.create_cell(name)
     m = RING_MARGIN_UM
-    outer, sides = guardring.ring(top, x1 - m, flip_y(y2) - m, x2 + m, y2 + m)
+    dx, dy = guardring.centring(x1 - m, flip_y(y2) - m, x2 + m, y2 + m)
+    top.insert(db.CellInstArray(core.cell_index(), db.Trans(wiring.dbu(dx), wiring.dbu(dy))))
+    outer, sides = guardring.ring(top, x1 - m + dx, flip_y(y2) - m + dy, x2 + m + dx, y2 + m + dy)
+
+    def moved(bx):
+        return (bx[0] + dx, bx[1] + dy, bx[2] + dx, bx[3] + dy)
 
     # shield, tied to the ring at both ends
     x_ring = [(sides[0][0] + sides[0][2]) / 2, (sides[2][0] + sides[2][2]) / 2]
-    wiring.hwire(top, 3, x_ring[0] - pad / 2, x_ring[1] + pad / 2, y_m, SHIELD_UM)
+    wiring.hwire(top, 3, x_ring[0] - pad / 2, x_ring[1] + pad / 2, y_m + dy, SHIELD_UM)
     for x in x_ring:
-        wiring.via_stack(top, 1, 3, x, y_m)
-        wiring.vwire(top, 2, x, y_m - row.CONNECT_H_UM / 2, y_m + row.CONNECT_H_UM / 2, pad)
+        wiring.via_stack(top, 1, 3, x, y_m + dy)
+        wiring.vwire(top, 2, x, y_m + dy - row.CONNECT_H_UM / 2, y_m + dy + row.CONNECT_H_UM / 2, pad)
 
     ports = {
-        a: [(3, geo["sheet"])],
-        b: [(3, flip_box(geo["sheet"]))],
-        lo_p: [(2, row.um_box(lo_conn[0]))],
-        lo_n: [(2, row.um_box(lo_conn[1]))],
-        out_p: [(3, geo["bus"]["A"]), (3, flip_box(geo["bus"]["B"]))],
-        out_n: [(3, geo["bus"]["B"]), (3, flip_box(geo["bus"]["A"]))],
+        a: [(3, moved(geo["sheet"]))],
+        b: [(3, moved(flip_box(geo["sheet"])))],
+        lo_p: [(2, moved(lo_conn[0]))],
+        lo_n: [(2, moved(lo_conn[1]))],
+        out_p: [(3, moved(geo["bus"]["A"])), (3, moved(flip_box(geo["bus"]["B"])))],
+        out_n: [(3, moved(geo["bus"]["B"])), (3, moved(flip_box(geo["bus"]["A"])))],
         vss: [(1, sides[1])],
     }
     for net, pieces in ports.items():
