@@ -3,6 +3,7 @@
 #       [-rd i_ma=d_p:0.1,d_n:0.1,tail:0.2] [-rd gds=OUT.gds]
 #   -rd gds_in=build/gds/diffpair.gds -rd out=OUT.json
 #   -rd stack=3 -rd out=OUT.json
+#   -rd gds_in=IN.gds -rd strap_um2=A -rd net=lo_p -rd gds=OUT.gds -rd out=OUT.json
 # The report holds the ports, the labels on the pin layers, the MOS devices that KLayout's
 # extractor finds (merged where parallel) and, for each gate finger, which of its ends reach a
 # contact through poly. An error is reported as {"error": "..."} with a non-zero exit.
@@ -107,6 +108,23 @@ def main():
             boxes = [s.box for s in top.shapes(li).each()]
             count[name] = [[b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000] for b in boxes]
         return {"shapes": count}
+    if g.get("strap_um2"):  # a Metal2 strap of that area, 1 um tall, run left from the net's Metal2 pin
+        layout = db.Layout()
+        layout.read(g["gds_in"])
+        top = layout.top_cell()
+        pins = [s for s in top.shapes(layout.layer(*tech().layer("Metal2.pin"))).each()
+                if s.is_box() and any(t.text_string == g["net"] for t in
+                                      top.shapes(layout.layer(*tech().layer("Metal2.pin"))).each()
+                                      if t.is_text() and s.box.contains(t.text_pos))]
+        if len(pins) != 1:
+            raise ValueError(f"{len(pins)} Metal2 pins carry {g['net']}")
+        pin = pins[0].box
+        # from the pin's top end, clear of the quad's shield ties at its middle
+        length = int(round(float(g["strap_um2"]) * 1000))
+        top.shapes(layout.layer(*tech().layer("Metal2.drawing"))).insert(
+            db.Box(pin.left - length, pin.top - 1000, pin.left + 1, pin.top))
+        layout.write(g["gds"])
+        return {"strap": [pin.left / 1000 - length / 1000, pin.top / 1000]}
     if g.get("gds_in"):  # report on a layout that necmix/build.py wrote
         layout = db.Layout()
         layout.read(g["gds_in"])

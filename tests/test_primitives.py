@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -131,3 +132,19 @@ def test_via_stack_draws_each_level_with_enclosing_pads(tmp_path):
                        x2 >= vx2 + 0.05 - 1e-9 and y2 >= vy2 + 0.05 - 1e-9
                        for x1, y1, x2, y2 in shapes[m]), (via, m)   # end-cap on every side
     assert not shapes["Metal4"]
+
+
+def test_both_end_gate_rule_fails_on_a_far_line_without_its_poly(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(os.path.join(ROOT, "necmix"), copy / "necmix", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "tests").mkdir()
+    shutil.copy(os.path.join(ROOT, "tests", "kl_probe.py"), copy / "tests")
+    with open(os.path.join(ROOT, "tests", "faults", "gate_far_poly_dropped.patch")) as fh:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=fh, check=True)
+    out = tmp_path / "mutant.json"
+    proc = klayout(str(copy / "tests" / "kl_probe.py"), tmp_path, primitive="quad", w=8, l=0.13, fingers=4,
+                   pattern="ABAB", out=str(out))
+    assert proc.returncode == 0, proc.stderr
+    both, top_only, bottom_only, neither = _ends(json.loads(out.read_text()))
+    assert (both, top_only, bottom_only, neither) != (16, 4, 4, 0)
+    assert top_only > 4          # fingers of the far bottom lines now reach their top end only

@@ -1,0 +1,85 @@
+import os
+import subprocess
+
+import pytest
+
+from conftest import ROOT, figures, kit_env, klayout, probe
+from necmix import testcells
+
+SIZES = os.path.join(ROOT, "cells", "sizes.toml")
+TABLE = testcells.load(SIZES)
+
+
+def _currents(cell):
+    spec = TABLE[cell]
+    parts = spec["cells"] if spec["primitive"] == testcells.ABUT else [cell]
+    return {port: value for part in parts for port, value in TABLE[part]["i_ma"].items()}
+
+
+def _check(tmp_path, gds, currents):
+    text = ",".join(f"{port}={value}" for port, value in currents.items())
+    proc = klayout("necmix/checks/capacity.py", tmp_path, gds=str(gds), currents=text)
+    return proc.returncode, figures(proc.stdout), proc.stdout + proc.stderr
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells")
+    assert testcells.main(["--sizes", SIZES, "--out", str(folder)]) == 0
+    for cell in TABLE:
+        proc = klayout("necmix/build.py", folder, cell=cell, out=str(folder / f"{cell}.gds"), cells_dir=str(folder))
+        assert proc.returncode == 0, proc.stderr
+    return folder
+
+
+@pytest.mark.parametrize("cell", list(TABLE))
+def test_every_port_carries_its_declared_current(tmp_path, built, cell):
+    code, f, text = _check(tmp_path, built / f"{cell}.gds", _currents(cell))
+    assert code == 0 and "capacity: PASS" in text, text
+    assert sorted(k for k in f if k.endswith("_margin")) == sorted(f"capacity_{p}_margin" for p in _currents(cell))
+
+
+@pytest.mark.parametrize("port, at_limit, past", [
+    ("out_p", 1.52, 1.521),   # a switch's 0.38 um drain stub carries 0.76 mA, two of its four fingers
+    ("tail", 4.0, 4.01),      # the pair's 2 um source sheet carries 4 mA
+])
+def test_a_real_cell_just_past_its_tightest_element_fails(tmp_path, built, port, at_limit, past):
+    cell = "quad" if port == "out_p" else "diffpair"
+    currents = _currents(cell)
+    code, f, text = _check(tmp_path, built / f"{cell}.gds", dict(currents, **{port: at_limit}))
+    assert code == 0 and f[f"capacity_{port}_margin"] == pytest.approx(1.0), text
+    code, f, text = _check(tmp_path, built / f"{cell}.gds", dict(currents, **{port: past}))
+    assert code == 1 and "capacity: FAIL" in text, text
+
+
+# ANTENNA
+# signoff runs no antenna rules, so the kit's own antenna deck runs on every test cell
+LO_BUDGET_UM2 = 407.98   # Ant.b 200 x 2.08 um2 of gate, less the quad's own 8.02 um2 on a LO net
+
+
+def _antenna(tmp_path, gds, top):
+    run = tmp_path / f"antenna_{top}"
+    deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    env = dict(kit_env(), TMPDIR=str(tmp_path))
+    proc = subprocess.run(["python3", deck, f"--path={gds}", f"--run_dir={run}", f"--topcell={top}",
+                           "--antenna_only"], env=env, capture_output=True, text=True, timeout=600)
+    reports = list(run.glob("*_antenna.lyrdb"))
+    assert len(reports) == 1, proc.stdout[-2000:] + proc.stderr[-2000:]
+    text = reports[0].read_text()
+    assert "<items>" in text or "<items/>" in text, "no items section in the antenna report"
+    items = text.count("<item>")
+    assert proc.returncode == (1 if items else 0), proc.stdout[-2000:] + proc.stderr[-2000:]
+    return items
+
+
+@pytest.mark.parametrize("cell", list(TABLE))
+def test_every_test_cell_is_clean_in_the_kit_s_antenna_deck(tmp_path, built, cell):
+    assert _antenna(tmp_path, built / f"{cell}.gds", cell) == 0
+
+
+@pytest.mark.parametrize("extra, flagged", [(LO_BUDGET_UM2 - 1, False), (LO_BUDGET_UM2 + 1, True)])
+def test_the_lo_metal_budget_is_where_the_kit_s_deck_puts_it(tmp_path, built, extra, flagged):
+    gds = tmp_path / "strap.gds"
+    report = probe(tmp_path, gds_in=str(built / "quad.gds"), strap_um2=f"{extra:.2f}", net="lo_p", gds=str(gds))
+    assert "error" not in report, report
+    assert (_antenna(tmp_path, gds, "quad") > 0) == flagged
