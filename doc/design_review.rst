@@ -145,7 +145,7 @@ only time or touches a stretch row.
    * - R4-1 Budget under "rc"
      - A 150 ns conv-like run of the extracted pair and two quads took 104 s, against 25 s in
        the ledger. With the block's own wiring the total passes 60 minutes on 2 cores.
-     - medium
+     - high
      - ``options = "klu"`` in [spice] (27 s, the same figures to six digits), held by a test
        that runs one conv bench under both solvers. The noise record is a step count.
      - Not built yet. The solver test, which holds the gains within 0.01 dB, comes with "The
@@ -192,6 +192,98 @@ only time or touches a stretch row.
        violation of each rule compared with the kit's deck, and an LU.b strip that runs past
        20 um (passed by the deck, failed by the project's check) come with "The project's own
        layout checks", part 5.
+   * - L1 Every high-current exit was one Via2 on a 0.29 um Metal3 stub
+     - The pair's drain exits carried 1.5 mA through one Via2 (3.8 times the 0.4 mA of the
+       SG13G2 Process Specification, section 2.15) and the tail pad 3 mA (7.5 times). The
+       Metal3 stubs were 2.5 and 5 times over, and the 0.50 um Metal2 straps 1.5 times.
+       Extracted, the tail had 9.84 ohm and each drain 12 ohm, and the wiring cost 0.37 dB of
+       gain in a mixer bench.
+     - high
+     - Each stripe leaves on a Metal2 stub with a Via1 column. Sources rise through Via2 columns
+       to a Metal3 sheet, and drains go through three Via2 a stub to 1.12 um Metal3 buses. Each
+       primitive takes its ports' currents (cells/sizes.toml) and refuses an element that
+       cannot carry them. The limits are in necmix/tech.py with their citation.
+     - tests/test_built_cells.py runs necmix/checks/capacity.py on every built test cell at its
+       declared currents, and on the quad and the pair just at and just past their tightest
+       element. tests/test_capacity.py holds the check to planted cells at and past each limit.
+       tests/test_primitives.py holds the drawing code's refusals just past three elements. The
+       extracted drain resistance fell from 12.03 to 0.725 ohm and the tail's from 9.94 to
+       0.373 ohm (primitives datasheet, runs P0 and P2).
+   * - L2 The quad's a and b pads could only leave through a 0.73 um gap
+     - A resistance difference between a drain and the I and Q quads sets I/Q balance. 5 ohm
+       more to the Q quad on both a and b gave 39.6 dB of image rejection, and 10 ohm gave
+       33.6 dB.
+     - high
+     - a and b are Metal3 sheets over their rows, 2 um wide and as long as the row, which the
+       block can tap anywhere through via arrays. Each holds 4.0 mA.
+     - The capacity runs above. The equal taps to the I and Q quads belong to the block's
+       recipe, which comes with "The core laid out whole".
+   * - L3 The quad's four switches were not one geometry
+     - The Metal3 output columns ran over the lo_p switches of row a and the lo_n switches of
+       row b only. a coupled 2.52 fF to out_p and 2.30 fF to out_n (b the reverse). Row b's
+       switches saw 25.4 ohm to their output pin against 15.6 ohm for row a's. ABAB put the lo_p
+       and lo_n centroids 1.02 um apart.
+     - medium
+     - Each switch drains into a Metal3 bus of its own, and a vss shield lies between the two
+       rows' facing buses. The block joins out_p's two buses and out_n's. ABAB stays, because
+       ABBA puts 0.75 mA on a 0.21 um source stub and row b as a shifted copy would cross the LO
+       nets (primitives datasheet, "Pattern").
+     - Run P2 of the primitives datasheet: all four switches 4.113 ohm to their output pin, a
+       to out_p and out_n 4.121 and 4.116 fF (within 0.13 %). tests/test_primitives.py holds
+       the devices and their nets.
+   * - L4 The LO connectors differed
+     - lo_p was 7.55 um long and crossed two dummy-tie lines, lo_n was 8.59 um and crossed four.
+       lo_n had 3.73 fF to vss against 3.20 fF.
+     - medium
+     - The dummies' gates join their own source stripe, so no tie line crosses anything. Both
+       connectors run from row a's far top line to row b's, of one length, and cross only the
+       shield.
+     - Run P2: lo_p 2.53 fF and lo_n 2.66 fF to vss. The 4.8 % that remains comes from lo_n's
+       far lines being the outermost lines of each row. It is written in the primitives
+       datasheet and left as it is (about 0.4 % of each LO net's gate capacitance).
+   * - L5 The pair's interleaved gate lines coupled g_p to g_n
+     - Each device's poly ran under the other's near gate line, and the two Metal1 gate lines
+       ran 0.22 um apart for 34 um, which gave 12.0 fF between g_p and g_n.
+     - medium
+     - Each gate of the pair is contacted on one side only, g_p above and g_n below.
+     - Runs P0 and P2: g_p to g_n fell from 12.04 to 0.87 fF, and each gate's resistance rose from
+       7.49 to 14.51 ohm. tests/test_primitives.py holds every pair finger contacted at one end.
+   * - L6 Two cells with touching bounding boxes failed Act.b
+     - Ring Activ was 0.20 um apart (0.21 um needed). Overlapping two cells by 0.4 um gave 42
+       Cnt.b errors, because each ring side centred its own contacts.
+     - medium
+     - Ring contacts lie on a 0.36 um pitch from the cell's origin and each side's centre line on
+       a pitch multiple. Two cells can share a side or keep 3 pitches between facing centre
+       lines (pSD.b sets this).
+     - tests/test_guardring.py runs the kit's DRC deck on a shared side, on rings 3 pitches apart
+       (clean) and on rings 2 pitches apart (pSD.b errors). The pair_quad test cell places the
+       quad on the pair's right side and is clean in signoff's DRC and LVS (run P1).
+   * - L7 The quad's LO nets have no antenna check
+     - Each LO net has 2.08 um2 of gate, so Ant.b (200) allows about 416 um2 of metal before a
+       diode is needed. signoff runs no antenna rules.
+     - medium
+     - The quad leaves 407.98 um2 of metal to the block's LO route. The kit's antenna deck runs
+       in the tests.
+     - tests/test_built_cells.py runs the kit's antenna deck on every test cell (clean) and adds a
+       Metal2 strap to lo_p 1 um2 under and over the budget, which the deck passes and flags. The
+       block's own run stands pending as necmix:antenna_lo.
+   * - L8 Two mutants of the generators lived
+     - Dropping the bottom poly of a far gate line left every finger of that device contacted
+       at one end only, still LVS-clean. Dropping the contacts of a ring's left and right sides
+       left it DRC-clean.
+     - medium
+     - A test counts, for every gate finger, which ends reach a contact through poly. A test
+       checks that every ring side carries contacts at every pitch point and nowhere else.
+     - tests/test_primitives.py applies tests/faults/gate_far_poly_dropped.patch to a copy and
+       sees the both-end count fail. tests/test_guardring.py applies
+       tests/faults/ring_side_contacts.patch likewise.
+   * - L9 KLayout runs that start together raced on the kit's PCell file
+     - The kit's PCell library loads through a fixed file in the temporary folder, and 1 of 8
+       concurrent starts came up without SG13_dev.
+     - medium
+     - Every KLayout run of the Makefile and the tests gets its own TMPDIR, and so does each
+       signoff run of ``make signoff``.
+     - tests/test_concurrent_builds.py starts eight builds at once and sees all eight draw.
 
 DR-3 times
 ----------

@@ -1,12 +1,3 @@
-# Draws one primitive under klayout -zz and reports what was drawn as JSON:
-#   -rd primitive=diffpair -rd w=16 -rd l=0.13 -rd fingers=8 -rd pattern=ABBABAAB -rd out=OUT.json
-#       [-rd i_ma=d_p:0.1,d_n:0.1,tail:0.2] [-rd gds=OUT.gds]
-#   -rd gds_in=build/gds/diffpair.gds -rd out=OUT.json
-#   -rd stack=3 -rd out=OUT.json
-#   -rd gds_in=IN.gds -rd strap_um2=A -rd net=lo_p -rd gds=OUT.gds -rd out=OUT.json
-# The report holds the ports, the labels on the pin layers, the MOS devices that KLayout's
-# extractor finds (merged where parallel) and, for each gate finger, which of its ends reach a
-# contact through poly. An error is reported as {"error": "..."} with a non-zero exit.
 import json
 import os
 import sys
@@ -61,8 +52,8 @@ def extract(layout, top):
 
 
 def finger_ends(layout, top):
-    """Each gate finger (poly over active): its gate net and whether its top and bottom ends
-    reach a contact through poly."""
+    """Each gate finger (poly over active): whether its top and bottom ends reach a contact
+    through poly."""
     def region(name):
         return db.Region(top.begin_shapes_rec(layout.layer(*tech().layer(name))))
 

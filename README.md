@@ -45,18 +45,22 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/netlist.py` | reads SPICE subcircuits: instance -> model, w, l, ng |
 | `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` |
 | `necmix/build.py` | `klayout -zz -r necmix/build.py -rd cell=NAME -rd out=PATH` |
-| `cells/sizes.toml` | the primitive test cells: primitive, size, placement pattern |
+| `necmix/checks/capacity.py` | each port's current capacity along its path in a drawn cell, against the process specification's table |
+| `necmix/measure/network.py` | resistances and couplings of an extracted netlist, by nodal solve |
+| `cells/sizes.toml` | the primitive test cells: primitive, size, placement pattern, port currents |
 | `benches/` | ngspice decks that signoff runs (`dp`: the pair's offset) |
 | `signoff/` | signoff configurations, the locked limits, and `pending` |
 | `doc/` | datasheets and the design review table (`doc/design_review.rst`) |
-| `tests/` | pytest, with inputs the project writes in `cases/` and inputs from elsewhere in `fixtures/` |
+| `tests/` | pytest, with inputs the project writes in `cases/`, inputs from elsewhere in `fixtures/` and deliberate test bugs in `faults/` |
 
 Built files go to `build/` and are never committed.
 
 ## State
 
 The interdigitated pair and the commutating quad are drawn at the core's first-cut size and
-one smaller size. Both are clean in the kit's DRC and in LVS, and extracted with wiring
-resistance. The mirror, load, capacitor and guard-ring test cells, the core block, its
-reference design and their benches are not built yet, and each stands in `signoff/pending`
-with its reason. Figures and the runs that made them are in `doc/primitives.md`.
+one smaller size, and the core-size pair and quad once more side by side, sharing a ring side.
+Each primitive carries its ports' declared currents within the process specification's limits.
+All five cells are clean in the kit's DRC and in LVS, and extracted with wiring resistance. The
+mirror, load, capacitor and guard-ring test cells, the core block, its reference design and
+their benches are not built yet, and each stands in `signoff/pending` with its reason. Figures
+and the runs that made them are in `doc/primitives.md`.
