@@ -12,6 +12,11 @@ def test_every_listed_cell_gets_its_schematic(tmp_path):
     table = testcells.load(os.path.join(ROOT, "cells", "sizes.toml"))
     for cell, spec in table.items():
         sub = netlist.read_file(str(tmp_path / f"{cell}.spice"))[cell]
+        if spec["primitive"] == testcells.ABUT:
+            parts = [netlist.read_file(str(tmp_path / f"{p}.spice"))[p] for p in spec["cells"]]
+            assert sub["instances"] == {**parts[0]["instances"], **parts[1]["instances"]}
+            assert sub["ports"] == [p for p in parts[0]["ports"] if p != "vss"] + parts[1]["ports"]
+            continue
         prim = testcells.PRIMITIVES[spec["primitive"]]
         assert sub["ports"] == prim["ports"]
         for inst, *_ in prim["devices"]:
@@ -48,6 +53,23 @@ def test_garbled_sizes_fail(tmp_path, text, words):
     with pytest.raises(ValueError, match=words):
         testcells.load(str(path))
     assert testcells.main(["--sizes", str(path), "--out", str(tmp_path / "out")]) == 1
+
+
+@pytest.mark.parametrize("text, words", [
+    ("cells = ['diffpair', 'quad']\n", "exactly"),
+    ("cells = ['diffpair']\n", "two primitive test cells"),
+    ("cells = ['diffpair', 'nocell']\n", "two primitive test cells"),
+    ("cells = ['diffpair', 'diffpair_small']\n", "share"),
+])
+def test_garbled_side_by_side_cell_fails(tmp_path, text, words):
+    sizes = open(os.path.join(ROOT, "cells", "sizes.toml")).read()
+    body = sizes.split("[pair_quad]")[0] + "[pair_quad]\nprimitive = 'abut'\n" + text
+    if words == "exactly":
+        body += "pattern = 'AB'\n"
+    path = tmp_path / "sizes.toml"
+    path.write_text(body)
+    with pytest.raises(SizesError, match=words):
+        testcells.load(str(path))
 
 
 def test_missing_sizes_or_unknown_cell_fails(tmp_path):
