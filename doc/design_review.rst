@@ -288,25 +288,33 @@ only time or touches a stretch row.
 DR-3 times
 ----------
 
-Measured on 2026-12-23 by ``.ci/run`` on clean clones of the first primitives issue's work,
-with an empty HOME. Each signoff run used ``-j 1``, and the two ran side by side.
+Measured on 2026-12-23 by ``.ci/run`` on clean clones of commit f5053da (the pair and quad
+rework), with an empty HOME. Each signoff run used ``-j 1``, and the two ran side by side. The
+earlier figures are those of the first primitives issue's work.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Time
+     - Time, f5053da
+     - Time, first primitives
    * - whole ``.ci/run``, all 8 cores of the machine
+     - 387 s
      - 69 s
    * - whole ``.ci/run``, ``taskset -c 0,1``
+     - 374 s
      - 76 s
-   * - pytest (85 tests, 24 of them KLayout runs), two cores
-     - 45 s
-   * - signoff primitives on two cores, drc of 4 cells / lvs / pex ("rc")
-     - 12 s / 2 s / 2 s
+   * - pytest, two cores
+     - 334 s (242 tests)
+     - 45 s (85 tests)
+   * - signoff primitives on two cores, drc / lvs / pex ("rc")
+     - 14 s / 2 s / 3 s (5 cells)
+     - 12 s / 2 s / 2 s (4 cells)
    * - signoff primitives on two cores, spec (``dp`` at 3 corners)
+     - 18 s
      - 17 s
 
-The necmix architecture ("Budgets") gives about 1 core-minute to the primitive benches and 10
-to DRC, LVS and extraction of all cells. The four cells drawn so far use well under a minute
-of it.
+pytest runs one test at a time, and its KLayout builds, DRC runs of the ring placements,
+capacity checks and antenna runs now take most of a CI run. The necmix architecture
+("Budgets") gives 8 core-minutes to install, netlists, layouts and pytest, and about 11 to the
+primitive benches and to DRC, LVS and extraction of all cells. Both are still well inside it.
