@@ -23,7 +23,7 @@ def diffpair(layout, w_um, l_um, fingers, pattern="ABBABAAB", model="sg13_lv_nmo
     x1, y1, x2, y2 = geo["bbox"]
     dx, dy = guardring.centring(x1 - m, y1 - m, x2 + m, y2 + m)
     top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(wiring.dbu(dx), wiring.dbu(dy))))
-    outer, sides = guardring.ring(top, x1 - m + dx, y1 - m + dy, x2 + m + dx, y2 + m + dy)
+    _, sides = guardring.ring(top, x1 - m + dx, y1 - m + dy, x2 + m + dx, y2 + m + dy)
 
     def moved(bx):
         return (bx[0] + dx, bx[1] + dy, bx[2] + dx, bx[3] + dy)

@@ -39,7 +39,7 @@ def quad(layout, w_um, l_um, fingers, pattern="ABBA", model="sg13_lv_nmos", name
 
     # LO connectors of equal length, each from row a's far top line to row b's
     pad = wiring.via_pad(1)
-    y_hi = geo["lines"]["far_top"] + pad / 2
+    y_hi = geo["far_top"] + pad / 2
     lo_conn = [row.um_box(wiring.vwire(core, 2, x, flip_y(y_hi), y_hi, pad)) for x in geo["x_connect"]]
 
     # the core at the centre of its ring
@@ -47,7 +47,7 @@ def quad(layout, w_um, l_um, fingers, pattern="ABBA", model="sg13_lv_nmos", name
     m = RING_MARGIN_UM
     dx, dy = guardring.centring(x1 - m, flip_y(y2) - m, x2 + m, y2 + m)
     top.insert(db.CellInstArray(core.cell_index(), db.Trans(wiring.dbu(dx), wiring.dbu(dy))))
-    outer, sides = guardring.ring(top, x1 - m + dx, flip_y(y2) - m + dy, x2 + m + dx, y2 + m + dy)
+    _, sides = guardring.ring(top, x1 - m + dx, flip_y(y2) - m + dy, x2 + m + dx, y2 + m + dy)
 
     def moved(bx):
         return (bx[0] + dx, bx[1] + dy, bx[2] + dx, bx[3] + dy)

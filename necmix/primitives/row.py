@@ -36,7 +36,6 @@ def _unit_geometry(layout, ci):
     um = 1e-3
     return {
         "stripe_w": stripes[0].width() * um,
-        "act": (act.left * um, act.bottom * um, act.right * um, act.top * um),
         "stripes": [b.center().x * um for b in stripes],
         "fingers": [(b.left * um, b.right * um) for b in fingers],
         "pitch": (stripes[2].center().x - stripes[0].center().x) * um,
@@ -186,11 +185,7 @@ def draw_row(layout, name, w_um, l_um, fingers, pattern, model="sg13_lv_nmos",
     um = 1e-3
     bb = cell.bbox()
     geo = {
-        "letters": letters,
-        "unit_x": xc_units,
-        "stripe_x": stripe_x,
-        "lines": {"A": lines["A"], "B": lines["B"], "near_top": y_nT, "far_top": y_fT,
-                  "near_bottom": y_nB, "far_bottom": y_fB},
+        "far_top": y_fT,
         "x_connect": (x_cL, x_cR),
         "sheet": um_box(sheet),
         "bus": {"A": um_box(bus_a), "B": um_box(bus_b)},
