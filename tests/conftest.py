@@ -1,9 +1,11 @@
+import glob
 import json
 import os
 import shutil
 import subprocess
 import sys
 import tempfile
+import xml.etree.ElementTree as ET
 
 import pytest
 
@@ -79,3 +81,23 @@ def figures(text):
             except ValueError:
                 pass
     return out
+
+
+def kit_drc(gds, run_dir, top, *options):
+    """Run the kit's KLayout DRC script; returns (exit code, rule names of every item, log tail).
+    A run that leaves no report, or a report with no items section, fails the test."""
+    env = kit_env(TMPDIR=tempfile.mkdtemp(prefix="drc_", dir=os.path.dirname(str(run_dir))))
+    deck = os.path.join(env["KLAYOUT_PATH"], "tech", "drc", "run_drc.py")
+    proc = subprocess.run(["python3", deck, f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={top}", *options],
+                          env=env, capture_output=True, text=True, timeout=900)
+    log = proc.stdout[-2000:] + proc.stderr[-2000:]
+    reports = glob.glob(os.path.join(str(run_dir), "*.lyrdb"))
+    if not reports:
+        raise AssertionError(f"no DRC report in {run_dir}: {log}")
+    found = []
+    for path in reports:
+        items = ET.parse(path).getroot().find("items")
+        if items is None:
+            raise AssertionError(f"{path} has no items section")
+        found += [item.findtext("category", "").strip("'") for item in items.findall("item")]
+    return proc.returncode, found, log

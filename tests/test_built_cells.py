@@ -1,9 +1,8 @@
 import os
-import subprocess
 
 import pytest
 
-from conftest import ROOT, figures, kit_env, klayout, probe
+from conftest import ROOT, figures, kit_drc, klayout, probe
 from necmix import testcells
 
 SIZES = os.path.join(ROOT, "cells", "sizes.toml")
@@ -58,18 +57,9 @@ LO_BUDGET_UM2 = 407.98   # Ant.b 200 x 2.08 um2 of gate, less the quad's own 8.0
 
 
 def _antenna(tmp_path, gds, top):
-    run = tmp_path / f"antenna_{top}"
-    deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
-    env = dict(kit_env(), TMPDIR=str(tmp_path))
-    proc = subprocess.run(["python3", deck, f"--path={gds}", f"--run_dir={run}", f"--topcell={top}",
-                           "--antenna_only"], env=env, capture_output=True, text=True, timeout=600)
-    reports = list(run.glob("*_antenna.lyrdb"))
-    assert len(reports) == 1, proc.stdout[-2000:] + proc.stderr[-2000:]
-    text = reports[0].read_text()
-    assert "<items>" in text or "<items/>" in text, "no items section in the antenna report"
-    items = text.count("<item>")
-    assert proc.returncode == (1 if items else 0), proc.stdout[-2000:] + proc.stderr[-2000:]
-    return items
+    code, items, log = kit_drc(gds, tmp_path / f"antenna_{top}", top, "--antenna_only")
+    assert code == (1 if items else 0), log
+    return len(items)
 
 
 @pytest.mark.parametrize("cell", list(TABLE))

@@ -1,16 +1,13 @@
-import glob
 import json
 import math
 import os
 import shutil
 import subprocess
-import tempfile
-import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import ROOT, kit_env, klayout
+from conftest import ROOT, kit_drc, klayout
 from necmix.tech import tech
 
 PITCH_UM = 0.36
@@ -31,7 +28,7 @@ def draw(tmp_path, rings, root=ROOT, gds=None):
     rd = {"root": root, "spec": spec, "out": out}
     if gds:
         rd["gds"] = gds
-    proc = klayout("tests/kl_ring.py", tmp_path, env=kit_env(TMPDIR=tempfile.mkdtemp(dir=tmp_path)), **rd)
+    proc = klayout("tests/kl_ring.py", tmp_path, **rd)
     if not out.exists():
         raise AssertionError(f"kl_ring wrote nothing: {proc.stdout}{proc.stderr}")
     report = json.loads(out.read_text())
@@ -187,32 +184,13 @@ PLACEMENTS = {
 }
 
 
-def drc_categories(run_dir):
-    """Rule names of every item in the DRC reports of one run."""
-    reports = glob.glob(os.path.join(run_dir, "*.lyrdb"))
-    if not reports:
-        raise AssertionError(f"no DRC report in {run_dir}")
-    found = []
-    for path in reports:
-        items = ET.parse(path).getroot().find("items")
-        if items is None:
-            raise AssertionError(f"{path} has no items section")
-        found += [item.findtext("category", "").strip("'") for item in items.findall("item")]
-    return found
-
-
 def _run_placement(folder, rings):
     folder.mkdir()
     gds = folder / "rings.gds"
     report = draw(folder, rings, gds=gds)
     refused = [r["refused"] for r in report["rings"] if "refused" in r]
     assert not refused, refused
-    env = kit_env(TMPDIR=tempfile.mkdtemp(dir=folder))
-    deck = os.path.join(env["KLAYOUT_PATH"], "tech", "drc", "run_drc.py")
-    run_dir = folder / "drc"
-    proc = subprocess.run(["python3", deck, f"--path={gds}", f"--run_dir={run_dir}", "--topcell=TOP",
-                           "--no_density"], cwd=folder, env=env, capture_output=True, text=True, timeout=900)
-    return proc.returncode, drc_categories(run_dir), proc.stdout[-2000:] + proc.stderr[-2000:]
+    return kit_drc(gds, folder / "drc", "TOP", "--no_density")
 
 
 @pytest.fixture(scope="module")
