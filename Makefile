@@ -1,6 +1,7 @@
 # necmix: layout primitives for IHP SG13G2 and the quadrature mixer built from them.
 #   make mixer   build every netlist and layout, then sign off what exists (the main job)
 #   make test    the project's tests, then the whole sign-off
+#   make sizing  the sizing study of the core, written to doc/sizing.md (outside CI)
 # Every step runs with the SG13G2 kit, whatever the machine's default kit is.
 
 ifeq ($(strip $(PDK_ROOT)),)
@@ -18,7 +19,7 @@ VENV := .venv
 KLAYOUT := klayout -zz
 CELLS := $(shell $(PYTHON) -m necmix.testcells --list)
 
-.PHONY: mixer test netlists layouts signoff venv check-env clean
+.PHONY: mixer test netlists layouts signoff sizing venv check-env clean
 
 mixer: signoff
 
@@ -60,6 +61,15 @@ signoff: layouts
 	 cat build/signoff-primitives.txt; echo; cat build/signoff-qmixer.txt; \
 	 echo "signoff exit codes: primitives $$r1, qmixer $$r2"; \
 	 test $$r1 -eq 0 && test $$r2 -eq 0
+
+# SIZING
+# device curves, the pair's and quad's "rc" netlists for the layout loss, then the study
+SIZING_JOBS ?= 2
+sizing: venv check-env build/gds/diffpair.gds build/gds/quad.gds
+	$(VENV)/bin/python -m necmix.sizing.curves --out build/sizing -j $(SIZING_JOBS)
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp signoff extract signoff/primitives.toml diffpair quad; \
+	 status=$$?; rm -rf "$$tmp"; exit $$status
+	$(VENV)/bin/python -m necmix.sizing.size all --out build/sizing --jobs $(SIZING_JOBS)
 
 test: venv check-env
 	$(VENV)/bin/pytest -q tests
