@@ -121,7 +121,6 @@ def test_drive_file_unreadable(tmp_path, text):
         size.read_drive(path)
 
 
-@pytest.mark.xfail(strict=True, reason="read_drive takes any ibias_ua, so a drive with no bias current reads")
 @pytest.mark.parametrize("ibias", ["nan", "-77.5", "0"])
 def test_drive_file_without_bias_current(tmp_path, ibias):
     path = tmp_path / "drive.toml"
@@ -469,9 +468,7 @@ def test_oxide_picks_the_worst_device(tmp_path, b_peak, g_dip, worst, where):
 
 @pytest.mark.parametrize("ohm, w_um", [
     (850.0, 2.0),
-    pytest.param(10e3, 0.5, marks=pytest.mark.xfail(
-        strict=True, reason="rppd_length_um takes 6 nm of extra width where the kit's rppd adds 12 nm, "
-                            "1.2 % low at w 0.5 um")),
+    (10e3, 0.5),
 ])
 def test_rppd_length_against_ngspice(tmp_path, ohm, w_um):
     length = size.rppd_length_um(ohm, w_um)
@@ -703,8 +700,6 @@ def test_loss_core_without_extraction(tmp_path):
         size.loss_core(LOSS_DESIGN, "c", cells_dir=cells, extracted_dir=cells)
 
 
-@pytest.mark.xfail(strict=True, reason="loss_core compares the cell's sizes as floats after a unit "
-                                       "scaling, so 240 um or 0.2 um read back a rounding off")
 @pytest.mark.parametrize("w_um, l_um", [(240.0, 0.13), (64.0, 0.2)])
 def test_loss_core_takes_a_matching_pair(tmp_path, w_um, l_um):
     cells = fake_cells(tmp_path / "cells", (f"{w_um:g}u", f"{l_um:g}u", int(w_um / 2)))

@@ -12,6 +12,7 @@ On a fresh machine with the tools below, from a clone:
 
     make mixer    # the main job: write every netlist, draw every layout, sign off what exists
     make test     # the project's tests (pytest in .venv), then the whole sign-off
+    make sizing   # the sizing study of the core, written to doc/sizing.md (not part of CI)
 
 The Makefile sets up the environment, so nothing else needs setting. It sets
 `PDK=ihp-sg13g2` (the machine's default kit may be another) and `KLAYOUT_PATH` to the kit's
@@ -45,6 +46,9 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/netlist.py` | reads SPICE subcircuits: instance -> model, w, l, ng |
 | `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` |
 | `necmix/build.py` | `klayout -zz -r necmix/build.py -rd cell=NAME -rd out=PATH` |
+| `necmix/sizing/` | the gain theory in sympy (`theory.py`), the kit's device curves (`curves.py`) and the sizing script (`size.py`) |
+| `necmix/measure/phasor.py` and its neighbours | post processing of the conv and twotone benches: phasors, image rejection, IIP3, core current |
+| `xschem/drive.toml` | the core's declared LO, RF and bias drive, written by `make sizing` |
 | `necmix/checks/capacity.py` | each port's current capacity along its path in a drawn cell, against the process specification's table |
 | `necmix/measure/network.py` | resistances and couplings of an extracted netlist, by nodal solve |
 | `cells/sizes.toml` | the primitive test cells: primitive, size, placement pattern, port currents |
@@ -60,7 +64,12 @@ Built files go to `build/` and are never committed.
 The interdigitated pair and the commutating quad are drawn at the core's first-cut size and
 one smaller size, and the core-size pair and quad once more side by side, sharing a ring side.
 Each primitive carries its ports' declared currents within the process specification's limits.
-All five cells are clean in the kit's DRC and in LVS, and extracted with wiring resistance. The
-mirror, load, capacitor and guard-ring test cells, the core block, its reference design and
-their benches are not built yet, and each stands in `signoff/pending` with its reason. Figures
-and the runs that made them are in `doc/primitives.md`.
+All five cells are clean in the kit's DRC and in LVS, and extracted with wiring resistance.
+Figures and the runs that made them are in `doc/primitives.md`.
+
+`make sizing` proposes the core from the kit's device curves and checks the proposal in
+simulation at tt, ss and ff (`doc/sizing.md`). The core is a pseudo-differential pair, because a
+tail mirror cannot stay in saturation under the pin and oxide rules at 1.2 V.
+
+The mirror, load, capacitor and guard-ring test cells, the core block, its reference design and
+their benches are not built yet, and each stands in `signoff/pending` with its reason.
