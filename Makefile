@@ -11,7 +11,8 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 # the kit's ngspice start-up file (PSP103 models through OSDI), copied beside each own deck
 export NECMIX_SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
-# ngspice runs one thread each; signoff runs independent simulations one per core
+# ngspice ignores OMP_NUM_THREADS and starts two threads unless its start-up file says
+# 'set num_threads=1', which every run folder's copy does (necmix/ngspice.py, [spice] init)
 export OMP_NUM_THREADS := 1
 
 PYTHON ?= python3

@@ -1,7 +1,6 @@
 import glob
 import json
 import os
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -11,6 +10,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from necmix.ngspice import write_spiceinit  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
@@ -61,9 +61,7 @@ def ngspice(deck_text, tmp_path, name="deck.spice"):
     """Run a deck in batch ngspice, one thread, with the kit's .spiceinit beside it; returns stdout."""
     run = tmp_path / name.replace(".spice", "")
     run.mkdir()
-    spiceinit = os.environ.get("NECMIX_SPICEINIT") or os.path.join(
-        os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")  # as the Makefile sets it
-    shutil.copy(spiceinit, run)
+    write_spiceinit(run)
     (run / name).write_text(deck_text)
     proc = subprocess.run(["ngspice", "-b", name], cwd=run, env=kit_env(), capture_output=True,
                           text=True, timeout=300)

@@ -1,5 +1,3 @@
-"""First-order conversion gain of the core and the reference design, exact and against a sampled model."""
-
 import math
 
 import numpy

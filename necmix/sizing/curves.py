@@ -7,6 +7,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from necmix.ngspice import SpiceinitError, write_spiceinit
+
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORNERS = ("mos_tt", "mos_ss", "mos_ff")
@@ -85,16 +87,11 @@ def deck(device, corner):
 
 # RUNS
 
-def spiceinit():
-    path = os.environ.get("NECMIX_SPICEINIT")
-    if not path:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise CurvesError("neither NECMIX_SPICEINIT nor PDK_ROOT is set: no .spiceinit for ngspice")
-        path = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(path):
-        raise CurvesError(f"no .spiceinit at {path}")
-    return path
+def spiceinit(run_dir):
+    try:
+        return write_spiceinit(run_dir)
+    except SpiceinitError as e:
+        raise CurvesError(str(e)) from e
 
 
 def run_sweep(device, corner, out_dir):
@@ -103,7 +100,7 @@ def run_sweep(device, corner, out_dir):
     run = os.path.join(out_dir, "runs", f"{device}_{corner}")
     shutil.rmtree(run, ignore_errors=True)
     os.makedirs(run)
-    shutil.copy(spiceinit(), run)
+    spiceinit(run)
     with open(os.path.join(run, "deck.spice"), "w") as fh:
         fh.write(text)
 

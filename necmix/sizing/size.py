@@ -14,6 +14,7 @@ import numpy as np
 from necmix.measure.conv import conv_figures
 from necmix.measure.phasor import WaveformError, read_waveforms
 from necmix.measure.twotone import twotone_figures
+from necmix.ngspice import SpiceinitError, write_spiceinit
 from necmix.sizing import curves as device_curves
 from necmix.sizing.theory import gain_coefficient, predicted_gain_db
 
@@ -371,15 +372,14 @@ def _vdss_devices(core):
     return out
 
 
-def spiceinit():
-    return device_curves.spiceinit()
-
-
 def simulate(text, run_dir):
     """Run one deck in its own folder, one thread; returns the folder."""
     shutil.rmtree(run_dir, ignore_errors=True)
     os.makedirs(run_dir)
-    shutil.copy(spiceinit(), run_dir)
+    try:
+        write_spiceinit(run_dir)
+    except SpiceinitError as e:
+        raise SizingError(str(e)) from e
     with open(os.path.join(run_dir, "deck.spice"), "w") as fh:
         fh.write(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

@@ -43,6 +43,7 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/wiring.py` | wires, vias, pins and labels on metal |
 | `necmix/patterns.py` | placement patterns as strings ('ABBABAAB') |
 | `necmix/primitives/` | one function a primitive: `diffpair`, `quad` (and their shared `row`), `guardring` |
+| `necmix/ngspice.py` | the kit's ngspice start-up file in each run folder, held to one thread |
 | `necmix/netlist.py` | reads SPICE subcircuits: instance -> model, w, l, ng |
 | `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` |
 | `necmix/build.py` | `klayout -zz -r necmix/build.py -rd cell=NAME -rd out=PATH` |
