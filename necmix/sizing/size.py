@@ -951,6 +951,8 @@ def report(study, run, seconds):
     out.append(_table(("vdd (V)", "LO low (V)", "LO high (V)", "RF low (V)", "RF high (V)"),
                       [(f"{r['vdd']:g}", _f(r["lo_low"], 3), _f(r["lo_high"], 3), _f(r["rf_low"], 3),
                         _f(r["rf_high"], 3)) for r in study["drive_pins"]]))
+    out += ["", "Every LO and RF pin stays within 0 to vdd at each supply. The script refuses a drive that does "
+            "not, before it simulates anything."]
 
     bleed_ua = d.bleed_units * d.drive.ibias_ua
     out += ["", "## Proposal", ""]
@@ -990,7 +992,8 @@ def report(study, run, seconds):
             "conv and twotone under the conditions of the block's benches, at 1.2 V. The predicted gain is "
             "(sqrt 2/pi) gm R_L with the pair's gm and gate capacitance from an op run at the corner, less "
             "the RF coupling divider and the IF pole. The rest of the gap is the sine LO's soft "
-            "commutation, which the first-order theory leaves out.", ""]
+            "commutation, which the first-order theory leaves out. The pair device's current is from the "
+            "same op run, with the LO pins at their common mode.", ""]
     body = []
     for c in CORNERS:
         f = res[(c, VDD)]
