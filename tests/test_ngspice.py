@@ -105,3 +105,23 @@ def test_one_thread_with_the_line_and_two_without(tmp_path):
     (plain / "deck.spice").write_text(THREAD_DECK)
     assert kit_env()["OMP_NUM_THREADS"] == "1"
     assert _most_threads(plain) == 2
+
+
+# RUNS
+
+def test_run_writes_its_log(tmp_path):
+    output = runs.run(THREAD_DECK, str(tmp_path / "run"), 300)
+    assert "threads = 1" in output
+    assert (tmp_path / "run" / "ngspice.log").read_text() == output
+
+
+def test_failed_run_is_an_error(tmp_path):
+    deck = THREAD_DECK.replace("mos_tt", "mos_nokit")
+    with pytest.raises(runs.NgspiceError, match="exited"):
+        runs.run(deck, str(tmp_path / "run"), 300)
+
+
+def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(runs.NgspiceError, match="not on the PATH"):
+        runs.run(THREAD_DECK, str(tmp_path / "run"), 300)

@@ -2,12 +2,10 @@ import argparse
 import bisect
 import math
 import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from necmix.ngspice import SpiceinitError, write_spiceinit
+from necmix import ngspice
 
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -87,36 +85,13 @@ def deck(device, corner):
 
 # RUNS
 
-def spiceinit(run_dir):
-    try:
-        return write_spiceinit(run_dir)
-    except SpiceinitError as e:
-        raise CurvesError(str(e)) from e
-
-
 def run_sweep(device, corner, out_dir):
     """Simulate one (device, corner) in its own run folder; returns its table rows."""
-    text = deck(device, corner)
     run = os.path.join(out_dir, "runs", f"{device}_{corner}")
-    shutil.rmtree(run, ignore_errors=True)
-    os.makedirs(run)
-    spiceinit(run)
-    with open(os.path.join(run, "deck.spice"), "w") as fh:
-        fh.write(text)
-
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, env=env, capture_output=True,
-                              text=True, timeout=RUN_TIMEOUT_S)
-    except FileNotFoundError as e:
-        raise CurvesError("ngspice is not on the PATH") from e
-    except subprocess.TimeoutExpired as e:
-        raise CurvesError(f"{device} {corner}: ngspice ran past {RUN_TIMEOUT_S} s in {run}") from e
-    with open(os.path.join(run, "ngspice.log"), "w") as fh:
-        fh.write(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        tail = (proc.stdout + proc.stderr).strip().splitlines()[-5:]
-        raise CurvesError(f"{device} {corner}: ngspice exited {proc.returncode} in {run}: " + " | ".join(tail))
+        ngspice.run(deck(device, corner), run, RUN_TIMEOUT_S)
+    except ngspice.NgspiceError as e:
+        raise CurvesError(f"{device} {corner}: {e}") from e
     return rows_of(read_wrdata(os.path.join(run, "sweep.txt"), vector_names(device)), device, corner)
 
 

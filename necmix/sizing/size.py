@@ -2,7 +2,6 @@ import argparse
 import datetime
 import math
 import os
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -14,7 +13,7 @@ import numpy as np
 from necmix.measure.conv import conv_figures
 from necmix.measure.phasor import WaveformError, read_waveforms
 from necmix.measure.twotone import twotone_figures
-from necmix.ngspice import SpiceinitError, write_spiceinit
+from necmix import ngspice
 from necmix.sizing import curves as device_curves
 from necmix.sizing.theory import gain_coefficient, predicted_gain_db
 
@@ -374,27 +373,14 @@ def _vdss_devices(core):
 
 def simulate(text, run_dir):
     """Run one deck in its own folder, one thread; returns the folder."""
-    shutil.rmtree(run_dir, ignore_errors=True)
-    os.makedirs(run_dir)
     try:
-        write_spiceinit(run_dir)
-    except SpiceinitError as e:
+        output = ngspice.run(text, run_dir, RUN_TIMEOUT_S)
+    except ngspice.NgspiceError as e:
         raise SizingError(str(e)) from e
-    with open(os.path.join(run_dir, "deck.spice"), "w") as fh:
-        fh.write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run_dir, env=env, capture_output=True,
-                              text=True, timeout=RUN_TIMEOUT_S)
-    except FileNotFoundError as e:
-        raise SizingError("ngspice is not on the PATH") from e
-    except subprocess.TimeoutExpired as e:
-        raise SizingError(f"ngspice ran past its guard in {run_dir}") from e
-    with open(os.path.join(run_dir, "ngspice.log"), "w") as fh:
-        fh.write(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or "error" in proc.stdout.lower() and "no error" not in proc.stdout.lower():
-        tail = (proc.stdout + proc.stderr).strip().splitlines()[-5:]
-        raise SizingError(f"ngspice failed in {run_dir}: " + " | ".join(tail))
+    # a failed measure or a missing vector prints an error and still exits 0
+    if "error" in output.lower() and "no error" not in output.lower():
+        tail = output.strip().splitlines()[-5:]
+        raise SizingError(f"ngspice printed an error in {run_dir}: " + " | ".join(tail))
     return run_dir
 
 
