@@ -25,9 +25,12 @@ only time or touches a stretch row.
      - The block may AC-couple its LO and RF inputs and bias the gates inside, because the rule
        is on the pins. Sizing works under the benches' own conditions at every corner and
        checks the whole headroom chain at the LO crossover at ss before anything is drawn.
-     - Not built yet. size.py's tests refuse a declared LO outside 0 to vdd and report a
-       headroom chain that fails at ss. The sizing report (doc/sizing.md) shows the chain at
-       every corner. Both come with "Sizing study", parts 3, 6 and 7.
+     - tests/test_size.py refuses a declared LO one step past either rail at each of 1.08, 1.2
+       and 1.32 V (test_drive_one_step_past_a_rail_is_refused) and reports a chain that fails
+       at ss (test_pair_margin_at_ss, test_tail_at_ss_every_supply). doc/sizing.md shows the
+       chain at every corner and supply from the sizing run of 2026-12-24 02:24 UTC at commit
+       114e9ee. A tail mirror stayed in triode in every design that kept the pins legal, so
+       the core became pseudo-differential (S1 below).
    * - DR-2 core_current counted the bias reference twice, and its sign was open
      - The reference source hung from the one vdd source and the figure added I(ibias) to
        I(vdd) again, so a true 3.0 mA read 3.2 mA and failed. ngspice gives a negative I(vdd)
@@ -159,16 +162,20 @@ only time or touches a stretch row.
      - The pair keeps 100 mV above its Vdsat at ss, size.py sizes for 8 dB plus the measured
        loss plus 1 dB, and the via arrays follow the kit's current table (necmix
        architecture, "qmixer, the core block", layout loss).
-     - Not built yet. size.py's report with the measured loss and its run comes with "Sizing
-       study", parts 4 and 6. The block's own loss on the schematic and on the "rc" netlist
-       comes with "The core laid out whole", part 6.
+     - doc/sizing.md (sizing run of 2026-12-24 02:24 UTC at commit 114e9ee): the pair and
+       quad test cells lose 0.63 dB at tt and 0.66 dB at ss to their wiring, so the proposal
+       is sized for 9.66 dB at every corner and reaches 10.09 dB at its least. The pair keeps 181 mV over its Vdsat at ss and 1.2 V.
+       tests/test_size.py holds the prediction within 2 dB of a simulation at tt
+       (test_predicted_against_simulated_gain). The block's own loss on the schematic and on
+       the "rc" netlist comes with "The core laid out whole", part 6.
    * - R4-3 Crossings at 1.08 V drive the LO above the rail
      - A fixed 0.7 +- 0.5 V LO peaks at 1.20 V on a 1.08 V supply.
      - high
      - LO and RF levels are declared as fractions of vdd and written as {vdd} expressions
        (necmix architecture, "Conditions shared by every block bench").
-     - Not built yet. size.py checks the pin rule at 1.08, 1.2 and 1.32 V ("Sizing study",
-       parts 3 and 7). The datasheet's LO levels at each crossing come with the crossing runs,
+     - size.py refuses a drive whose LO or RF pins leave 0 to vdd at 1.08, 1.2 or 1.32 V
+       (tests/test_size.py, the test_drive tests), and doc/sizing.md prints the pin levels at
+       each supply. The datasheet's LO levels at each crossing come with the crossing runs,
        which no open issue brings.
    * - R4-4 Passive crossings cannot run as written
      - ``signoff sim --corner`` takes only corners of the configuration. At res_bcs the rload
@@ -284,6 +291,34 @@ only time or touches a stretch row.
      - Every KLayout run of the Makefile and the tests gets its own TMPDIR, and so does each
        signoff run of ``make signoff``.
      - tests/test_concurrent_builds.py starts eight builds at once and sees all eight draw.
+
+   * - S1 A tail mirror cannot stay in saturation under the pin and oxide rules
+     - With the LO pins within 0 to vdd and the switch gates at most vdd (so the gate oxide stays
+       under 1.32 V on a 1.32 V supply), the LO crossover sits near 1.04 V. The switches take
+       about 0.6 V of it, so the pair and the tail share about 0.4 V. In the sizing study's
+       three tail designs the tail was 24 to 100 mV short of its Vdsat at every corner. Without
+       bleeding the gain was 5.6 to 6.0 dB against the 8 dB row.
+     - high
+     - The core is a pseudo-differential pair with its sources on vss. Its RF inputs are
+       AC-coupled and biased from the mirror's diode, so the reference current still sets the
+       pair's current and the pair is the mirror's output. PMOS bleeding sources keep the
+       switches' drain-source voltage at ff. Later parts draw this topology: the core's
+       schematic, the mirror at the pair's 1:16 and the block recipe.
+     - doc/sizing.md, Alternatives (sizing run of 2026-12-24 02:24 UTC at commit 114e9ee).
+       tests/test_size.py checks the proposal's netlist (kit devices only, no m=, no ideal
+       source) and its sizes against the test cells.
+   * - N1 ngspice ran two threads a run whatever OMP_NUM_THREADS said
+     - ngspice 45 starts two OpenMP threads for device evaluation unless its start-up file sets
+       num_threads. Two conv-length runs of the first proposal side by side on two cores
+       (taskset -c 0,1) each ran past 150 s. One alone took 7 to 16 s, and the same two held
+       to one thread took 9 s each.
+     - high
+     - Every run folder's copy of the kit's .spiceinit ends with ``set num_threads=1``
+       (necmix/ngspice.py), and both signoff configurations pass the same line in [spice]
+       init.
+     - tests/test_ngspice.py counts the threads of a running ngspice (one with the line, two
+       without, with OMP_NUM_THREADS=1 in both) and checks that the test decks, the sizing
+       runs and both signoff configurations carry the line.
 
 DR-3 times
 ----------
