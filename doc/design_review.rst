@@ -164,7 +164,8 @@ only time or touches a stretch row.
        architecture, "qmixer, the core block", layout loss).
      - doc/sizing.md (sizing run of 2026-12-24 02:24 UTC at commit 114e9ee): the pair and
        quad test cells lose 0.63 dB at tt and 0.66 dB at ss to their wiring, so the proposal
-       is sized for 9.66 dB at every corner and reaches 10.09 dB at its least. The pair keeps 181 mV over its Vdsat at ss and 1.2 V.
+       is sized for 9.66 dB at every corner and reaches 10.09 dB at its least. The pair keeps
+       181 mV over its Vdsat at ss and 1.2 V.
        tests/test_size.py holds the prediction within 2 dB of a simulation at tt
        (test_predicted_against_simulated_gain). The block's own loss on the schematic and on
        the "rc" netlist comes with "The core laid out whole", part 6.
