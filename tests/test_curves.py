@@ -201,10 +201,10 @@ def test_short_output_is_an_error(sweeps, tmp_path):
 
     cut = tmp_path / "cut.txt"
     cut.write_text("\n".join(lines[:-1] + [" ".join(lines[-1].split()[:-1])]) + "\n")
-    with pytest.raises(CurvesError, match="values under"):
+    with pytest.raises(CurvesError, match="fields for"):
         curves.read_wrdata(cut, names)
 
-    with pytest.raises(CurvesError, match="lacks"):
+    with pytest.raises(CurvesError, match="no column"):
         curves.read_wrdata(source, names + ["@n.xm9.nsg13_lv_nmos[ids]"])
     with pytest.raises(CurvesError, match="cannot read"):
         curves.read_wrdata(tmp_path / "none.txt", names)
@@ -323,3 +323,12 @@ def test_command_line_fails_with_its_reason(tmp_path):
                           cwd=ROOT, env=kit_env(), capture_output=True, text=True, timeout=300)
     assert proc.returncode == 1
     assert "one or more jobs" in proc.stderr
+
+
+def test_sweep_output_needs_its_scale(sweeps, tmp_path):
+    source = sweeps / "runs" / "sg13_lv_nmos_mos_tt" / "sweep.txt"
+    lines = source.read_text().splitlines()
+    renamed = tmp_path / "renamed.txt"
+    renamed.write_text("\n".join([lines[0].replace("v-sweep", "time", 1)] + lines[1:]) + "\n")
+    with pytest.raises(CurvesError, match="starting with v-sweep"):
+        curves.read_wrdata(renamed, curves.vector_names("sg13_lv_nmos"))

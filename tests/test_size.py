@@ -130,12 +130,7 @@ def test_drive_file_without_bias_current(tmp_path, ibias):
 
 
 def test_committed_drive_reads():
-    path = os.path.join(ROOT, "xschem", "drive.toml")
-    tracked = subprocess.run(["git", "ls-files", "--error-unmatch", "xschem/drive.toml"], cwd=ROOT,
-                             capture_output=True, text=True).returncode == 0
-    if not tracked and not os.path.exists(path):
-        pytest.skip("xschem/drive.toml is not committed yet (make sizing writes it)")
-    drive = size.read_drive(path)
+    drive = size.read_drive(os.path.join(ROOT, "xschem", "drive.toml"))
     assert len(drive.pins()) == 3
 
 

@@ -13,9 +13,10 @@ class WaveformError(ValueError):
 
 # READING
 
-def read_waveforms(path, names):
+def read_waveforms(path, names, scale="time"):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by their header names,
-    matched without regard to case; returns (time, {name: values})."""
+    matched without regard to case; returns (scale, {name: values}). scale names the first
+    column (a DC sweep's is v-sweep); it must rise from row to row."""
     path = str(path)
     try:
         with open(path) as fh:
@@ -28,8 +29,8 @@ def read_waveforms(path, names):
         raise WaveformError(f"{path} is empty")
     count, line = numbered[0]
     header = [word.lower() for word in line.split()]
-    if header[0] != "time":
-        raise WaveformError(f"{path} line {count}: no header of vector names starting with time "
+    if header[0] != scale.lower():
+        raise WaveformError(f"{path} line {count}: no header of vector names starting with {scale} "
                             f"(wr_singlescale and wr_vecnames): '{line.strip()}'")
     if len(set(header)) != len(header):
         raise WaveformError(f"{path} line {count}: a name appears twice in the header")
@@ -60,7 +61,7 @@ def read_waveforms(path, names):
     steps = numpy.diff(t)
     if not numpy.all(steps > 0):
         k = int(numpy.argmax(steps <= 0)) + 1
-        raise WaveformError(f"{path} line {numbered[k + 1][0]}: time does not increase "
+        raise WaveformError(f"{path} line {numbered[k + 1][0]}: {scale} does not increase "
                             f"({t[k - 1]:.9g} then {t[k]:.9g})")
     return t, {name: data[:, k].copy() for name, k in zip(names, columns)}
 

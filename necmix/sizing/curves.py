@@ -6,6 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from necmix import ngspice
+from necmix.measure.phasor import WaveformError, read_waveforms
 
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -96,37 +97,18 @@ def run_sweep(device, corner, out_dir):
 
 
 def read_wrdata(path, names):
-    """Columns of a wrdata file (single scale, vector names), by name; the sweep is under 'scale'."""
+    """Columns of a sweep's wrdata file by name; the swept Vgs is under 'scale'."""
     try:
-        with open(path) as fh:
-            lines = [line.split() for line in fh if line.strip()]
-    except OSError as e:
-        raise CurvesError(f"cannot read the sweep output {path}: {e.strerror}") from e
-    if not lines:
-        raise CurvesError(f"{path} is empty")
-    header, body = lines[0], lines[1:]
-    missing = [n for n in names if n not in header]
-    if missing:
-        raise CurvesError(f"{path} lacks {', '.join(missing[:3])}")
-    if len(body) != VGS_POINTS:
-        raise CurvesError(f"{path} holds {len(body)} points, not {VGS_POINTS}")
-
-    columns = {name: [] for name in header}
-    for count, words in enumerate(body, 2):
-        if len(words) != len(header):
-            raise CurvesError(f"{path} line {count}: {len(words)} values under {len(header)} names")
-        for name, word in zip(header, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise CurvesError(f"{path} line {count}: {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise CurvesError(f"{path} line {count}: {word} under {name}")
-            columns[name].append(value)
-    columns["scale"] = columns[header[0]]
-    for i, vgs in enumerate(columns["scale"]):
-        if abs(vgs - i * VGS_STEP) > SAME:
-            raise CurvesError(f"{path}: point {i} is at {vgs} V, off the {VGS_STEP * 1000:g} mV grid from 0")
+        vgs, waves = read_waveforms(path, names, scale="v-sweep")
+    except WaveformError as e:
+        raise CurvesError(str(e)) from e
+    if len(vgs) != VGS_POINTS:
+        raise CurvesError(f"{path} holds {len(vgs)} points, not {VGS_POINTS}")
+    for i, value in enumerate(vgs):
+        if abs(value - i * VGS_STEP) > SAME:
+            raise CurvesError(f"{path}: point {i} is at {value} V, off the {VGS_STEP * 1000:g} mV grid from 0")
+    columns = {name: [float(x) for x in waves[name]] for name in names}
+    columns["scale"] = [float(x) for x in vgs]
     return columns
 
 

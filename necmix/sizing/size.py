@@ -13,6 +13,7 @@ import numpy as np
 from necmix.measure.conv import conv_figures
 from necmix.measure.phasor import WaveformError, read_waveforms
 from necmix.measure.twotone import twotone_figures
+from necmix.netlist import NetlistError, read as read_netlist
 from necmix import ngspice
 from necmix.sizing import curves as device_curves
 from necmix.sizing.theory import gain_coefficient, predicted_gain_db
@@ -195,6 +196,14 @@ class Design:
         return self
 
 
+def rppd_ohm(l_um, w_um):
+    return RPPD_SHEET * l_um / (w_um + RPPD_DW_UM) + 2 * RPPD_HEAD / (w_um * 1e-6)
+
+
+def cmim_pf(side_um):
+    return (CMIM_AREA * side_um ** 2 + CMIM_EDGE * 4 * side_um) * 1e12
+
+
 def rppd_length_um(r_ohm, w_um):
     """Body length of a straight rppd (b=0) of resistance r_ohm: sheet plus two heads."""
     body = r_ohm - 2 * RPPD_HEAD / (w_um * 1e-6)
@@ -291,13 +300,21 @@ def gate_node(design, side):
 
 
 def devices(text):
-    """(name, d, g, s, b) of every MOS instance in a netlist."""
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 6 and words[0].startswith("xm") and words[5].startswith("sg13_lv_"):
-            found.append(tuple(words[:5]))
-    return found
+    """(name, d, g, s, b) of every MOS instance of the qmixer subcircuit."""
+    try:
+        instances = read_netlist(text)["qmixer"]["instances"]
+    except (NetlistError, KeyError) as e:
+        raise SizingError(f"cannot read the proposal's netlist: {e}") from e
+    return [(name, *inst["nodes"]) for name, inst in instances.items()
+            if inst["model"] in ("sg13_lv_nmos", "sg13_lv_pmos")]
+
+
+def probes(core):
+    """Node vectors of every MOS terminal but vss, and the vdss vectors the chain reads."""
+    nodes = sorted({n for dev in devices(core) for n in dev[1:]} - {"vss"})
+    voltages = [f"v({n})" if n in PINS else f"v(xdut.{n})" for n in nodes]
+    vdss = [f"@n.xdut.{dev}.n{model}[vdss]" for dev, model in _vdss_devices(core)]
+    return voltages, vdss
 
 
 # BENCHES
@@ -340,17 +357,15 @@ def bench(design, corner, kind, vdd=VDD, core=None):
         lines.append(f"cl_{out[3:]} {out} 0 {IF_LOAD_PF}p")
 
     # inner nodes and the pair's vdss for the headroom chain and the oxide check
-    nodes = sorted({n for dev in devices(core) for n in dev[1:]} - {"vss"})
-    probes = [f"v(xdut.{n})" if n not in PINS else f"v({n})" for n in nodes]
-    vdss = [f"@n.xdut.{dev}.n{model}[vdss]" for dev, model in _vdss_devices(core)]
+    voltages, vdss = probes(core)
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=9",
-              f"save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd) {' '.join(probes)} {' '.join(vdss)}",
+              f"save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd) {' '.join(voltages + vdss)}",
               f"tran {STEP} {stop_ns:g}n 0 {STEP}",
               f"wrdata {kind}.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd)",
-              f"wrdata nodes.dat {' '.join(probes + vdss)}",
+              f"wrdata nodes.dat {' '.join(voltages + vdss)}",
               "quit",
               ".endc",
               ".end"]
@@ -396,11 +411,8 @@ def crossover_times(t0, t1):
 
 def chain(run_dir, design, vdd, window_ns=CONV_WINDOW_NS):
     """The headroom chain at the LO crossover, averaged over the window's crossovers."""
-    core = netlist(design)
-    nodes = sorted({n for dev in devices(core) for n in dev[1:]} - {"vss"})
-    probes = [f"v(xdut.{n})" if n not in PINS else f"v({n})" for n in nodes]
-    vdss = [f"@n.xdut.{dev}.n{model}[vdss]" for dev, model in _vdss_devices(core)]
-    t, waves = read_waveforms(os.path.join(run_dir, "nodes.dat"), probes + vdss)
+    voltages, vdss = probes(netlist(design))
+    t, waves = read_waveforms(os.path.join(run_dir, "nodes.dat"), voltages + vdss)
     t1 = t[-1]
     t0 = t1 - window_ns * 1e-9
     if t0 < SETTLING_NS * 1e-9 * 0.999:
@@ -441,9 +453,8 @@ def oxide(run_dir, design):
     """The largest |Vgs|, |Vgd|, |Vgb| or |Vds| of any device at any instant: (volts, where)."""
     core = netlist(design)
     devs = devices(core)
-    nodes = sorted({n for dev in devs for n in dev[1:]} - {"vss"})
-    probes = [f"v(xdut.{n})" if n not in PINS else f"v({n})" for n in nodes]
-    t, waves = read_waveforms(os.path.join(run_dir, "nodes.dat"), probes)
+    voltages, _ = probes(core)
+    t, waves = read_waveforms(os.path.join(run_dir, "nodes.dat"), voltages)
 
     def wave(node):
         if node == "vss":
@@ -599,12 +610,12 @@ def propose(tables, drive_lo=(0.6, 0.375), loss_db=0.0, limits=None):
     design = Design("proposal", Drive(lo_cm, lo_amplitude, 0.5, i_ref), pair_w_um=w_pair,
                     pair_fingers=pair_fingers, switch_w_um=w_switch,
                     switch_fingers=int(round(w_switch / FINGER_UM)), r_load_ohm=r_load)
-    design = _size_passives(design, tables, notes)
+    design = _size_passives(design, notes)
     design = _size_bleed(design, tables, notes)
     return replace(design, notes=tuple(notes))
 
 
-def _size_passives(design, tables, notes):
+def _size_passives(design, notes):
     # IF pole with the next stage's 0.5 pF
     c_total = 1 / (2 * math.pi * design.r_load_ohm * IF_POLE_HZ) * 1e12
     c_if = max(0.1, round(c_total - IF_LOAD_PF, 2))
@@ -637,7 +648,7 @@ def correct(design, tables, measured_min_db, target_db, notes):
     notes = list(notes) + [f"correction: least simulated gain {measured_min_db:.2f} dB against the aim "
                            f"{target_db + GAIN_AIM_DB:.2f} dB: R_L {design.r_load_ohm:g} -> {r_load:g} ohm"]
     new = replace(design, r_load_ohm=r_load)
-    new = _size_passives(new, tables, notes)
+    new = _size_passives(new, notes)
     new = _size_bleed(new, tables, notes)
     return replace(new, notes=tuple(notes))
 
@@ -706,9 +717,8 @@ def _same(a, b):
 
 
 def _device_size(cell_text, cell, instance):
-    from necmix.netlist import NetlistError, read
     try:
-        params = read(cell_text)[cell]["instances"][instance]["params"]
+        params = read_netlist(cell_text)[cell]["instances"][instance]["params"]
         return params["w"] * 1e6, params["l"] * 1e6, int(params["ng"])
     except (NetlistError, KeyError) as e:
         raise SizingError(f"the {cell} test cell has no readable {instance}: {e}") from e
@@ -872,26 +882,19 @@ def _f(value, digits=2):
 
 
 def device_rows(design):
-    """Every device of the proposal: instance, model, size or value."""
+    """Every device of the proposal: instance, nodes, model, parameters, value."""
+    text = netlist(design)
     body = []
-    for line in netlist(design).splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("x"):
-            continue
-        params = " ".join(w for w in words if "=" in w)
-        model = next(w for w in words[1:] if "=" not in w and w in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd",
-                                                                       "cap_cmim"))
-        nodes = " ".join(w for w in words[1:] if "=" not in w and w != model)
+    for name, inst in read_netlist(text)["qmixer"]["instances"].items():
+        line = next(l for l in text.splitlines() if l.startswith(name + " "))
+        params = " ".join(w for w in line.split() if "=" in w)
+        p = inst["params"]
         value = ""
-        if model == "rppd":
-            l_um = float(params.split("l=")[1].split("u")[0])
-            w_um = float(params.split("w=")[1].split("u")[0])
-            ohm = RPPD_SHEET * l_um / (w_um + RPPD_DW_UM) + 2 * RPPD_HEAD / (w_um * 1e-6)
-            value = f"{ohm:.0f} ohm"
-        elif model == "cap_cmim":
-            side = float(params.split("w=")[1].split("u")[0])
-            value = f"{(CMIM_AREA * side ** 2 + CMIM_EDGE * 4 * side) * 1e12:.3f} pF"
-        body.append((f"`{words[0]}`", nodes, model, params, value))
+        if inst["model"] == "rppd":
+            value = f"{rppd_ohm(p['l'] * 1e6, p['w'] * 1e6):.0f} ohm"
+        elif inst["model"] == "cap_cmim":
+            value = f"{cmim_pf(p['w'] * 1e6):.3f} pF"
+        body.append((f"`{name}`", " ".join(inst["nodes"]), inst["model"], params, value))
     return body
 
 
