@@ -12,6 +12,7 @@ import pytest
 
 from conftest import ROOT, figures, kit_env, ngspice
 from necmix.measure.phasor import WaveformError
+from necmix.netlist import read as read_netlist
 from necmix.sizing import curves, size
 from necmix.sizing.size import Design, Drive, DriveError, SizingError
 
@@ -700,3 +701,13 @@ def test_loss_core_takes_a_matching_pair(tmp_path, w_um, l_um):
     cells = fake_cells(tmp_path / "cells", (f"{w_um:g}u", f"{l_um:g}u", int(w_um / 2)))
     design = replace(LOSS_DESIGN, pair_w_um=w_um, pair_l_um=l_um, pair_fingers=int(w_um / 2))
     size.loss_core(design, "schematic", cells_dir=cells, extracted_dir=cells)
+
+
+def test_passive_sizes_on_the_grid():
+    design = Design(name="grid", drive=Drive(0.6, 0.375, 0.5, 77.5), r_load_ohm=851.0, c_if_pf=1.37,
+                    c_rf_pf=0.9, bleed_units=2)
+    for name, inst in read_netlist(size.netlist(design))["qmixer"]["instances"].items():
+        if inst["model"] in ("rppd", "cap_cmim"):
+            for key in ("w", "l"):
+                steps = inst["params"][key] * 1e6 / size.GRID_UM
+                assert abs(steps - round(steps)) < 1e-6, (name, key, inst["params"][key])

@@ -92,6 +92,7 @@ RPPD_HEAD = 35e-6  # ohm m, each end
 RPPD_DW_UM = 0.012  # the subcircuit and the r3_cmc model each widen by 6 nm
 CMIM_AREA = 1.5e-15  # F / um2
 CMIM_EDGE = 40e-18  # F / um
+GRID_UM = 0.005
 
 
 # DRIVE
@@ -218,6 +219,11 @@ def cmim_side_um(c_pf):
     return (-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * c)) / (2 * CMIM_AREA)
 
 
+def on_grid(um):
+    """A drawn length on the kit's 5 nm grid, so that the layout can hold the schematic's size."""
+    return f"{round(um / GRID_UM) * GRID_UM:.3f}u"
+
+
 def _mos(model, w_um, l_um, fingers):
     return f"{model} w={w_um:g}u l={l_um:g}u ng={fingers}"
 
@@ -239,8 +245,8 @@ def netlist(design):
         add(f"xm_gm_p a g_rf_p vss vss {pair}")
         add(f"xm_gm_n b g_rf_n vss vss {pair}")
         for s in ("p", "n"):
-            add(f"xc_rf_{s} rf_{s} g_rf_{s} cap_cmim w={side:.3f}u l={side:.3f}u")
-            add(f"xr_rf_{s} g_rf_{s} ibias vss rppd w=0.5u l={r_len:.3f}u b=0")
+            add(f"xc_rf_{s} rf_{s} g_rf_{s} cap_cmim w={on_grid(side)} l={on_grid(side)}")
+            add(f"xr_rf_{s} g_rf_{s} ibias vss rppd w=0.5u l={on_grid(r_len)} b=0")
         unit_w = design.pair_w_um / design.pair_fingers * design.ref_fingers
         reference = _mos(nmos, unit_w, design.pair_l_um, design.ref_fingers)
         add(f"xm_ref ibias ibias vss vss {reference}")
@@ -267,20 +273,20 @@ def netlist(design):
         side = cmim_side_um(design.c_lo_pf)
         r_len = rppd_length_um(design.r_lo_bias_ohm, 0.5)
         for gate, pin in gates:
-            add(f"xc_{gate} {pin} {gate} cap_cmim w={side:.3f}u l={side:.3f}u")
-            add(f"xr_{gate} {gate} lo_bias vss rppd w=0.5u l={r_len:.3f}u b=0")
+            add(f"xc_{gate} {pin} {gate} cap_cmim w={on_grid(side)} l={on_grid(side)}")
+            add(f"xr_{gate} {gate} lo_bias vss rppd w=0.5u l={on_grid(r_len)} b=0")
         top = rppd_length_um(design.r_divider_ohm * (1 - design.lo_bias), 0.5)
         bottom = rppd_length_um(design.r_divider_ohm * design.lo_bias, 0.5)
-        add(f"xr_div_top vdd lo_bias vss rppd w=0.5u l={top:.3f}u b=0")
-        add(f"xr_div_bot lo_bias vss vss rppd w=0.5u l={bottom:.3f}u b=0")
+        add(f"xr_div_top vdd lo_bias vss rppd w=0.5u l={on_grid(top)} b=0")
+        add(f"xr_div_bot lo_bias vss vss rppd w=0.5u l={on_grid(bottom)} b=0")
         add("xc_div lo_bias vss cap_cmim w=20u l=20u")
 
     # loads
     r_len = rppd_length_um(design.r_load_ohm, LOAD_W_UM)
     side = cmim_side_um(design.c_if_pf)
     for out in ("if_i_p", "if_i_n", "if_q_p", "if_q_n"):
-        add(f"xr_load_{out[3:]} vdd {out} vss rppd w={LOAD_W_UM:g}u l={r_len:.3f}u b=0")
-        add(f"xc_if_{out[3:]} vdd {out} cap_cmim w={side:.3f}u l={side:.3f}u")
+        add(f"xr_load_{out[3:]} vdd {out} vss rppd w={LOAD_W_UM:g}u l={on_grid(r_len)} b=0")
+        add(f"xc_if_{out[3:]} vdd {out} cap_cmim w={on_grid(side)} l={on_grid(side)}")
 
     # bleeding sources
     if design.bleed_units:
