@@ -245,7 +245,7 @@ def netlist(design):
         add(f"xm_gm_p a g_rf_p vss vss {pair}")
         add(f"xm_gm_n b g_rf_n vss vss {pair}")
         for s in ("p", "n"):
-            add(f"xc_rf_{s} rf_{s} g_rf_{s} cap_cmim w={on_grid(side)} l={on_grid(side)}")
+            add(f"xc_rf_{s} g_rf_{s} rf_{s} cap_cmim w={on_grid(side)} l={on_grid(side)}")
             add(f"xr_rf_{s} g_rf_{s} ibias vss rppd w=0.5u l={on_grid(r_len)} b=0")
         unit_w = design.pair_w_um / design.pair_fingers * design.ref_fingers
         reference = _mos(nmos, unit_w, design.pair_l_um, design.ref_fingers)
@@ -273,7 +273,7 @@ def netlist(design):
         side = cmim_side_um(design.c_lo_pf)
         r_len = rppd_length_um(design.r_lo_bias_ohm, 0.5)
         for gate, pin in gates:
-            add(f"xc_{gate} {pin} {gate} cap_cmim w={on_grid(side)} l={on_grid(side)}")
+            add(f"xc_{gate} {gate} {pin} cap_cmim w={on_grid(side)} l={on_grid(side)}")
             add(f"xr_{gate} {gate} lo_bias vss rppd w=0.5u l={on_grid(r_len)} b=0")
         top = rppd_length_um(design.r_divider_ohm * (1 - design.lo_bias), 0.5)
         bottom = rppd_length_um(design.r_divider_ohm * design.lo_bias, 0.5)
@@ -286,7 +286,7 @@ def netlist(design):
     side = cmim_side_um(design.c_if_pf)
     for out in ("if_i_p", "if_i_n", "if_q_p", "if_q_n"):
         add(f"xr_load_{out[3:]} vdd {out} vss rppd w={LOAD_W_UM:g}u l={on_grid(r_len)} b=0")
-        add(f"xc_if_{out[3:]} vdd {out} cap_cmim w={on_grid(side)} l={on_grid(side)}")
+        add(f"xc_if_{out[3:]} {out} vdd cap_cmim w={on_grid(side)} l={on_grid(side)}")
 
     # bleeding sources
     if design.bleed_units:
