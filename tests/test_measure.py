@@ -119,7 +119,7 @@ def test_missing_file_fails(tmp_path):
     proc = _cli("conv", str(tmp_path / "none.dat"))
     assert proc.returncode != 0 and "cannot read" in proc.stderr and not proc.stdout
     proc = _cli("twotone", env=kit_env(SIGNOFF_DIR=str(tmp_path)))
-    assert proc.returncode != 0 and "twotone.dat" in proc.stderr and not proc.stdout
+    assert proc.returncode != 0 and "twotone_0.dat" in proc.stderr and not proc.stdout
     proc = _cli("conv", env=kit_env(SIGNOFF_DIR=None))
     assert proc.returncode != 0 and "SIGNOFF_DIR" in proc.stderr and not proc.stdout
 
@@ -254,7 +254,7 @@ def _conv_deck(q_degrees, eps_db, gain, pulse):
         "set wr_singlescale",
         "set wr_vecnames",
         "tran 10.4p 150n 0 10.4p",
-        "wrdata conv.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd)",
+        "wrdata conv_0.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd)",
         ".endc",
         ".end",
     ]) + "\n"
@@ -265,7 +265,7 @@ def test_conv_through_ngspice(tmp_path, q_degrees, sideband):
     gain, eps_db, pulse = 2.5, 0.1, 0.4e-3
     rc, log = ngspice(_conv_deck(q_degrees, eps_db, gain, pulse), tmp_path)
     assert rc == 0, log
-    path = tmp_path / "deck" / "conv.dat"
+    path = tmp_path / "deck" / "conv_0.dat"
     found = conv_figures(path)
 
     irr = _closed_form_irr_db(eps_db, 2.0)
@@ -343,20 +343,20 @@ def test_twotone_against_a_cubic(tmp_path):
         "set wr_singlescale",
         "set wr_vecnames",
         "tran 10.4p 550n 0 10.4p",
-        "wrdata twotone.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd)",
+        "wrdata twotone_0.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd)",
         ".endc",
         ".end",
     ]) + "\n"
     rc, log = ngspice(deck, tmp_path)
     assert rc == 0, log
-    found = twotone_figures(tmp_path / "deck" / "twotone.dat")
+    found = twotone_figures(tmp_path / "deck" / "twotone_0.dat")
 
     for side, a3 in [("i", a3_i), ("q", a3_q)]:
         intercept = dbm(math.sqrt(4 / 3 * abs(a1 / a3)))
         assert found[f"iip3_{side}_dbm"] == pytest.approx(intercept, abs=0.2), side
         assert found[f"im3_margin_{side}_db"] == pytest.approx(2 * (intercept + 30), abs=0.4), side
 
-    proc = _cli("twotone", str(tmp_path / "deck" / "twotone.dat"))
+    proc = _cli("twotone", str(tmp_path / "deck" / "twotone_0.dat"))
     assert proc.returncode == 0, proc.stderr
     printed = figures(proc.stdout)
     assert list(printed) == ["iip3_i_dbm", "iip3_q_dbm", "im3_margin_i_db", "im3_margin_q_db"]

@@ -34,7 +34,7 @@ def main(argv=None):
     parser.add_argument("--f-if2", type=float, default=12e6, help="IF of the upper tone (Hz)")
     args = parser.parse_args(argv)
     return report("twotone", lambda: twotone_figures(
-        args.file or default_file("twotone.dat"), args.p_in_dbm, args.f_lo, args.f_if1, args.f_if2,
+        args.file or default_file("twotone_0.dat"), args.p_in_dbm, args.f_lo, args.f_if1, args.f_if2,
         args.window_ns, args.settling_ns))
 
 

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from necmix.measure.conv import conv_figures
+from necmix.measure.oxide import largest as largest_device_v
 from necmix.measure.phasor import WaveformError, read_waveforms
 from necmix.measure.twotone import twotone_figures
 from necmix.netlist import NetlistError, read as read_netlist
@@ -458,7 +459,6 @@ def chain(run_dir, design, vdd, window_ns=CONV_WINDOW_NS):
 def oxide(run_dir, design):
     """The largest |Vgs|, |Vgd|, |Vgb| or |Vds| of any device at any instant: (volts, where)."""
     core = netlist(design)
-    devs = devices(core)
     voltages, _ = probes(core)
     t, waves = read_waveforms(os.path.join(run_dir, "nodes.dat"), voltages)
 
@@ -467,14 +467,7 @@ def oxide(run_dir, design):
             return np.zeros_like(t)
         return waves[f"v({node})" if node in PINS else f"v(xdut.{node})"]
 
-    worst, where = 0.0, ""
-    for name, d, g, s, b in devs:
-        vd, vg, vs, vb = wave(d), wave(g), wave(s), wave(b)
-        for label, x in (("gs", vg - vs), ("gd", vg - vd), ("gb", vg - vb), ("ds", vd - vs)):
-            peak = float(np.max(np.abs(x)))
-            if peak > worst:
-                worst, where = peak, f"{name} V{label}"
-    return worst, where
+    return largest_device_v(devices(core), wave)
 
 
 # RUNS OF A DESIGN
