@@ -1057,6 +1057,7 @@ def main(argv=None):
     parser.add_argument("--drive", default=os.path.join(ROOT, "xschem", "drive.toml"))
     args = parser.parse_args(argv)
     start = datetime.datetime.now()
+    label = run_label()  # at the start: the tree may change while the runs go on
     try:
         limits = rows()
         tables = device_curves.load(os.path.join(args.out, "curves.csv"))
@@ -1083,7 +1084,7 @@ def main(argv=None):
         fh.write(netlist(design))
     write_drive(design.drive, args.drive)
     with open(args.doc, "w") as fh:
-        fh.write(report(study, run_label(), seconds))
+        fh.write(report(study, label, seconds))
     failed = [v for v in study["verdicts"] if not v[4]] + [h for h in study["headroom"] if not h[4]]
     for item in failed:
         print(f"sizing: not met: {item}", file=sys.stderr)
