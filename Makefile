@@ -18,6 +18,8 @@ export OMP_NUM_THREADS := 1
 PYTHON ?= python3
 VENV := .venv
 KLAYOUT := klayout -zz
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
+BENCHES := conv twotone
 CELLS := $(shell $(PYTHON) -m necmix.testcells --list)
 
 .PHONY: mixer test netlists layouts signoff sizing venv check-env clean
@@ -26,7 +28,7 @@ mixer: signoff
 
 check-env:
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "kit $(PDK) not found under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
-	@for t in klayout ngspice magic netgen signoff; do \
+	@for t in klayout ngspice magic netgen signoff xschem; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@mkdir -p "$(HOME)/.xschem"   # xschem needs it when HOME is empty
 
@@ -36,7 +38,16 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
+# the core as a subcircuit, then each testbench through xschem and the substitution of its tokens
 netlists: check-env
+	@mkdir -p build/spice build/xschem build/benches
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/spice -N qmixer.spice xschem/qmixer.sch
+	@test -s build/spice/qmixer.spice && ! grep -H 'IS MISSING' build/spice/qmixer.spice   # xschem exits 0 on a missing symbol
+	for b in $(BENCHES); do \
+	  $(XSCHEM) -o build/xschem -N tb_$$b.spice xschem/tb_$$b.sch && \
+	  $(PYTHON) -m necmix.decks --form signoff --drive xschem/drive.toml build/xschem/tb_$$b.spice \
+	    build/benches/$$b.spice || exit 1; \
+	done
 	$(PYTHON) -m necmix.testcells --out build/cells
 
 layouts: netlists $(CELLS:%=build/gds/%.gds)
