@@ -64,9 +64,10 @@ build/cells/%.spice: netlists ;
 .SECONDARY:
 
 # Both sign-offs side by side, one core each (-j 1); each prints its verdict as its last line.
-signoff: layouts
+# The benches' post scripts run as python3, so the venv comes first on PATH.
+signoff: venv layouts
 	@mkdir -p build
-	@t1=$$(mktemp -d); t2=$$(mktemp -d); \
+	@export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; t1=$$(mktemp -d); t2=$$(mktemp -d); \
 	 TMPDIR=$$t1 signoff run -v -j 1 signoff/primitives.toml > build/signoff-primitives.txt 2>&1 & p1=$$!; \
 	 TMPDIR=$$t2 signoff run -v -j 1 signoff/qmixer.toml > build/signoff-qmixer.txt 2>&1 & p2=$$!; \
 	 wait $$p1; r1=$$?; wait $$p2; r2=$$?; rm -rf "$$t1" "$$t2"; \
