@@ -26,11 +26,11 @@ missing, runs `make test` and prints the pending list.
 The machine must have:
 
 - the ihp-sg13g2 kit under `$PDK_ROOT` (its KLayout PCells, DRC deck and ngspice models)
-- KLayout 0.30 (`klayout -zz`), ngspice 45 with OSDI, Magic, Netgen and Python 3.11 or newer
+- KLayout 0.30 (`klayout -zz`), xschem 3.4, ngspice 45 with OSDI, Magic, Netgen and Python 3.11 or newer
 - `signoff`, the machine's sign-off command, which the project needs and does not carry
 
 `make mixer` runs `signoff run signoff/primitives.toml` and `signoff run signoff/qmixer.toml`
-side by side. The last line of each signoff run is its verdict, and only `SIGNOFF PASS` is
+side by side, with the venv first on PATH for the benches' post scripts. The last line of each signoff run is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that failed stands in
 `signoff/pending` with its reason.
 
@@ -49,6 +49,11 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/build.py` | `klayout -zz -r necmix/build.py -rd cell=NAME -rd out=PATH` |
 | `necmix/sizing/` | the gain theory in sympy (`theory.py`), the kit's device curves (`curves.py`) and the sizing script (`size.py`) |
 | `necmix/measure/phasor.py` and its neighbours | post processing of the conv and twotone benches: phasors, image rejection, IIP3, core current |
+| `xschem/qmixer.sch`, `xschem/qmixer.sym` | the core's schematic, drawn from the sizing proposal: the one source of its topology and device sizes |
+| `xschem/tb_conv.sch`, `xschem/tb_twotone.sch` | the conv and twotone testbenches, written once with CACE tokens; the symbol is a primitive, so a testbench takes the core from `CACE{DUT_path}` |
+| `xschem/xschemrc` | the kit's xschemrc plus the project's `xschem/` folder |
+| `necmix/decks.py` | a testbench's netlist with its CACE tokens filled in, for signoff (`--form signoff`) or for plain ngspice (`--form ngspice`) |
+| `necmix/measure/oxide.py` | the largest gate-oxide or drain-source voltage of any device over a run |
 | `xschem/drive.toml` | the core's declared LO, RF and bias drive, written by `make sizing` |
 | `necmix/checks/capacity.py` | each port's current capacity along its path in a drawn cell, against the process specification's table |
 | `necmix/measure/network.py` | resistances and couplings of an extracted netlist, by nodal solve |
@@ -72,5 +77,10 @@ Figures and the runs that made them are in `doc/primitives.md`.
 simulation at tt, ss and ff (`doc/sizing.md`). The core is a pseudo-differential pair, because a
 tail mirror cannot stay in saturation under the pin and oxide rules at 1.2 V.
 
-The mirror, load, capacitor and guard-ring test cells, the core block, its reference design and
-their benches are not built yet, and each stands in `signoff/pending` with its reason.
+The core is drawn in xschem from that proposal (`xschem/qmixer.sch`). `make netlists` writes
+its netlist and the conv and twotone decks, and `signoff run signoff/qmixer.toml` holds every
+binding row to the schematic at tt, ss and ff, with image rejection over 40 mismatch samples.
+The schematic meets them all (`doc/qmixer.md`).
+
+The core's layout, the mirror, load, capacitor and guard-ring test cells and the reference
+design are not built yet, and each stands in `signoff/pending` with its reason.
