@@ -28,8 +28,8 @@ only time or touches a stretch row.
      - tests/test_size.py refuses a declared LO one step past either rail at each of 1.08, 1.2
        and 1.32 V (test_drive_one_step_past_a_rail_is_refused) and reports a chain that fails
        at ss (test_pair_margin_at_ss, test_tail_at_ss_every_supply). doc/sizing.md shows the
-       chain at every corner and supply from the sizing run of 2026-12-24 02:24 UTC at commit
-       114e9ee. A tail mirror stayed in triode in every design that kept the pins legal, so
+       chain at every corner and supply from the sizing run of 2026-12-24 03:04 UTC at commit
+       8e99618. A tail mirror stayed in triode in every design that kept the pins legal, so
        the core became pseudo-differential (S1 below).
    * - DR-2 core_current counted the bias reference twice, and its sign was open
      - The reference source hung from the one vdd source and the figure added I(ibias) to
@@ -39,9 +39,11 @@ only time or touches a stretch row.
      - high
      - One vdd source feeds the pin and the reference. core_current is minus its mean current,
        so each current is counted once.
-     - Not built yet. A test of the post script with a resistor on vdd and a known bias current
-       fails on a double count and on a flipped sign. It comes with "The core in xschem",
-       part 3.
+     - tests/test_measure.py, test_conv_through_ngspice: a resistor on vdd, a bias source and a
+       pulse source, all on the one vdd source, read as the sum of their currents, positive.
+       A double count of the bias or a flipped sign misses by 0.25 mA or by the sign.
+       xschem/tb_conv.sch feeds ibias from the bench's one vdd source, and the schematic reads
+       2.23 to 2.49 mA over the corners (doc/qmixer.md).
    * - DR-3 The CI budget did not add up
      - 40 samples at 60 s each are 40 core-minutes, not the 20 written. With twotone, noise,
        compare at three corners and the W fault, the simulations alone came to about 82
@@ -51,10 +53,9 @@ only time or touches a stretch row.
        75 s, noise at 6 minutes in CI and compare at tt only, about 50 core-minutes in all. It
        is measured on the first extracted core before more rows are added.
      - Partly built. The whole ``.ci/run`` time on two cores (``taskset -c 0,1``) and the
-       per-check times from signoff's log stand in "DR-3 times" below, for the primitives run
-       only. The conv and twotone times at schematic level come with "The core in xschem"
-       (its closing note), and the extracted per-run times and the whole CI time on two cores
-       with "The core laid out whole", part 7.
+       per-check times from signoff's log stand in "DR-3 times" below. At schematic level one
+       conv run takes 5.6 s and one twotone run 19.2 s on one core with KLU (doc/qmixer.md,
+       Run times). The extracted per-run times come with "The core laid out whole", part 7.
    * - DR-4 The noise bench could not work as a plain deck, nor give a steady figure
      - A deck cannot place trnoise sources inside the extracted subcircuit. A 15-minute record
        holds about 4 to 14 independent bins in 9 to 11 MHz, which gives 1 to 2 dB of spread
@@ -73,9 +74,9 @@ only time or touches a stretch row.
      - high
      - The issue that brings the row also runs 300 samples and records both worsts. A
        300-sample worst under 30 dB is a listed miss until the design removes it.
-     - Not built yet. The 300-sample long form at schematic level, with its worst and the
-       40-sample worst in doc/qmixer.md, comes with "The core in xschem", part 6. It stands
-       pending as necmix:image_rejection_300.
+     - At schematic level the 300-sample worst is 40.24 dB (sample 231, run at commit
+       bec99d2) and the 40-sample worst 40.60 dB (sample 36, run at commit 8f039c4), both in
+       doc/qmixer.md. The long form is run again on the extracted block.
    * - DR-6 The core's sizes were kept in four places
      - After the core is resized, the hand-written primitive test netlists, the bench bias
        values and the reference design's half widths stay stale. CI keeps passing rows on
@@ -101,10 +102,13 @@ only time or touches a stretch row.
      - medium
      - Each testbench is written once with CACE tokens, and a committed substitution makes the
        signoff form. The fallback runs it in plain ngspice with the corner's .lib lines.
-     - Not built yet. tb_conv and tb_twotone with CACE tokens and the committed substitution
-       come with "The core in xschem", part 2. The test that each datasheet point's deck holds
-       its condition's value comes with the CACE datasheets, which no open issue brings. The
-       dp bench is a plain signoff deck until then.
+     - xschem/tb_conv.sch and tb_twotone.sch carry CACE tokens, and necmix/decks.py writes
+       their signoff form and a plain ngspice form. tests/test_decks.py holds the signoff form
+       free of models, temperature and tokens with the drive as {vdd} expressions
+       (test_signoff_form_of_each_bench, test_the_deck_follows_the_drive_file), and the ngspice
+       form's corner, temperature, supply and drive (test_ngspice_form_holds_the_conditions).
+       The test over each datasheet point comes with the CACE datasheets, which no open issue
+       brings (pending as necmix:cace). The dp bench is a plain signoff deck until then.
    * - DR-8 Issues of three hours cannot hold whole flow runs
      - One whole qmixer run takes 30 to 60 minutes and CI as long again, so an issue that
        iterates on whole runs gets one or two attempts.
@@ -143,17 +147,19 @@ only time or touches a stretch row.
      - The review table is this document. Not built yet are the checks' own tests with planted
        shapes just inside and past each number ("The project's own layout checks", part 5) and
        the crossings' figures in each block's datasheet with their runs (no open issue runs
-       the crossings). The rule against m= applies to the core's schematic from "The core in
-       xschem", part 1, and no test of it is planned yet.
+       the crossings). tests/test_qmixer_schematic.py holds the core's schematic to kit devices
+       with no multiplier but m=1 (test_only_kit_devices_and_no_multiplier_but_one).
    * - R4-1 Budget under "rc"
      - A 150 ns conv-like run of the extracted pair and two quads took 104 s, against 25 s in
        the ledger. With the block's own wiring the total passes 60 minutes on 2 cores.
      - high
      - ``options = "klu"`` in [spice] (27 s, the same figures to six digits), held by a test
        that runs one conv bench under both solvers. The noise record is a step count.
-     - Not built yet. The solver test, which holds the gains within 0.01 dB, comes with "The
-       core in xschem", part 4. The extracted per-run times join "DR-3 times" with "The core
-       laid out whole", part 7.
+     - tests/test_solvers.py runs the conv bench under KLU and under Sparse 1.3 at tt and holds
+       the gains within 0.01 dB, on the schematic until the block is extracted. At schematic
+       level KLU takes conv from 7.7 to 5.6 s and twotone from 25.2 to 19.2 s on one core
+       (doc/qmixer.md). The extracted per-run times join "DR-3 times" with "The core laid out
+       whole", part 7.
    * - R4-2 Gain budget under "rc"
      - The same deck lost 2.45 dB to wiring. 1.3 dB of it came from the pair's drain network
        only because the deck held the pair in triode (nodes a and b at 0.21 V, 90 mV across
@@ -162,7 +168,7 @@ only time or touches a stretch row.
      - The pair keeps 100 mV above its Vdsat at ss, size.py sizes for 8 dB plus the measured
        loss plus 1 dB, and the via arrays follow the kit's current table (necmix
        architecture, "qmixer, the core block", layout loss).
-     - doc/sizing.md (sizing run of 2026-12-24 02:24 UTC at commit 114e9ee): the pair and
+     - doc/sizing.md (sizing run of 2026-12-24 03:04 UTC at commit 8e99618): the pair and
        quad test cells lose 0.63 dB at tt and 0.66 dB at ss to their wiring, so the proposal
        is sized for 9.66 dB at every corner and reaches 10.09 dB at its least. The pair keeps
        181 mV over its Vdsat at ss and 1.2 V.
@@ -305,7 +311,8 @@ only time or touches a stretch row.
        pair's current and the pair is the mirror's output. PMOS bleeding sources keep the
        switches' drain-source voltage at ff. Later parts draw this topology: the core's
        schematic, the mirror at the pair's 1:16 and the block recipe.
-     - doc/sizing.md, Alternatives (sizing run of 2026-12-24 02:24 UTC at commit 114e9ee).
+     - doc/sizing.md, Alternatives (sizing run of 2026-12-24 03:04 UTC at commit 8e99618).
+       The core's schematic draws this topology (doc/qmixer.md).
        tests/test_size.py checks the proposal's netlist (kit devices only, no m=, no ideal
        source) and its sizes against the test cells.
    * - N1 ngspice ran two threads a run whatever OMP_NUM_THREADS said
