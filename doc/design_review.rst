@@ -331,33 +331,51 @@ only time or touches a stretch row.
 DR-3 times
 ----------
 
-Measured on 2026-12-23 by ``.ci/run`` on clean clones of commit f5053da (the pair and quad
-rework), with an empty HOME. Each signoff run used ``-j 1``, and the two ran side by side. The
-earlier figures are those of the first primitives issue's work.
+Measured by ``.ci/run`` on clean clones with an empty HOME: on 2026-12-24 for commit b0f400c
+(the core's schematic and benches; the two-core and six-core runs went side by side on disjoint
+cores), and on 2026-12-23 for commit f5053da (the pair and quad rework) and the first
+primitives issue. Each signoff run used ``-j 1``, and the two ran side by side.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
+     - Time, b0f400c
      - Time, f5053da
      - Time, first primitives
-   * - whole ``.ci/run``, all 8 cores of the machine
-     - 387 s
-     - 69 s
    * - whole ``.ci/run``, ``taskset -c 0,1``
+     - 723 s
      - 374 s
      - 76 s
+   * - whole ``.ci/run``, more cores
+     - 686 s (six cores, ``taskset -c 2-7``)
+     - 387 s (all 8 cores)
+     - 69 s (all 8 cores)
    * - pytest, two cores
+     - 395 s (566 tests)
      - 334 s (242 tests)
      - 45 s (85 tests)
    * - signoff primitives on two cores, drc / lvs / pex ("rc")
+     - 18 s / 3 s / 4 s (5 cells)
      - 14 s / 2 s / 3 s (5 cells)
      - 12 s / 2 s / 2 s (4 cells)
    * - signoff primitives on two cores, spec (``dp`` at 3 corners)
+     - 22 s
      - 18 s
      - 17 s
+   * - signoff qmixer on two cores, spec on the schematic (conv at 3 corners and 40 samples,
+       twotone at 3 corners)
+     - 282 s
+     - (none)
+     - (none)
+   * - signoff qmixer on two cores, the W fault (netlists and conv at 3 corners in a copy)
+     - 19 s
+     - (none)
+     - (none)
 
 pytest runs one test at a time, and its KLayout builds, DRC runs of the ring placements,
-capacity checks and antenna runs now take most of a CI run. The necmix architecture
-("Budgets") gives 8 core-minutes to install, netlists, layouts and pytest, and about 11 to the
-primitive benches and to DRC, LVS and extraction of all cells. Both are still well inside it.
+capacity checks, antenna runs and the benches' own ngspice runs take most of a CI run. The two
+sign-offs run after pytest, side by side, one core each. The necmix architecture ("Budgets")
+gives 8 core-minutes to install, netlists, layouts and pytest, of which pytest alone now takes
+6.6, and about 19 to the conv runs of one CI, against the schematic's 5 minutes. The whole run
+takes 12 of the 60 minutes on two cores.

@@ -78,8 +78,9 @@ From `signoff sim signoff/qmixer.toml conv twotone --schematic` at commit 8f039c
 | largest device voltage (V) | 1.17 | 1.17 | 1.17 | (1.32 V rule) |
 
 Every binding row is met on the schematic at every corner. The transconductor W fault (both
-pair devices at a quarter of their width) drops the gain to -0.36 dB at ss and is caught by
-conversion_gain_i (`signoff run signoff/qmixer.toml`, faults).
+pair devices at a quarter of their width, tests/faults/transconductor_w_quartered.patch) drops
+the gain to -0.36 dB at ss and is caught by conversion_gain_i (`signoff run
+signoff/qmixer.toml` in `.ci/run` at commit b0f400c).
 
 ## Image rejection over mismatch
 
