@@ -5,10 +5,9 @@ import operator
 import os
 import re
 import sys
-import tomllib
 
-DRIVE_TABLE = "qmixer"
-DRIVE_KEYS = ("lo_cm", "lo_amplitude", "rf_cm", "ibias_ua")
+from necmix.drive import KEYS, DriveError, read_drive
+
 FIXED = {"simpath": ".", "N": "0"}  # one run a folder
 SIGNOFF_SUPPLIES = ("corner", "temperature", "PDK_ROOT", "PDK", "DUT_path")
 FROM_ENVIRONMENT = ("PDK_ROOT", "PDK")
@@ -33,24 +32,12 @@ class DeckError(ValueError):
 
 
 def load_drive(path):
-    """The [qmixer] table of drive.toml: every drive key, each a number."""
+    """The declared drive's values as deck text, with the drive's own checks (pins within the rails)."""
     try:
-        with open(path, "rb") as fh:
-            table = tomllib.load(fh)
-    except OSError as e:
-        raise DeckError(f"cannot read drive file {path}: {e.strerror}") from e
-    except tomllib.TOMLDecodeError as e:
-        raise DeckError(f"drive file {path} is not valid TOML: {e}") from e
-    drive = table.get(DRIVE_TABLE)
-    if not isinstance(drive, dict):
-        raise DeckError(f"drive file {path} has no [{DRIVE_TABLE}] table")
-    missing = [k for k in DRIVE_KEYS if k not in drive]
-    if missing:
-        raise DeckError(f"drive file {path} lacks {', '.join(missing)} in [{DRIVE_TABLE}]")
-    for key, value in drive.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise DeckError(f"drive file {path}: {key} = {value!r} is not a number")
-    return {k: repr(v) for k, v in drive.items()}
+        drive = read_drive(path)
+    except DriveError as e:
+        raise DeckError(str(e)) from e
+    return {k: repr(getattr(drive, k)) for k in KEYS}
 
 
 def parse_sets(pairs):

@@ -240,13 +240,15 @@ def test_the_kit_comes_from_the_environment(raw, tmp_path, changes, words):
 
 
 @pytest.mark.parametrize("text, words", [
-    (None, "cannot read drive file"),
+    (None, "cannot read the drive"),
     ("[qmixer\nlo_cm = 0.6\n", "not valid TOML"),
     ("[other]\nlo_cm = 0.6\n", "no [qmixer] table"),
     ("[qmixer]\nlo_cm = 0.6\nlo_amplitude = 0.375\nibias_ua = 77.5\n", "lacks rf_cm"),
     ("[qmixer]\nlo_cm = '0.6'\nlo_amplitude = 0.375\nrf_cm = 0.5\nibias_ua = 77.5\n", "not a number"),
     ("[qmixer]\nlo_cm = true\nlo_amplitude = 0.375\nrf_cm = 0.5\nibias_ua = 77.5\n", "not a number"),
     ("[qmixer]\nlo_cm = 0.6\nlo_amplitude = nan\nrf_cm = 0.5\nibias_ua = 77.5\n", "not a number"),
+    ("[qmixer]\nlo_cm = 0.601\nlo_amplitude = 0.4\nrf_cm = 0.5\nibias_ua = 77.5\n", "lo high pin"),
+    ("[qmixer]\nlo_cm = 0.6\nlo_amplitude = 0.375\nrf_cm = 0.5\nibias_ua = 0\n", "positive current"),
 ])
 def test_a_bad_drive_file_fails(raw, tmp_path, text, words):
     path = tmp_path / "drive.toml"

@@ -14,7 +14,8 @@ from conftest import ROOT, figures, kit_env, ngspice
 from necmix.measure.phasor import WaveformError
 from necmix.netlist import read as read_netlist
 from necmix.sizing import curves, size
-from necmix.sizing.size import Design, Drive, DriveError, SizingError
+from necmix.drive import Drive, DriveError, read_drive, write_drive
+from necmix.sizing.size import Design, SizingError
 
 KIT_MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}  # model -> node count
 SMALL = Design("small", Drive(0.6, 0.375, 0.5, 50.0), pair_w_um=16.0, pair_fingers=8, switch_w_um=8.0,
@@ -96,15 +97,15 @@ def test_rf_common_mode_past_a_rail_is_refused():
 def test_drive_round_trip(tmp_path):
     drive = Drive(0.6, 0.375, 0.5, 77.5)
     path = tmp_path / "drive.toml"
-    size.write_drive(drive, path)
-    assert size.read_drive(path) == drive
+    write_drive(drive, path)
+    assert read_drive(path) == drive
 
 
 def test_drive_file_past_a_rail_is_refused(tmp_path):
     path = tmp_path / "drive.toml"
-    size.write_drive(Drive(0.601, 0.4, 0.5, 77.5), path)
+    write_drive(Drive(0.601, 0.4, 0.5, 77.5), path)
     with pytest.raises(DriveError, match="lo high"):
-        size.read_drive(path)
+        read_drive(path)
 
 
 @pytest.mark.parametrize("text", [
@@ -119,7 +120,7 @@ def test_drive_file_unreadable(tmp_path, text):
     if text is not None:
         path.write_text(text)
     with pytest.raises(DriveError, match="cannot read the drive"):
-        size.read_drive(path)
+        read_drive(path)
 
 
 @pytest.mark.parametrize("ibias", ["nan", "-77.5", "0"])
@@ -127,11 +128,11 @@ def test_drive_file_without_bias_current(tmp_path, ibias):
     path = tmp_path / "drive.toml"
     path.write_text(f"[qmixer]\nlo_cm = 0.6\nlo_amplitude = 0.375\nrf_cm = 0.5\nibias_ua = {ibias}\n")
     with pytest.raises(DriveError):
-        size.read_drive(path)
+        read_drive(path)
 
 
 def test_committed_drive_reads():
-    drive = size.read_drive(os.path.join(ROOT, "xschem", "drive.toml"))
+    drive = read_drive(os.path.join(ROOT, "xschem", "drive.toml"))
     assert len(drive.pins()) == 3
 
 

@@ -55,6 +55,7 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/decks.py` | a testbench's netlist with its CACE tokens filled in, for signoff (`--form signoff`) or for plain ngspice (`--form ngspice`) |
 | `necmix/measure/oxide.py` | the largest gate-oxide or drain-source voltage of any device over a run |
 | `xschem/drive.toml` | the core's declared LO, RF and bias drive, written by `make sizing` |
+| `necmix/drive.py` | reads and writes that drive, and refuses one that puts a pin outside its rails at 1.08, 1.2 or 1.32 V |
 | `necmix/checks/capacity.py` | each port's current capacity along its path in a drawn cell, against the process specification's table |
 | `necmix/measure/network.py` | resistances and couplings of an extracted netlist, by nodal solve |
 | `cells/sizes.toml` | the primitive test cells: primitive, size, placement pattern, port currents |
