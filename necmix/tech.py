@@ -2,6 +2,8 @@ import json
 import os
 import xml.etree.ElementTree as ET
 
+from necmix.netlist import number
+
 KIT = "ihp-sg13g2"
 DBU_UM = 0.001  # the kit's database unit
 
@@ -49,12 +51,15 @@ def _read_layers(lyp_path):
     return layers
 
 
-def _read_rules(json_path):
-    with open(json_path) as fh:
-        rules = json.load(fh).get("drc_rules")
-    if not rules:
-        raise KitError(f"no drc_rules table in {json_path}")
-    return rules
+def _read_table(json_path, key):
+    try:
+        with open(json_path) as fh:
+            table = json.load(fh).get(key)
+    except (OSError, ValueError) as e:
+        raise KitError(f"cannot read {json_path}: {e}") from e
+    if not table:
+        raise KitError(f"no {key} table in {json_path}")
+    return table
 
 
 class Tech:
@@ -64,7 +69,9 @@ class Tech:
         kit_root()  # a wrong or missing kit stops here, before any layer is looked up
         tech = klayout_tech_dir()
         self.layers = _read_layers(os.path.join(tech, "sg13g2.lyp"))
-        self.rules = _read_rules(os.path.join(tech, "drc", "rule_decks", "sg13g2_tech_default.json"))
+        self.rules = _read_table(os.path.join(tech, "drc", "rule_decks", "sg13g2_tech_default.json"), "drc_rules")
+        pycells = os.path.join(os.path.dirname(tech), "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+        self.params = _read_table(pycells, "techParams")
 
     def layer(self, name):
         if name not in self.layers:
@@ -76,6 +83,12 @@ class Tech:
         if key not in self.rules:
             raise KitError(f"rule {key} is not in the kit's DRC table")
         return float(self.rules[key])
+
+    def param(self, key):
+        """A device parameter of the kit's PCell library ('rppdG2_ipspec'), in SI units."""
+        if key not in self.params:
+            raise KitError(f"parameter {key} is not in the kit's PCell table")
+        return number(self.params[key])
 
 
 # Metal stack as the kit names it; index 1 is Metal1. Via k joins metal k and k+1.

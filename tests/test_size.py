@@ -13,6 +13,7 @@ import pytest
 from conftest import ROOT, figures, kit_env, ngspice
 from necmix.measure.phasor import WaveformError
 from necmix.netlist import read as read_netlist
+from necmix import passives
 from necmix.sizing import curves, size
 from necmix.drive import Drive, DriveError, read_drive, write_drive
 from necmix.sizing.size import Design, SizingError
@@ -461,60 +462,6 @@ def test_oxide_picks_the_worst_device(tmp_path, b_peak, g_dip, worst, where):
     assert size.oxide(str(tmp_path), SMALL) == (pytest.approx(worst), where)
 
 
-# PASSIVE GEOMETRY
-
-@pytest.mark.parametrize("ohm, w_um", [
-    (850.0, 2.0),
-    (10e3, 0.5),
-])
-def test_rppd_length_against_ngspice(tmp_path, ohm, w_um):
-    length = size.rppd_length_um(ohm, w_um)
-    deck = "\n".join([
-        "rppd of a given resistance",
-        ".lib cornerRES.lib res_typ",
-        "v1 a 0 0.1",
-        f"xr a 0 0 rppd w={w_um:g}u l={length:.3f}u b=0",
-        "v2 c 0 0.1",
-        f"xr2 c 0 0 rppd w={w_um:g}u l={2 * length:.3f}u b=0",
-        ".control", "op",
-        "let r_one = -0.1/i(v1)", "let r_two = -0.1/i(v2)",
-        "print r_one r_two",
-        "quit", ".endc", ".end"]) + "\n"
-    code, text = ngspice(deck, tmp_path)
-    values = figures(text)
-    assert code == 0 and "r_one" in values and "r_two" in values, text[-2000:]
-    assert values["r_one"] == pytest.approx(ohm, rel=0.01)
-    assert values["r_two"] != pytest.approx(ohm, rel=0.01)
-
-
-def test_rppd_shorter_than_its_heads():
-    with pytest.raises(SizingError, match="shorter than its heads"):
-        size.rppd_length_um(100.0, 0.5)
-
-
-@pytest.mark.parametrize("c_pf", [1.37, 0.05])
-def test_cmim_side_against_ngspice(tmp_path, c_pf):
-    # the small one's edge term is 2 % of it
-    side = size.cmim_side_um(c_pf)
-    deck = "\n".join([
-        "cap_cmim of a given capacitance",
-        ".lib cornerCAP.lib cap_typ",
-        "v1 a 0 dc 0 ac 1",
-        f"xc a 0 cap_cmim w={side:.3f}u l={side:.3f}u",
-        "v2 c 0 dc 0 ac 1",
-        f"xc2 c 0 cap_cmim w={side * math.sqrt(2):.3f}u l={side * math.sqrt(2):.3f}u",
-        ".control",
-        "ac lin 1 10meg 10meg",
-        "let c_one = mag(i(v1))/(2*pi*10e6)", "let c_two = mag(i(v2))/(2*pi*10e6)",
-        "print c_one c_two",
-        "quit", ".endc", ".end"]) + "\n"
-    code, text = ngspice(deck, tmp_path)
-    values = figures(text)
-    assert code == 0 and "c_one" in values and "c_two" in values, text[-2000:]
-    assert values["c_one"] * 1e12 == pytest.approx(c_pf, rel=0.01)
-    assert values["c_two"] * 1e12 != pytest.approx(c_pf, rel=0.01)
-
-
 # PROPOSAL
 
 def subckt_body(text):
@@ -710,5 +657,5 @@ def test_passive_sizes_on_the_grid():
     for name, inst in read_netlist(size.netlist(design))["qmixer"]["instances"].items():
         if inst["model"] in ("rppd", "cap_cmim"):
             for key in ("w", "l"):
-                steps = inst["params"][key] * 1e6 / size.GRID_UM
+                steps = inst["params"][key] * 1e6 / passives.GRID_UM
                 assert abs(steps - round(steps)) < 1e-6, (name, key, inst["params"][key])

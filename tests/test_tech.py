@@ -50,7 +50,18 @@ def test_empty_or_garbled_kit_files_fail(tmp_path):
         techmod._read_layers(str(tmp_path / "empty.lyp"))
     (tmp_path / "rules.json").write_text('{"other": {}}')
     with pytest.raises(KitError, match="no drc_rules"):
-        techmod._read_rules(str(tmp_path / "rules.json"))
+        techmod._read_table(str(tmp_path / "rules.json"), "drc_rules")
     (tmp_path / "bad.json").write_text("{not json")
-    with pytest.raises(ValueError):
-        techmod._read_rules(str(tmp_path / "bad.json"))
+    with pytest.raises(KitError, match="cannot read"):
+        techmod._read_table(str(tmp_path / "bad.json"), "techParams")
+    with pytest.raises(KitError, match="cannot read"):
+        techmod._read_table(str(tmp_path / "none.json"), "techParams")
+
+
+def test_pcell_parameters_read_in_si_units():
+    kit = Tech()
+    assert kit.param("rppdG2_ipspec") == pytest.approx(1.2e3)   # A per m of width
+    assert kit.param("rppdG2_ikspec") == pytest.approx(0.3e-3)  # A a contact
+    assert kit.param("cmim_minLW") == pytest.approx(1.14e-6)
+    with pytest.raises(KitError, match="nokit_param"):
+        kit.param("nokit_param")

@@ -17,6 +17,7 @@ from necmix.measure.phasor import WaveformError, read_waveforms
 from necmix.measure.twotone import twotone_figures
 from necmix.netlist import NetlistError, read as read_netlist
 from necmix import ngspice
+from necmix.passives import PassiveError, cmim_pf, cmim_side_um, rppd_length_um, rppd_ohm, snap_um
 from necmix.sizing import curves as device_curves
 from necmix.sizing.theory import gain_coefficient, predicted_gain_db
 
@@ -81,12 +82,6 @@ LOAD_W_UM = 2.0
 BLEED_W_UM, BLEED_L_UM, BLEED_FINGERS = 4.0, 0.5, 2
 CORRECTIONS = 3  # simulate-and-rescale passes of R_L
 
-RPPD_SHEET = 260.0
-RPPD_HEAD = 35e-6  # ohm m, each end
-RPPD_DW_UM = 0.012  # the subcircuit and the r3_cmc model each widen by 6 nm
-CMIM_AREA = 1.5e-15  # F / um2
-CMIM_EDGE = 40e-18  # F / um
-GRID_UM = 0.005
 
 
 # DESIGN
@@ -136,31 +131,9 @@ class Design:
         return self
 
 
-def rppd_ohm(l_um, w_um):
-    return RPPD_SHEET * l_um / (w_um + RPPD_DW_UM) + 2 * RPPD_HEAD / (w_um * 1e-6)
-
-
-def cmim_pf(side_um):
-    return (CMIM_AREA * side_um ** 2 + CMIM_EDGE * 4 * side_um) * 1e12
-
-
-def rppd_length_um(r_ohm, w_um):
-    """Body length of a straight rppd (b=0) of resistance r_ohm: sheet plus two heads."""
-    body = r_ohm - 2 * RPPD_HEAD / (w_um * 1e-6)
-    if body <= 0:
-        raise SizingError(f"rppd of {r_ohm} ohm at w {w_um} um is shorter than its heads")
-    return body / RPPD_SHEET * (w_um + RPPD_DW_UM)
-
-
-def cmim_side_um(c_pf):
-    """Side of a square cap_cmim of c_pf: area and edge terms of the kit's model."""
-    c = c_pf * 1e-12
-    return (-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * c)) / (2 * CMIM_AREA)
-
-
 def on_grid(um):
     """A drawn length on the kit's 5 nm grid, so that the layout can hold the schematic's size."""
-    return f"{round(um / GRID_UM) * GRID_UM:.3f}u"
+    return f"{snap_um(um):.3f}u"
 
 
 def _mos(model, w_um, l_um, fingers):
@@ -1013,7 +986,7 @@ def main(argv=None):
                 print(f"loss_{corner}_db = {loss:.4f}  (schematic {sch:.4f} dB, rc {rc:.4f} dB)")
             return 0
         study = size_all(args.out, args.jobs)
-    except (SizingError, DriveError, device_curves.CurvesError, WaveformError) as e:
+    except (SizingError, PassiveError, DriveError, device_curves.CurvesError, WaveformError) as e:
         print(f"sizing: {e}", file=sys.stderr)
         return 1
     seconds = (datetime.datetime.now() - start).total_seconds()
