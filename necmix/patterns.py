@@ -31,3 +31,32 @@ def expand_pattern(pattern, units_each):
 def turns_into_swap(pattern):
     """True if the reversed pattern is the pattern with A and B exchanged."""
     return pattern[::-1] == pattern.translate(str.maketrans("AB", "BA"))
+
+
+def two_rows(pattern):
+    """'ABCD/DCBA' -> (['ABCD', 'DCBA'], 'ABCD'): two rows of capacitor units, top row first.
+
+    Every letter is one capacitor with as many units in each row, and all letters share one
+    centroid, so that a gradient across the array moves each capacitor alike.
+    """
+    if not isinstance(pattern, str) or pattern.count("/") != 1:
+        raise PatternError(f"pattern {pattern!r} must be two rows split by '/', such as 'ABCD/DCBA'")
+    rows = pattern.split("/")
+    if not rows[0] or len(rows[0]) != len(rows[1]):
+        raise PatternError(f"pattern '{pattern}': the two rows must hold as many units, and at least one")
+    letters = "".join(sorted(set(pattern) - {"/"}))
+    if not letters.isalpha() or not letters.isupper() or len(letters) < 2:
+        raise PatternError(f"pattern '{pattern}' must name two or more capacitors with capital letters")
+    for c in letters:
+        if rows[0].count(c) != rows[1].count(c):
+            raise PatternError(f"pattern '{pattern}': {c} has {rows[0].count(c)} units in the top row and "
+                               f"{rows[1].count(c)} in the bottom one; each row must hold as many")
+    if len({pattern.count(c) for c in letters}) != 1:
+        raise PatternError(f"pattern '{pattern}': the capacitors have unequal unit counts")
+    centre = (len(rows[0]) - 1) / 2
+    for c in letters:
+        xs = [x for row in rows for x, u in enumerate(row) if u == c]
+        if abs(sum(xs) / len(xs) - centre) > 1e-9:
+            raise PatternError(f"pattern '{pattern}': the units of {c} are centred on column "
+                               f"{sum(xs) / len(xs):g}, not on the array's centre {centre:g}")
+    return rows, letters

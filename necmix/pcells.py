@@ -1,12 +1,5 @@
-"""The kit's SG13_dev PCells under klayout -zz, as variants from strings ('2u').
-
-Sizes that the PCells are known to draw broken are refused here, before drawing,
-because KLayout draws them without a word: a MOS finger under 0.3 um that is no
-multiple of 10 nm gets no contacts. Limits that the PCells declare (Wmin, Lmin)
-are read from the PCell itself.
-"""
-
-from necmix.tech import KitError, KIT
+from necmix.passives import cmim_ff
+from necmix.tech import KitError, KIT, tech
 
 LIB_NAME = "SG13_dev"
 GRID_NM = 5  # manufacturing grid
@@ -28,6 +21,9 @@ def _nm(x_um):
     return round(x_um * 1000)
 
 
+# SIZE CHECKS
+# KLayout draws a broken PCell without a word (a finger under 0.3 um off the 10 nm grid gets no
+# contacts), so such sizes are refused before drawing.
 def check_mos(w_um, l_um, ng, w_min_um=0.15, l_min_um=0.13):
     """Refuse a MOS size that the PCell draws broken; return the finger width in um."""
     if not isinstance(ng, int) or ng < 1:
@@ -93,3 +89,30 @@ def mos(layout, w_um, l_um, ng, model="sg13_lv_nmos"):
     cell = "nmos" if "nmos" in model else "pmos"
     check_mos(w_um, l_um, ng, _um(_declared(lib, cell, "Wmin")), _um(_declared(lib, cell, "Lmin")))
     return variant(layout, cell, {"model": model, "w": um_str(w_um), "l": um_str(l_um), "ng": str(ng)})
+
+
+def check_passive(device, w_um, l_um, w_min_um, l_min_um):
+    """Refuse a passive body that the PCell cannot draw as asked: off the 5 nm grid or under its minimum."""
+    for what, x, low in (("w", w_um, w_min_um), ("l", l_um, l_min_um)):
+        if not x > 0 or abs(round(x * 1000) - x * 1000) > 1e-6 or round(x * 1000) % GRID_NM:
+            raise SizeError(f"{device} {what}={x} um is off the {GRID_NM} nm grid")
+        if x < low - 1e-9:
+            raise SizeError(f"{device} {what}={x} um is under the PCell's {what.upper()}min of {low} um")
+
+
+def rppd(layout, w_um, l_um):
+    """A straight rppd (b=0, one segment) of body w_um by l_um."""
+    lib = library()
+    check_passive("rppd", w_um, l_um, _um(_declared(lib, "rppd", "Wmin")), _um(_declared(lib, "rppd", "Lmin")))
+    return variant(layout, "rppd", {"w": um_str(w_um), "l": um_str(l_um), "b": "0"})
+
+
+def cmim(layout, w_um, l_um):
+    """A cap_cmim of MIM w_um by l_um; refused above the kit's largest MIM capacitance."""
+    lib = library()
+    check_passive("cap_cmim", w_um, l_um, _um(_declared(lib, "cmim", "Wmin")), _um(_declared(lib, "cmim", "Lmin")))
+    c_max_ff = tech().param("cmim_maxC") * 1e15
+    if cmim_ff(w_um, l_um) > c_max_ff:
+        raise SizeError(f"cap_cmim of {w_um} x {l_um} um is {cmim_ff(w_um, l_um):.0f} fF, over the kit's "
+                        f"{c_max_ff:.0f} fF")
+    return variant(layout, "cmim", {"w": um_str(w_um), "l": um_str(l_um)})

@@ -109,8 +109,9 @@ def via_stack(cell, k_from, k_to, x, y):
 
 
 def pin(cell, k, x1, y1, x2, y2, net):
-    """A port: metal k, its pin shape and the net's label, all on one box; returns the box in um."""
-    name = METALS[k]
+    """A port: metal k (or a metal's name, 'TopMetal2'), its pin shape and the net's label, all on
+    one box; returns the box in um."""
+    name = METALS[k] if isinstance(k, int) else k
     rect(cell, f"{name}.drawing", x1, y1, x2, y2)
     b = rect(cell, f"{name}.pin", x1, y1, x2, y2)
     cell.shapes(layer(cell, f"{name}.pin")).insert(db.Text(net, db.Trans(b.center().x, b.center().y)))

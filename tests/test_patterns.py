@@ -1,8 +1,6 @@
-"""Placement patterns: expansion, and refusal of malformed ones with a clear message."""
-
 import pytest
 
-from necmix.patterns import PatternError, expand_pattern, turns_into_swap
+from necmix.patterns import PatternError, expand_pattern, turns_into_swap, two_rows
 
 
 def test_pattern_repeats_to_the_units_of_each_device():
@@ -29,3 +27,29 @@ def test_malformed_pattern_is_refused_with_a_reason(pattern, units, words):
 def test_half_turn_symmetry_of_patterns():
     assert turns_into_swap("ABBABAAB") and turns_into_swap("ABAB") and turns_into_swap("AB")
     assert not turns_into_swap("ABBA") and not turns_into_swap("AABBBBAA")
+
+
+@pytest.mark.parametrize("pattern, rows, letters", [
+    ("ABCD/DCBA", ["ABCD", "DCBA"], "ABCD"),
+    ("AB/BA", ["AB", "BA"], "AB"),
+    ("ABBA/BAAB", ["ABBA", "BAAB"], "AB"),
+])
+def test_two_rows_of_a_common_centroid(pattern, rows, letters):
+    assert two_rows(pattern) == (rows, letters)
+
+
+@pytest.mark.parametrize("pattern, words", [
+    ("ABCD", "two rows"),
+    ("AB/BA/AB", "two rows"),
+    ("ABC/CB", "as many units"),
+    ("A/A", "two or more"),
+    ("ab/ba", "two or more"),
+    ("AAB/BBA", "each row must hold as many"),
+    ("AAB/ABB", "each row must hold as many"),
+    ("ABCD/CDAB", "centred on column 1"),
+    ("AB/AB", "centred on column 0"),
+    ("ABBA/BAAB/", "two rows"),
+])
+def test_two_rows_refuses_what_is_no_common_centroid(pattern, words):
+    with pytest.raises(PatternError, match=words):
+        two_rows(pattern)

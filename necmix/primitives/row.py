@@ -43,7 +43,7 @@ def _unit_geometry(layout, ci):
     }
 
 
-def _need(what, current_ma, capacity_ma):
+def need(what, current_ma, capacity_ma):
     if current_ma > capacity_ma + 1e-9:
         raise CurrentError(f"{what} would carry {current_ma:.3f} mA, over the {capacity_ma:.3f} mA "
                            "of the process specification's current table")
@@ -93,13 +93,13 @@ def draw_row(layout, name, w_um, l_um, fingers, pattern, model="sg13_lv_nmos",
     i_drain = 2 * i_drain_ma / fingers
     i_source = max(_source_fingers(letters, k) for k in range(n + 1)) * i_source_ma / fingers
     v1 = wiring.via_positions(1, 0.0, wf)
-    _need("a stripe's contacts", max(i_drain, i_source), cut_capacity_ma("Cont", g["contacts"]))
-    _need("a stripe's Via1 column", max(i_drain, i_source), cut_capacity_ma(1, len(v1)))
-    _need("a drain stub", i_drain, line_capacity_ma(2, D_STUB_UM))
-    _need("a source stub", i_source, line_capacity_ma(2, S_STUB_UM))
-    _need("a source stub's Via2 column", i_source, cut_capacity_ma(2, len(v1)))
-    _need("a drain bus", i_drain_ma, line_capacity_ma(3, BUS_H_UM))
-    _need("the source sheet", i_source_ma, line_capacity_ma(3, wf))
+    need("a stripe's contacts", max(i_drain, i_source), cut_capacity_ma("Cont", g["contacts"]))
+    need("a stripe's Via1 column", max(i_drain, i_source), cut_capacity_ma(1, len(v1)))
+    need("a drain stub", i_drain, line_capacity_ma(2, D_STUB_UM))
+    need("a source stub", i_source, line_capacity_ma(2, S_STUB_UM))
+    need("a source stub's Via2 column", i_source, cut_capacity_ma(2, len(v1)))
+    need("a drain bus", i_drain_ma, line_capacity_ma(3, BUS_H_UM))
+    need("the source sheet", i_source_ma, line_capacity_ma(3, wf))
 
     # STRIPES AND STUBS
     sx = g["stripes"]
@@ -109,7 +109,7 @@ def draw_row(layout, name, w_um, l_um, fingers, pattern, model="sg13_lv_nmos",
     bus_top = (wf + SHEET_GAP_UM, wf + SHEET_GAP_UM + BUS_H_UM)
     bus_bot = (-SHEET_GAP_UM - BUS_H_UM, -SHEET_GAP_UM)
     v2_bus = {"A": wiring.via_positions(2, *bus_top), "B": wiring.via_positions(2, *bus_bot)}
-    _need("a drain stub's Via2 column", i_drain, cut_capacity_ma(2, len(v2_bus["A"])))
+    need("a drain stub's Via2 column", i_drain, cut_capacity_ma(2, len(v2_bus["A"])))
     cap1, cap2 = tech().rule("V1_c1"), tech().rule("Vn_c1")
     for j, x in enumerate(stripe_x):
         c = letters[j // 2] if j % 2 else "S"
