@@ -5,10 +5,13 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import klayout.db as db  # noqa: E402
 
-from necmix import netlist, testcells, wiring  # noqa: E402
+from necmix import netlist, passives, testcells, wiring  # noqa: E402
+from necmix.patterns import two_rows  # noqa: E402
 from necmix.primitives import guardring  # noqa: E402
+from necmix.primitives.capmim import capmim  # noqa: E402
 from necmix.primitives.diffpair import diffpair  # noqa: E402
 from necmix.primitives.quad import quad  # noqa: E402
+from necmix.primitives.rload import length_um, rload  # noqa: E402
 
 DRAW = {"diffpair": diffpair, "quad": quad}
 
@@ -42,7 +45,53 @@ def device_size(cell, sub, primitive):
     return model, w_um, l_um, ng
 
 
+def _um(inst, key):
+    return round(inst["params"][key] * 1e6, 4)
+
+
+def draw_passive(layout, cell, spec, sub):
+    """A passive test cell from its LVS schematic; the primitive must draw the schematic's sizes."""
+    devices = sub["instances"]
+    if spec["primitive"] == "rload":
+        missing = [n for n in ("XR_A", "XR_B") if n not in devices]
+        if missing:
+            raise ValueError(f"{cell}: the schematic lacks {', '.join(missing)}")
+        a, b = devices["XR_A"], devices["XR_B"]
+        w_um, l_um = _um(a, "w"), _um(a, "l")
+        if (_um(b, "w"), _um(b, "l")) != (w_um, l_um):
+            raise ValueError(f"{cell}: XR_A and XR_B differ in size; the pair draws equal resistors")
+        r_ohm = passives.rppd_ohm(l_um, w_um)
+        if length_um(r_ohm, w_um) != l_um:
+            raise ValueError(f"{cell}: asked for {r_ohm:.2f} ohm the pair draws l={length_um(r_ohm, w_um)} um, "
+                             f"not the schematic's {l_um} um")
+        com, p, body = a["nodes"]
+        return rload(layout, r_ohm, w_um, name=cell, nets=(p, b["nodes"][1], com, body), i_ma=spec["i_ma"])
+
+    units, pattern = spec["units"], spec["pattern"]
+    _, letters = two_rows(pattern)
+    nets, sides = [], set()
+    for c in letters:
+        names = [f"XC_{c}{k}" for k in range(1, units + 1)]
+        missing = [n for n in names if n not in devices]
+        if missing:
+            raise ValueError(f"{cell}: the schematic lacks {', '.join(missing)}")
+        if len({tuple(devices[n]["nodes"]) for n in names}) != 1:
+            raise ValueError(f"{cell}: the units of {c} are not on one top and one bottom net")
+        nets.append(tuple(devices[names[0]]["nodes"]))
+        sides |= {(_um(devices[n], "w"), _um(devices[n], "l")) for n in names}
+    if len(sides) != 1 or len(set(next(iter(sides)))) != 1:
+        raise ValueError(f"{cell}: the units differ or are not square ({sorted(sides)})")
+    side = next(iter(sides))[0]
+    c_pf = passives.cmim_ff(side, side) * units * 1e-3
+    if passives.cmim_unit_side_um(c_pf, units) != side:
+        raise ValueError(f"{cell}: asked for {c_pf:.4f} pF the array draws units of "
+                         f"{passives.cmim_unit_side_um(c_pf, units)} um, not the schematic's {side} um")
+    return capmim(layout, c_pf, units, pattern, nets, vss=sub["ports"][-1], name=cell)
+
+
 def draw(layout, cell, spec, sub):
+    if spec["primitive"] in testcells.PASSIVES:
+        return draw_passive(layout, cell, spec, sub)
     model, w_um, l_um, ng = device_size(cell, sub, spec["primitive"])
     return DRAW[spec["primitive"]](layout, w_um, l_um, ng, spec["pattern"], model, name=cell, i_ma=spec["i_ma"])
 

@@ -3,6 +3,8 @@ import os
 import sys
 import tomllib
 
+from necmix import netlist, passives
+from necmix.patterns import PatternError, two_rows
 from necmix.pcells import check_mos, um_str
 
 # Each primitive's ports in order, its devices (instance, drain, gate, source), its dummies
@@ -31,6 +33,17 @@ KEYS = {"primitive", "model", "w_um", "l_um", "fingers", "pattern", "i_ma"}
 ABUT = "abut"
 ABUT_KEYS = {"primitive", "cells"}
 
+# A passive test cell names the core's own instances (from_core) and takes their model, size and
+# nets from the core's netlist, so it follows the core when the core is resized. The table keeps
+# only what the schematic does not say. Passive dummies are shorted, so LVS drops them and the
+# schematic leaves them out.
+PASSIVES = {
+    "rload": {"keys": {"primitive", "from_core", "i_ma"}, "model": "rppd"},
+    "capmim": {"keys": {"primitive", "from_core", "units", "pattern"}, "model": "cap_cmim"},
+}
+CORE = "qmixer"
+CORE_NETLIST = "build/spice/qmixer.spice"
+
 
 class SizesError(ValueError):
     pass
@@ -50,12 +63,15 @@ def load(path):
         if spec.get("primitive") == ABUT:
             _check_abut(path, table, cell, spec)
             continue
+        if spec.get("primitive") in PASSIVES:
+            _check_passive(path, cell, spec)
+            continue
         missing, extra = KEYS - spec.keys(), spec.keys() - KEYS
         if missing or extra:
             raise SizesError(f"{path}: cell {cell} lacks {sorted(missing)} or has unknown {sorted(extra)}")
         if spec["primitive"] not in PRIMITIVES:
             raise SizesError(f"{path}: cell {cell} names primitive '{spec['primitive']}', "
-                             f"which is none of {sorted(PRIMITIVES)}")
+                             f"which is none of {sorted(PRIMITIVES) + sorted(PASSIVES)}")
         check_mos(spec["w_um"], spec["l_um"], spec["fingers"])
         ports = PRIMITIVES[spec["primitive"]]["currents"]
         i_ma = spec["i_ma"]
@@ -65,6 +81,34 @@ def load(path):
         if bad:
             raise SizesError(f"{path}: cell {cell} gives no current of zero or more mA for {bad}")
     return table
+
+
+def _check_passive(path, cell, spec):
+    keys = PASSIVES[spec["primitive"]]["keys"]
+    if spec.keys() != keys:
+        raise SizesError(f"{path}: cell {cell} of primitive {spec['primitive']} takes exactly {sorted(keys)}")
+    names = spec["from_core"]
+    if (not isinstance(names, list) or len(names) < 2 or len(set(names)) != len(names)
+            or not all(isinstance(n, str) and n for n in names)):
+        raise SizesError(f"{path}: cell {cell} must name two or more distinct instances of the core in from_core")
+    if spec["primitive"] == "rload":
+        if len(names) != 2:
+            raise SizesError(f"{path}: cell {cell} is a pair, so from_core names exactly two resistors")
+        i_ma = spec["i_ma"]
+        if not isinstance(i_ma, dict) or any(isinstance(v, bool) or not isinstance(v, (int, float)) or v < 0
+                                             for v in i_ma.values()):
+            raise SizesError(f"{path}: cell {cell} gives no current of zero or more mA for every port of i_ma")
+        return
+    units = spec["units"]
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise SizesError(f"{path}: cell {cell} needs a whole number of units, not {units!r}")
+    try:
+        _, letters = two_rows(spec["pattern"])
+    except PatternError as e:
+        raise SizesError(f"{path}: cell {cell}: {e}") from None
+    if len(letters) != len(names) or spec["pattern"].count(letters[0]) != units:
+        raise SizesError(f"{path}: cell {cell}: pattern '{spec['pattern']}' must hold {len(names)} capacitors "
+                         f"of {units} units each")
 
 
 def _check_abut(path, table, cell, spec):
@@ -101,23 +145,102 @@ def _devices(spec):
     return lines
 
 
-def schematic(cell, table):
-    """The LVS schematic of one test cell, as SPICE text."""
+# THE CORE'S PASSIVES
+def read_core(path=CORE_NETLIST):
+    """The instances of the core's subcircuit."""
+    cells = netlist.read_file(path)
+    if CORE not in cells:
+        raise SizesError(f"{path} has no subcircuit {CORE}")
+    return cells[CORE]["instances"]
+
+
+def core_instance(core, name):
+    """The core's instance of this name; xschem writes it with an X in front."""
+    for key, inst in core.items():
+        if key.lower() in (name.lower(), "x" + name.lower()):
+            return inst
+    raise SizesError(f"the core's netlist has no instance {name}")
+
+
+def _kit_device(core, name, model, nodes):
+    inst = core_instance(core, name)
+    if inst["model"] != model or len(inst["nodes"]) != nodes:
+        raise SizesError(f"the core's {name} is a {inst['model']} on {len(inst['nodes'])} nodes, not a {model}")
+    p = inst["params"]
+    for key in ("w", "l"):
+        if not isinstance(p.get(key), float) or p[key] <= 0:
+            raise SizesError(f"the core's {name} gives no size {key}")
+    return inst
+
+
+def passive_design(cell, spec, core):
+    """What a passive test cell holds: its ports, its LVS devices and the value each capacitor or
+    resistor was asked for (A, B, ... in ohm or fF), from the core's instances."""
+    names = spec["from_core"]
+    if spec["primitive"] == "rload":
+        a, b = (_kit_device(core, n, "rppd", 3) for n in names)
+        for n, inst in zip(names, (a, b)):
+            if inst["params"].get("b", 0) != 0 or inst["params"].get("m", 1) != 1:
+                raise SizesError(f"the core's {n} is bent or multiplied; the rload pair draws straight single strips")
+        sizes = {(round(i["params"]["w"] * 1e6, 4), round(i["params"]["l"] * 1e6, 4)) for i in (a, b)}
+        if len(sizes) != 1:
+            raise SizesError(f"{cell}: {names[0]} and {names[1]} differ in size ({sorted(sizes)}); a matched pair is equal")
+        w_um, l_um = sizes.pop()
+        shared = set(a["nodes"][:2]) & set(b["nodes"][:2])
+        if a["nodes"][2] != b["nodes"][2] or len(shared) != 1 or len(set(a["nodes"][:2] + b["nodes"][:2])) != 3:
+            raise SizesError(f"{cell}: {names[0]} and {names[1]} must share exactly one end and their body")
+        com = shared.pop()
+        p = next(x for x in a["nodes"][:2] if x != com)
+        n = next(x for x in b["nodes"][:2] if x != com)
+        body = a["nodes"][2]
+        if set(spec["i_ma"]) != {p, n, com}:
+            raise SizesError(f"{cell}: give i_ma for exactly {sorted({p, n, com})}")
+        r_ohm = passives.rppd_ohm(l_um, w_um)
+        size = f"w={um_str(w_um)} l={um_str(passives.snap_um(passives.rppd_length_um(r_ohm, w_um)))} b=0 m=1"
+        return {"ports": [p, n, com, body],
+                "lines": [f"XR_A {com} {p} {body} rppd {size}", f"XR_B {com} {n} {body} rppd {size}"],
+                "asked": {"A": r_ohm, "B": r_ohm}}
+
+    devices = [_kit_device(core, n, "cap_cmim", 2) for n in names]
+    values = [passives.cmim_ff(d["params"]["w"] * 1e6, d["params"]["l"] * 1e6) * d["params"].get("m", 1)
+              for d in devices]
+    if max(values) - min(values) > 1e-6 * max(values):
+        raise SizesError(f"{cell}: {', '.join(names)} are not equal ({', '.join(f'{v:.2f}' for v in values)} fF); "
+                         "a common-centroid array holds equal capacitors")
+    _, letters = two_rows(spec["pattern"])
+    tops = [d["nodes"][0] for d in devices]
+    bottoms = [d["nodes"][1] for d in devices]
+    unique_bottoms = sorted(set(bottoms), key=bottoms.index)
+    if len(set(tops)) != len(tops) or set(tops) & set(bottoms) or BODY in tops + bottoms:
+        raise SizesError(f"{cell}: each capacitor needs a top plate of its own, apart from the bottoms and {BODY}")
+    side = passives.cmim_unit_side_um(values[0] * 1e-3, spec["units"])
+    lines = [f"XC_{c}{k} {t} {b} cap_cmim w={um_str(side)} l={um_str(side)} m=1"
+             for c, t, b in zip(letters, tops, bottoms) for k in range(1, spec["units"] + 1)]
+    return {"ports": tops + unique_bottoms + [BODY], "lines": lines, "asked": dict(zip(letters, values))}
+
+
+def schematic(cell, table, core=None):
+    """The LVS schematic of one test cell, as SPICE text; a passive cell needs the core's instances."""
     spec = table[cell]
-    parts = spec["cells"] if spec["primitive"] == ABUT else [cell]
+    if spec["primitive"] in PASSIVES:
+        design = passive_design(cell, spec, core)
+        source, cell_ports, body = "cells/sizes.toml and the core's netlist", design["ports"], design["lines"]
+    else:
+        parts = spec["cells"] if spec["primitive"] == ABUT else [cell]
+        source, cell_ports = "cells/sizes.toml", ports(table, cell)
+        body = [line for part in parts for line in _devices(table[part])]
     lines = [f"* {cell}: LVS schematic of the {spec['primitive']} test cell.",
-             "* Generated by necmix/testcells.py from cells/sizes.toml; do not edit.",
-             f".subckt {cell} " + " ".join(ports(table, cell))]
-    for part in parts:
-        lines += _devices(table[part])
-    lines.append(".ends")
+             f"* Generated by necmix/testcells.py from {source}; do not edit.",
+             f".subckt {cell} " + " ".join(cell_ports)] + body + [".ends"]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Write each primitive test cell's LVS schematic from cells/sizes.toml.")
+    ap = argparse.ArgumentParser(description="Write each primitive test cell's LVS schematic from cells/sizes.toml "
+                                             "and the core's netlist.")
     ap.add_argument("--sizes", default="cells/sizes.toml")
     ap.add_argument("--out", default="build/cells")
+    ap.add_argument("--core", default=CORE_NETLIST, help="the core's netlist, for the cells that name its instances")
     ap.add_argument("--list", action="store_true", help="print the cell names and write nothing")
     ap.add_argument("cells", nargs="*")
     args = ap.parse_args(argv)
@@ -133,10 +256,16 @@ def main(argv=None):
     if args.list:
         print(" ".join(names))
         return 0
+    try:
+        core = read_core(args.core) if any(table[c]["primitive"] in PASSIVES for c in names) else None
+        texts = {c: schematic(c, table, core) for c in names}
+    except (SizesError, ValueError) as e:
+        print(f"testcells: {e}", file=sys.stderr)
+        return 1
     os.makedirs(args.out, exist_ok=True)
-    for c in names:
+    for c, text in texts.items():
         with open(os.path.join(args.out, f"{c}.spice"), "w") as fh:
-            fh.write(schematic(c, table))
+            fh.write(text)
     print(f"testcells: wrote {len(names)} schematics to {args.out}")
     return 0
 

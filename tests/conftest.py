@@ -57,6 +57,30 @@ def probe(tmp_path, **rd):
     return report
 
 
+def xschem(schematic, out_dir, name, top_is_subckt=False):
+    """xschem's netlist of a schematic with the project's rc file; a failed run fails the test."""
+    env = kit_env()
+    os.makedirs(os.path.join(env.get("HOME") or "/", ".xschem"), exist_ok=True)
+    cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", os.path.join(ROOT, "xschem", "xschemrc")]
+    if top_is_subckt:
+        cmd += ["--tcl", "set top_is_subckt 1"]
+    cmd += ["-o", str(out_dir), "-N", name, os.path.join(ROOT, "xschem", schematic)]
+    proc = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    path = os.path.join(str(out_dir), name)
+    text = open(path).read() if os.path.exists(path) else ""
+    if proc.returncode != 0 or not text or "IS MISSING" in text:
+        raise AssertionError(f"xschem failed on {schematic} (exit {proc.returncode}): "
+                             f"{proc.stdout[-1500:]}{proc.stderr[-1500:]}{text[-1500:]}")
+    return path, text
+
+
+@pytest.fixture(scope="session")
+def core_netlist(tmp_path_factory):
+    """The core's netlist as make netlists writes it, in a folder of the session's own."""
+    path, _ = xschem("qmixer.sch", tmp_path_factory.mktemp("core"), "qmixer.spice", top_is_subckt=True)
+    return path
+
+
 def ngspice(deck_text, tmp_path, name="deck.spice"):
     """Run a deck in batch ngspice, one thread, with the kit's .spiceinit beside it; returns stdout."""
     run = tmp_path / name.replace(".spice", "")

@@ -10,9 +10,13 @@ TABLE = testcells.load(SIZES)
 
 
 def _currents(cell):
+    """The ports that carry a DC current; a capacitor array and the bias pair carry none."""
     spec = TABLE[cell]
     parts = spec["cells"] if spec["primitive"] == testcells.ABUT else [cell]
-    return {port: value for part in parts for port, value in TABLE[part]["i_ma"].items()}
+    return {port: value for part in parts for port, value in TABLE[part].get("i_ma", {}).items() if value > 0}
+
+
+CARRYING = [cell for cell in TABLE if _currents(cell)]
 
 
 def _check(tmp_path, gds, currents):
@@ -22,28 +26,28 @@ def _check(tmp_path, gds, currents):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def built(tmp_path_factory, core_netlist):
     folder = tmp_path_factory.mktemp("cells")
-    assert testcells.main(["--sizes", SIZES, "--out", str(folder)]) == 0
+    assert testcells.main(["--sizes", SIZES, "--out", str(folder), "--core", core_netlist]) == 0
     for cell in TABLE:
         proc = klayout("necmix/build.py", folder, cell=cell, out=str(folder / f"{cell}.gds"), cells_dir=str(folder))
         assert proc.returncode == 0, proc.stderr
     return folder
 
 
-@pytest.mark.parametrize("cell", list(TABLE))
+@pytest.mark.parametrize("cell", CARRYING)
 def test_every_port_carries_its_declared_current(tmp_path, built, cell):
     code, f, text = _check(tmp_path, built / f"{cell}.gds", _currents(cell))
     assert code == 0 and "capacity: PASS" in text, text
     assert sorted(k for k in f if k.endswith("_margin")) == sorted(f"capacity_{p}_margin" for p in _currents(cell))
 
 
-@pytest.mark.parametrize("port, at_limit, past", [
-    ("out_p", 1.52, 1.521),   # a switch's 0.38 um drain stub carries 0.76 mA, two of its four fingers
-    ("tail", 4.0, 4.01),      # the pair's 2 um source sheet carries 4 mA
+@pytest.mark.parametrize("cell, port, at_limit, past", [
+    ("quad", "out_p", 1.52, 1.521),   # a switch's 0.38 um drain stub carries 0.76 mA, two of its four fingers
+    ("diffpair", "tail", 4.0, 4.01),  # the pair's 2 um source sheet carries 4 mA
+    ("rload", "vdd", 1.8, 1.805),     # a head's bar of six contacts and its 0.9 um Metal2 pad carry 1.8 mA
 ])
-def test_a_real_cell_just_past_its_tightest_element_fails(tmp_path, built, port, at_limit, past):
-    cell = "quad" if port == "out_p" else "diffpair"
+def test_a_real_cell_just_past_its_tightest_element_fails(tmp_path, built, cell, port, at_limit, past):
     currents = _currents(cell)
     code, f, text = _check(tmp_path, built / f"{cell}.gds", dict(currents, **{port: at_limit}))
     assert code == 0 and f[f"capacity_{port}_margin"] == pytest.approx(1.0), text

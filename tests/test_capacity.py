@@ -71,7 +71,30 @@ def two_device_cell(flip=False):
     return _mirror(cell, "x") if flip else cell
 
 
+def resistor_cell(contacts="bar", heads=2, dummy=False):
+    """A 2 um wide poly resistor whose top head rises through six Via1 to a Metal2 pad labelled r;
+    its head contact is a bar of 1.86 um or three square contacts."""
+    shapes = [["PolyRes.drawing", 0, 0, 2.0, 6.0], ["GatPoly.drawing", 0, 6.0, 2.0, 6.43],
+              ["Metal1.drawing", 0.02, 6.13, 1.98, 6.43], ["Metal2.drawing", 0.02, 6.13, 1.98, 7.33]]
+    if heads == 2:
+        shapes += [["GatPoly.drawing", 0, -0.43, 2.0, 0], ["Metal1.drawing", 0.02, -0.43, 1.98, -0.13],
+                   ["Cont.drawing", 0.07, -0.36, 1.93, -0.2]]
+    if contacts == "bar":
+        shapes.append(["Cont.drawing", 0.07, 6.2, 1.93, 6.36])
+    else:
+        shapes += [["Cont.drawing", x - 0.08, 6.2, x + 0.08, 6.36] for x in (0.3, 1.0, 1.7)]
+    shapes += [["Via1.drawing", x - 0.095, 6.185, x + 0.095, 6.375] for x in (0.17, 0.5, 0.83, 1.16, 1.49, 1.82)]
+    if dummy:   # the bottom head joined to the top one
+        shapes += [["Metal1.drawing", 2.3, -0.43, 2.6, 6.43], ["Metal1.drawing", 1.98, -0.43, 2.3, -0.13],
+                   ["Metal1.drawing", 1.98, 6.13, 2.3, 6.43]]
+    return shapes, [["Metal2.pin", "r", 1.0, 7.0]]
+
+
 CELLS = {
+    "res_bar": resistor_cell(),
+    "res_dots": resistor_cell(contacts="dots"),
+    "res_one_head": resistor_cell(heads=1),
+    "res_dummy": resistor_cell(dummy=True),
     "m2_500": drain_cell(),
     "m2_495": drain_cell(m2=((0.495, 0, 4.4),)),
     "m2_300": drain_cell(m2=((0.3, 0, 4.4),)),
@@ -134,13 +157,19 @@ def check(folder, cell, currents, env=None, **rd):
     ("devices", "d=1.2", 0.6 / (max(1 / 2, 1 / 4) * 1.2), "Cont group of 2 cuts"),
     ("devices", "d=1.21", 0.6 / (max(1 / 2, 1 / 4) * 1.21), "Cont group of 2 cuts"),
     ("devices_flipped", "d=1.21", 0.6 / (max(1 / 2, 1 / 4) * 1.21), "Cont group of 2 cuts"),
+    # a resistor head: a 1.86 um bar counts as six contacts, as the kit's PCell counts it
+    ("res_bar", "r=1.8", 1.0, "Cont group of 1 cut counted as 6"),
+    ("res_bar", "r=1.81", 1.8 / 1.81, "Cont group of 1 cut counted as 6"),
+    ("res_dots", "r=0.9", 1.0, "Cont group of 3 cuts"),
+    ("res_dots", "r=0.91", 0.9 / 0.91, "Cont group of 3 cuts"),
 ])
 def test_margin_and_worst_element(cells, cell, currents, margin, worst):
     proc = check(cells, cell, currents)
     passed = round(margin, 6) >= 1
+    port = currents.split("=")[0]
     assert proc.returncode == (0 if passed else 1), proc.stdout + proc.stderr
-    assert figures(proc.stdout)["capacity_d_margin"] == pytest.approx(margin, abs=1e-6)
-    assert f"capacity_d_worst: {worst}," in proc.stdout
+    assert figures(proc.stdout)[f"capacity_{port}_margin"] == pytest.approx(margin, abs=1e-6)
+    assert f"capacity_{port}_worst: {worst}," in proc.stdout
     assert proc.stdout.splitlines()[-1] == ("capacity: PASS" if passed else "capacity: FAIL")
 
 
@@ -177,6 +206,8 @@ def test_margin_matches_hand_calculation(cells):
     ("m2_500", "d=-1", "positive"),
     ("m2_500", "d=nan", "positive"),
     ("m2_500", "d=1,d=2", "twice"),
+    ("res_one_head", "r=1", "touches 1 GatPoly heads"),
+    ("res_dummy", "r=1", "no transistor finger and no resistor"),
 ])
 def test_error_is_never_a_verdict(cells, cell, currents, words):
     proc = check(cells, cell, currents)

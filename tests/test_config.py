@@ -1,7 +1,3 @@
-"""The project's own rules on its sign-off configuration (not signoff's checks):
-every cell with MOS devices is extracted with wiring resistance, and the core block and its
-reference design take "rc" always (second review of the plan, case 1)."""
-
 import os
 import tomllib
 
@@ -26,5 +22,6 @@ def test_every_mos_test_cell_is_extracted_with_rc():
     default = cfg.get("library", {}).get("parasitics", "c")
     listed = {c["name"]: c.get("parasitics", default) for c in cfg["cell"]}
     table = testcells.load(os.path.join(ROOT, "cells", "sizes.toml"))
-    for cell in table:                          # every drawn MOS test cell is signed off
-        assert listed.get(cell) == "rc", cell
+    for cell, spec in table.items():            # every drawn test cell is signed off
+        passive = spec["primitive"] in testcells.PASSIVES
+        assert listed.get(cell) == ("c" if passive else "rc"), cell

@@ -7,10 +7,9 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, kit_env, ngspice
+from conftest import ROOT, kit_env, ngspice, xschem
 from necmix.decks import DeckError, write_deck
 from necmix.measure.conv import conv_figures
-from test_qmixer_schematic import xschem
 
 DRIVE = os.path.join(ROOT, "xschem", "drive.toml")
 SIZING = os.path.join(ROOT, "doc", "sizing.md")

@@ -1,10 +1,9 @@
 import os
 import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT, kit_env
+from conftest import ROOT, xschem
 from necmix.netlist import NetlistError, number, read
 
 PINS = ["vdd", "vss", "rf_p", "rf_n", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n",
@@ -12,23 +11,6 @@ PINS = ["vdd", "vss", "rf_p", "rf_n", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n",
 KIT_SYMBOLS = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "xschem", "sg13g2_pr")
 SIZING = os.path.join(ROOT, "doc", "sizing.md")
 TABLE_HEAD = "| instance | nodes | model | parameters | value |"
-
-
-def xschem(schematic, out_dir, name, top_is_subckt=False):
-    """xschem's netlist of a schematic with the project's rc file; a failed run fails the test."""
-    env = kit_env()
-    os.makedirs(os.path.join(env.get("HOME") or "/", ".xschem"), exist_ok=True)
-    cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", os.path.join(ROOT, "xschem", "xschemrc")]
-    if top_is_subckt:
-        cmd += ["--tcl", "set top_is_subckt 1"]
-    cmd += ["-o", str(out_dir), "-N", name, os.path.join(ROOT, "xschem", schematic)]
-    proc = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
-    path = os.path.join(str(out_dir), name)
-    text = open(path).read() if os.path.exists(path) else ""
-    if proc.returncode != 0 or not text or "IS MISSING" in text:
-        raise AssertionError(f"xschem failed on {schematic} (exit {proc.returncode}): "
-                             f"{proc.stdout[-1500:]}{proc.stderr[-1500:]}{text[-1500:]}")
-    return path, text
 
 
 @pytest.fixture(scope="module")

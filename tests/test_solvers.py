@@ -1,10 +1,9 @@
 import pytest
 
-from conftest import ngspice
+from conftest import ngspice, xschem
 from necmix.decks import load_drive, write_deck
 from necmix.measure.conv import conv_figures
 from test_decks import DRIVE, RUN_SETS
-from test_qmixer_schematic import xschem
 
 SOLVERS = {"klu": "Using KLU as Direct Linear Solver", "sparse": "Using SPARSE 1.3 as Direct Linear Solver"}
 

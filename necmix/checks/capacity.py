@@ -169,6 +169,21 @@ class Extraction:
                     uppers[0].groups.append(groups[key])
                 groups[key].cuts.append(cb)
 
+        # resistors: each poly body (PolyRes) with the GatPoly heads it abuts
+        self.resistors = []
+        body_layer = layout.layer(*tech().layer("PolyRes.drawing"))
+        for body in db.Region(top.begin_shapes_rec(body_layer)).merged().each():
+            bb = body.bbox()
+            grown = db.Region(body).sized(1)
+            heads = [p for p in index["GatPoly"].near(bb.enlarged(1, 1)) if not (p.region & grown).is_empty()]
+            if len(heads) != 2:
+                raise CheckError(f"resistor body at {self.um_box(bb)} touches {len(heads)} GatPoly heads, not 2")
+            along_y = abs(heads[0].bbox.center().y - heads[1].bbox.center().y) >= \
+                abs(heads[0].bbox.center().x - heads[1].bbox.center().x)
+            width_um = (bb.width() if along_y else bb.height()) * self.dbu
+            self.resistors.append((heads, width_um, bb))
+        self.heads = {p.index for heads, _, _ in self.resistors for p in heads}
+
         # fingers: each gate region with the diffusion pieces it abuts
         self.fingers = []
         for gate in (activ & poly).merged().each():
@@ -252,8 +267,16 @@ def check_port(ex, port, current):
         device = (ex.find(gate), frozenset(nets))
         finger_count[device] += 1
         fed[sides[nets.index(net)].index][device] += 1
+    for heads, _, bb in ex.resistors:
+        fed_heads = [p for p in heads if ex.find(p) == net]
+        if len(fed_heads) == 2:
+            continue  # a dummy: both heads on one net
+        if fed_heads:
+            device = ("resistor", bb.left, bb.bottom)
+            finger_count[device] = 1
+            fed[fed_heads[0].index][device] += 1
     if not finger_count:
-        raise CheckError(f"port {port} reaches no transistor finger")
+        raise CheckError(f"port {port} reaches no transistor finger and no resistor")
 
     # tree walk from each labelled piece; GatPoly ends the walk and carries nothing
     order, children, seen = [], defaultdict(list), set()
@@ -268,7 +291,7 @@ def check_port(ex, port, current):
             order.append((piece, parent))
             for g in piece.groups:
                 other = g.other(piece)
-                if g is parent or other.layer == "GatPoly":
+                if g is parent or (other.layer == "GatPoly" and other.index not in ex.heads):
                     continue
                 if other.index in seen:
                     raise CheckError(f"port {port} has a loop through the {other.layer} piece at "
@@ -301,11 +324,14 @@ def check_port(ex, port, current):
         for g in children[piece.index]:
             amps = element_current(below[g.other(piece).index])
             if amps > 0:
-                capacity = cut_capacity_ma(g.kind, len(g.cuts))
+                count = sum(cut_count(g.kind, c, ex.dbu) for c in g.cuts)
+                capacity = cut_capacity_ma(g.kind, count)
                 box = db.Box()
                 for c in g.cuts:
                     box += c
                 cuts = f"{len(g.cuts)} cut" + ("s" if len(g.cuts) > 1 else "")
+                if count != len(g.cuts):
+                    cuts += f" counted as {count}"
                 elements.append((capacity / amps, f"{g.kind} group of {cuts}, box {ex.um_box(box)}, "
                                                   f"{amps:.4f} mA, capacity {capacity:.4f} mA"))
         if not piece.layer.startswith("Metal"):
@@ -314,7 +340,7 @@ def check_port(ex, port, current):
             # the level above may tap a labelled piece anywhere
             amps = element_current(below[piece.index])
         else:
-            amps = max((line_current(piece, parent, children[piece.index], below, d, scenario)
+            amps = max((line_current(piece, parent, children[piece.index], below, d, scenario, ex.dbu)
                         for d in below[piece.index]), default=0.0)
         if amps > 0:
             width = ex.narrowest_width_um(piece)
@@ -322,28 +348,52 @@ def check_port(ex, port, current):
             elements.append((capacity / amps, f"{piece.layer} line {width:.3f} um wide, "
                                               f"box {ex.um_box(piece.bbox)}, "
                                               f"{amps:.4f} mA, capacity {capacity:.4f} mA"))
+    for heads, width_um, bb in ex.resistors:
+        device = ("resistor", bb.left, bb.bottom)
+        amps = element_current({device: 1}) if device in finger_count else 0.0
+        if amps > 0:
+            capacity = width_um * tech().param("rppdG2_ipspec") * 1e3
+            elements.append((capacity / amps, f"resistor body {width_um:.3f} um wide, box {ex.um_box(bb)}, "
+                                              f"{amps:.4f} mA, capacity {capacity:.4f} mA"))
     return min(elements, key=lambda e: e[0])
 
 
-def line_current(piece, parent, groups, below, device, scenario):
+def cut_count(kind, box, dbu):
+    """Cuts that one shape counts as: a contact bar holds as many contacts as fit along it, as the
+    kit's PCells count it for their current limit; every other cut is one."""
+    if kind != "Cont":
+        return 1
+    size, space = tech().rule("Cnt_a"), tech().rule("Cnt_b")
+    length = max(box.width(), box.height()) * dbu
+    return max(1, math.floor((length + space) / (size + space) + 1e-6))
+
+
+def line_current(piece, parent, groups, below, device, scenario, dbu):
     """Largest current along the piece's long axis while `device` alone carries the port's current.
 
-    Each cut of a child group feeds its share of the group's current at its centre, each cut of
-    the parent group drains an equal share of the piece's current at its centre.
+    Each cut of a child group feeds its share of the group's current, each cut of the parent
+    group drains an equal share of the piece's current, at the cut's centre; a contact bar
+    spreads its share over the contacts it counts as, evenly along its length.
     """
     horizontal = piece.bbox.width() >= piece.bbox.height()
 
-    def at(box):  # twice the centre, in database units
-        return box.left + box.right if horizontal else box.bottom + box.top
+    def points(kind, box):  # twice each centre along the piece's axis, in database units
+        lo, hi = (box.left, box.right) if horizontal else (box.bottom, box.top)
+        n = cut_count(kind, box, dbu)
+        if n == 1:
+            return [lo + hi]
+        size = round(tech().rule("Cnt_a") / dbu)
+        return [round(2 * lo + size + k * 2 * (hi - lo - size) / (n - 1)) for k in range(n)]
+
+    def spread(group, amps, sign):
+        places = [x for c in group.cuts for x in points(group.kind, c)]
+        for x in places:
+            steps[x] += sign * amps / len(places)
 
     steps = defaultdict(float)
     for g in groups:
-        amps = scenario(below[g.other(piece).index], device)
-        for c in g.cuts:
-            steps[at(c)] += amps / len(g.cuts)
-    drained = scenario(below[piece.index], device)
-    for c in parent.cuts:
-        steps[at(c)] -= drained / len(parent.cuts)
+        spread(g, scenario(below[g.other(piece).index], device), 1)
+    spread(parent, scenario(below[piece.index], device), -1)
     running, worst = 0.0, 0.0
     for x in sorted(steps):
         running += steps[x]
