@@ -89,12 +89,14 @@ only time or touches a stretch row.
        test_a_size_changed_in_one_place_reaches_the_layout builds from a resized copy of
        cells/sizes.toml and finds the new widths in the drawn devices, and
        test_every_listed_cell_gets_its_schematic writes a schematic for every listed cell
-       (pytest output of ``make test``). Not built yet are the test that resizes the core's
-       schematic in a copy and sees the test cells follow (no open issue names it; "The core
-       laid out whole", part 5, resizes a copy for the block's own layout), the test that holds
-       gilbert_pair to half the core's transconductor width and tail current (no open issue),
-       and the dp bench's operating point read from the core (pending as
-       necmix:dp_operating_point).
+       (pytest output of ``make test``). The passive test cells (rload, rload_bias, capmim,
+       capmim_rf) name the core's instances and take their sizes from its netlist, and
+       test_a_passive_size_changed_in_the_core_reaches_the_test_cells resizes the loads and
+       c_if in a copy of xschem/qmixer.sch and finds the new sizes in the drawn rload and capmim
+       cells. Not built yet are the same for the MOS test cells ("Test cells and benches follow
+       the core's schematic", part 1), the test that holds gilbert_pair to half the core's
+       transconductor width and tail current (no open issue), and the dp bench's operating point
+       read from the core (pending as necmix:dp_operating_point).
    * - DR-7 CACE and signoff read different deck dialects
      - signoff decks use {vdd} and get models, corner and cells from signoff, while CACE
        substitutes only CACE{...}. A datasheet sweep would run every point at 1.2 V and 27 C

@@ -1,0 +1,120 @@
+import argparse
+import math
+import os
+import re
+import sys
+
+from necmix import testcells
+
+# bench -> (primitive, prefix of the deck's names, unit, scale from the deck's SI value)
+BENCHES = {"rload": ("rload", "r", "ohm", 1.0), "cap": ("capmim", "c", "ff", 1e15)}
+_LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
+
+
+class ValuesError(ValueError):
+    """A values file or a test cell table that gives no figure."""
+
+
+def read_values(path):
+    """'name = value' lines that ngspice's print writes; every other line is refused."""
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as e:
+        raise ValuesError(f"cannot read {path}: {e.strerror}") from e
+    values = {}
+    for count, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        m = _LINE.match(line.strip())
+        try:
+            value = float(m.group(2)) if m else math.nan
+        except ValueError:
+            value = math.nan
+        if not m or not math.isfinite(value):
+            raise ValuesError(f"{path} line {count}: not a 'name = number' line: '{line.strip()}'")
+        if m.group(1) in values:
+            raise ValuesError(f"{path} line {count}: {m.group(1)} is given twice")
+        values[m.group(1)] = value
+    if not values:
+        raise ValuesError(f"{path} holds no value")
+    return values
+
+
+def asked_values(bench, table, core):
+    """{deck name: value asked for, in the bench's unit} for every cell of the bench's primitive."""
+    primitive, prefix, _, _ = BENCHES[bench]
+    asked = {}
+    for cell, spec in table.items():
+        if spec.get("primitive") != primitive:
+            continue
+        for letter, value in testcells.passive_design(cell, spec, core)["asked"].items():
+            asked[f"{prefix}_{cell}_{letter.lower()}"] = value
+    if not asked:
+        raise ValuesError(f"the table has no {primitive} cell for the {bench} bench")
+    return asked
+
+
+def errors_pct(measured, asked, scale=1.0):
+    """Each value's error against the value asked for, in percent; a missing, extra or
+    non-positive value is refused."""
+    missing = sorted(set(asked) - set(measured))
+    extra = sorted(set(measured) - set(asked))
+    if missing or extra:
+        raise ValuesError(f"the run gives no value for {missing}" if missing else
+                          f"the run gives values that no test cell asks for: {extra}")
+    out = {}
+    for name, want in asked.items():
+        got = measured[name] * scale
+        if not got > 0 or not want > 0:
+            raise ValuesError(f"{name} is {got:g} against {want:g}: a value must be positive")
+        out[name] = 100.0 * (got - want) / want
+    return out
+
+
+def worst(errors):
+    """(name, error) of the largest magnitude; a tie goes to the first name in order."""
+    if not errors:
+        raise ValuesError("no error to pick the worst of")
+    return max(sorted(errors.items()), key=lambda item: abs(item[1]))
+
+
+def figures(bench, path, sizes=os.path.join("cells", "sizes.toml"), core=testcells.CORE_NETLIST):
+    _, _, unit, scale = BENCHES[bench]
+    asked = asked_values(bench, testcells.load(sizes), testcells.read_core(core))
+    measured = read_values(path)
+    errors = errors_pct(measured, asked, scale)
+    out = {}
+    for name in asked:
+        out[f"{name}_{unit}"] = measured[name] * scale
+        out[f"{name}_asked_{unit}"] = asked[name]
+        out[f"{name}_error_pct"] = errors[name]
+    out["value_error_abs_pct"] = abs(worst(errors)[1])
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m necmix.measure.values",
+                                 description="Each passive's value from the rload or cap bench against the value asked for.")
+    ap.add_argument("bench", choices=sorted(BENCHES))
+    ap.add_argument("file", nargs="?", help="the deck's values (default $SIGNOFF_DIR/BENCH.txt)")
+    ap.add_argument("--sizes", default=os.path.join("cells", "sizes.toml"))
+    ap.add_argument("--core", default=testcells.CORE_NETLIST)
+    args = ap.parse_args(argv)
+    try:
+        path = args.file
+        if not path:
+            if not os.environ.get("SIGNOFF_DIR"):
+                raise ValuesError(f"no FILE given and SIGNOFF_DIR is not set (looked for {args.bench}.txt)")
+            path = os.path.join(os.environ["SIGNOFF_DIR"], f"{args.bench}.txt")
+        values = figures(args.bench, path, args.sizes, args.core)
+    except ValueError as e:
+        print(f"values: {e}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+import math
+import os
+import tomllib
+
+import pytest
+
+from conftest import ROOT, ngspice
+from necmix import passives, testcells
+from necmix.measure import values
+from necmix.measure.values import ValuesError
+
+SIZES = os.path.join(ROOT, "cells", "sizes.toml")
+
+
+def limit(row):
+    with open(os.path.join(ROOT, "signoff", "primitives.limits.toml"), "rb") as fh:
+        return next(r["max"] for r in tomllib.load(fh)["spec"] if r["name"] == row)
+
+
+def write(path, lines):
+    path.write_text("".join(f"{name} = {value:.9e}\n" for name, value in lines.items()))
+    return str(path)
+
+
+@pytest.fixture(scope="module")
+def asked(core_netlist):
+    core = testcells.read_core(core_netlist)
+    table = testcells.load(SIZES)
+    return {bench: values.asked_values(bench, table, core) for bench in values.BENCHES}
+
+
+# READING
+@pytest.mark.parametrize("text, words", [
+    ("r_rload_a = 850.1\nr_rload_a = 850.2\n", "twice"),
+    ("r_rload_a = 850.1\nr_rload_b 850.2\n", "line 2"),
+    ("r_rload_a = 8.5e+02\nr_rload_b = nan\n", "line 2"),
+    ("r_rload_a = 850.1\nError: no such vector r_rload_b\n", "line 2"),
+    ("\n\n", "holds no value"),
+])
+def test_a_garbled_values_file_is_refused(tmp_path, text, words):
+    path = tmp_path / "rload.txt"
+    path.write_text(text)
+    with pytest.raises(ValuesError, match=words):
+        values.read_values(str(path))
+
+
+def test_a_missing_values_file_is_refused(tmp_path):
+    with pytest.raises(ValuesError, match="cannot read"):
+        values.read_values(str(tmp_path / "none.txt"))
+
+
+# ERRORS AND THE WORST
+def test_errors_against_the_values_asked_for():
+    errors = values.errors_pct({"r_x_a": 1010.0, "r_x_b": 980.0}, {"r_x_a": 1000.0, "r_x_b": 1000.0})
+    assert errors == {"r_x_a": pytest.approx(1.0), "r_x_b": pytest.approx(-2.0)}
+    # capacitors arrive in farads and are asked for in fF
+    assert values.errors_pct({"c_x_a": 1.03e-12}, {"c_x_a": 1000.0}, 1e15) == {"c_x_a": pytest.approx(3.0)}
+
+
+@pytest.mark.parametrize("measured, words", [
+    ({"r_x_a": 1000.0}, "no value for"),
+    ({"r_x_a": 1000.0, "r_x_b": 1000.0, "r_y_a": 5.0}, "no test cell asks for"),
+    ({"r_x_a": 1000.0, "r_x_b": -1000.0}, "must be positive"),
+    ({"r_x_a": 1000.0, "r_x_b": 0.0}, "must be positive"),
+])
+def test_a_missing_extra_or_senseless_value_is_refused(measured, words):
+    with pytest.raises(ValuesError, match=words):
+        values.errors_pct(measured, {"r_x_a": 1000.0, "r_x_b": 1000.0})
+
+
+@pytest.mark.parametrize("errors", [
+    {"r_x_a": 1.2, "r_x_b": -2.5},
+    {"r_x_b": -2.5, "r_x_a": 1.2},
+    {"r_x_a": -1.2, "r_x_b": 2.5},
+    {"r_x_b": 2.5, "r_x_a": -1.2},
+])
+def test_the_worst_is_the_larger_magnitude_in_either_order(errors):
+    name, error = values.worst(errors)
+    assert name == "r_x_b" and abs(error) == pytest.approx(2.5)
+
+
+def test_no_error_has_no_worst():
+    with pytest.raises(ValuesError):
+        values.worst({})
+
+
+# THE FIGURE AT EACH LIMIT
+@pytest.mark.parametrize("bench, row", [("rload", "rload_value_error"), ("cap", "cap_value_error")])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_a_value_just_past_the_limit_fails_and_just_inside_passes(tmp_path, core_netlist, asked, bench, row, side):
+    scale = values.BENCHES[bench][3]
+    bound = limit(row)
+    for step, passes in ((-0.01, True), (0.01, False)):
+        error = side * (bound + step)
+        name = sorted(asked[bench])[-1]          # one value off, the others as asked
+        lines = {n: a * (1 + (error / 100 if n == name else 0)) / scale for n, a in asked[bench].items()}
+        out = values.figures(bench, write(tmp_path / f"{bench}.txt", lines), SIZES, core_netlist)
+        assert out["value_error_abs_pct"] == pytest.approx(abs(error), abs=1e-6)
+        assert (out["value_error_abs_pct"] <= bound) == passes
+
+
+def test_main_fails_without_a_file_or_a_run_folder(tmp_path, monkeypatch, capsys, core_netlist):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert values.main(["rload", "--core", core_netlist]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert values.main(["rload", "--core", core_netlist]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert values.main(["cap", "--core", str(tmp_path / "none.spice")]) == 1
+
+
+def test_a_core_without_a_named_instance_fails(tmp_path, core_netlist):
+    text = open(core_netlist).read().replace("Xr_load_i_n ", "Xr_other ")
+    core = tmp_path / "qmixer.spice"
+    core.write_text(text)
+    with pytest.raises(ValueError, match="no instance r_load_i_n"):
+        values.asked_values("rload", testcells.load(SIZES), testcells.read_core(str(core)))
+
+
+# HAND CALCULATION AND A PLANTED ERROR
+def bench_run(tmp_path, bench, core_netlist, change=None):
+    """The bench deck in plain ngspice on the test cells' LVS schematics, then its post script."""
+    cells = tmp_path / "cells"
+    assert testcells.main(["--sizes", SIZES, "--out", str(cells), "--core", core_netlist]) == 0
+    schematics = "".join((cells / f"{c}.spice").read_text() for c, s in testcells.load(SIZES).items()
+                         if s["primitive"] in testcells.PASSIVES)
+    if change:
+        schematics = schematics.replace(*change)
+    deck = open(os.path.join(ROOT, "benches", f"{bench}.spice")).read().splitlines()
+    header = [f"* {bench} on the schematics", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+              ".param vdd=1.2", schematics]
+    code, out = ngspice("\n".join(header + deck[1:]) + "\n", tmp_path, name=f"{bench}.spice")
+    assert code == 0, out[-2000:]
+    return values.figures(bench, str(tmp_path / bench / f"{bench}.txt"), SIZES, core_netlist)
+
+
+def test_rload_against_sheet_resistance_squares_and_heads(tmp_path, core_netlist):
+    out = bench_run(tmp_path, "rload", core_netlist)
+    # 260 ohm a square over the width and its 6 nm and 6 nm offsets, and 35 ohm um a head
+    for name, (w_um, l_um) in (("r_rload_a", (2.0, 6.305)), ("r_rload_bias_b", (0.5, 19.415))):
+        hand = 260.0 * l_um / (w_um + 0.012) + 2 * 35.0 / w_um
+        assert out[f"{name}_ohm"] == pytest.approx(hand, rel=1e-3)
+    assert out["value_error_abs_pct"] < 0.01
+
+
+def test_cap_against_area_perimeter_and_specific_capacitance(tmp_path, core_netlist):
+    out = bench_run(tmp_path, "cap", core_netlist)
+    # two square units each: 1.5 fF/um2 of area and 40 aF/um of edge
+    for name, side in (("c_capmim_d", 21.32), ("c_capmim_rf_a", 17.265)):
+        hand = 2 * (1.5 * side * side + 0.04 * 4 * side)
+        assert out[f"{name}_ff"] == pytest.approx(hand, rel=1e-3)
+    assert out["value_error_abs_pct"] < 0.05
+
+
+def test_a_doubled_resistor_and_a_halved_capacitor_are_caught(tmp_path, core_netlist):
+    doubled = passives.snap_um(passives.rppd_length_um(2 * passives.rppd_ohm(19.415, 0.5), 0.5))
+    out = bench_run(tmp_path / "r", "rload", core_netlist,
+                    ("XR_B ibias g_rf_n vss rppd w=0.5u l=19.415u", f"XR_B ibias g_rf_n vss rppd w=0.5u l={doubled}u"))
+    assert out["r_rload_bias_b_error_pct"] == pytest.approx(100.0, abs=0.5)
+    assert out["value_error_abs_pct"] == pytest.approx(100.0, abs=0.5)
+    out = bench_run(tmp_path / "c", "cap", core_netlist, ("XC_C2 if_q_p vdd", "XC_C2 if_q_p_cut vdd"))
+    assert out["c_capmim_c_error_pct"] == pytest.approx(-50.0, abs=0.5)
+    assert math.isclose(out["value_error_abs_pct"], -out["c_capmim_c_error_pct"])

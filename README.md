@@ -42,10 +42,11 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/pcells.py` | SG13_dev PCell variants; refuses sizes the PCells draw broken |
 | `necmix/wiring.py` | wires, vias, pins and labels on metal |
 | `necmix/patterns.py` | placement patterns as strings ('ABBABAAB') |
-| `necmix/primitives/` | one function a primitive: `diffpair`, `quad` (and their shared `row`), `guardring` |
+| `necmix/primitives/` | one function a primitive: `diffpair`, `quad` (and their shared `row`), `rload`, `capmim`, `guardring` |
+| `necmix/passives.py` | the kit models' rppd and cap_cmim values, and the sizes that give a requested value |
 | `necmix/ngspice.py` | the kit's ngspice start-up file in each run folder, held to one thread |
 | `necmix/netlist.py` | reads SPICE subcircuits: instance -> model, w, l, ng |
-| `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` |
+| `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` and, for the passive cells, the core's instances |
 | `necmix/build.py` | `klayout -zz -r necmix/build.py -rd cell=NAME -rd out=PATH` |
 | `necmix/sizing/` | the gain theory in sympy (`theory.py`), the kit's device curves (`curves.py`) and the sizing script (`size.py`) |
 | `necmix/measure/phasor.py` and its neighbours | post processing of the conv and twotone benches: phasors, image rejection, IIP3, core current |
@@ -58,8 +59,9 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/drive.py` | reads and writes that drive, and refuses one that puts a pin outside its rails at 1.08, 1.2 or 1.32 V |
 | `necmix/checks/capacity.py` | each port's current capacity along its path in a drawn cell, against the process specification's table |
 | `necmix/measure/network.py` | resistances and couplings of an extracted netlist, by nodal solve |
-| `cells/sizes.toml` | the primitive test cells: primitive, size, placement pattern, port currents |
-| `benches/` | ngspice decks that signoff runs (`dp`: the pair's offset) |
+| `necmix/measure/values.py` | post processing of the rload and cap benches: each value against the one asked for |
+| `cells/sizes.toml` | the primitive test cells: primitive, size or the core's instances, placement pattern, port currents |
+| `benches/` | ngspice decks that signoff runs (`dp`: the pair's offset; `rload`, `cap`: the passives' values) |
 | `signoff/` | signoff configurations, the locked limits, and `pending` |
 | `doc/` | datasheets and the design review table (`doc/design_review.rst`) |
 | `tests/` | pytest, with inputs the project writes in `cases/`, inputs from elsewhere in `fixtures/` and deliberate test bugs in `faults/` |
@@ -83,5 +85,10 @@ its netlist and the conv and twotone decks, and `signoff run signoff/qmixer.toml
 binding row to the schematic at tt, ss and ff, with image rejection over 40 mismatch samples.
 The schematic meets them all (`doc/qmixer.md`).
 
-The core's layout, the mirror, load, capacitor and guard-ring test cells and the reference
-design are not built yet, and each stands in `signoff/pending` with its reason.
+The core's load and bias resistor pairs and its two capacitor arrays are drawn as the `rload` and
+`capmim` primitives at the core's own sizes, which their test cells read from the core's netlist.
+All four cells are clean in DRC and LVS, and their values after extraction meet their rows
+(`doc/primitives.md`).
+
+The core's layout, the mirror and guard-ring test cells and the reference design are not built
+yet, and each stands in `signoff/pending` with its reason.
