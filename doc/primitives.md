@@ -1,15 +1,20 @@
 # Primitive test cells: datasheet
 
 These are the cells that `signoff run signoff/primitives.toml` signs off. necmix/build.py draws
-each one from cells/sizes.toml, where each cell also declares the DC current of every port
-that carries one. The figures come from four runs, all made on 2026-12-23 with signoff 1.6c:
+each one from its LVS schematic, which necmix/testcells.py writes from cells/sizes.toml and, for
+the passive cells, from the core's own instances in build/spice/qmixer.spice. Each cell also
+declares the DC current of every port that carries one. The figures come from these runs, all
+with signoff 1.6c:
 
 | run | what was run |
 |---|---|
-| P0 | `make layouts`, `signoff extract signoff/primitives.toml diffpair quad` and `python3 -m necmix.measure.network` on the cells as they landed before this rework (commit 0f79749) |
-| P1 | `make layouts` and `signoff run signoff/primitives.toml -v` on the cells described here |
-| P2 | `signoff extract signoff/primitives.toml diffpair quad` after P1, then `python3 -m necmix.measure.network` on build/extracted/CELL.spice |
-| P3 | `klayout -zz -r necmix/checks/capacity.py` on each GDS of P1 at the currents of cells/sizes.toml |
+| P0 | `make layouts`, `signoff extract signoff/primitives.toml diffpair quad` and `python3 -m necmix.measure.network` on the cells as they landed before this rework (commit 0f79749), 2026-12-23 |
+| P1 | `make layouts` and `signoff run signoff/primitives.toml -v` on the MOS cells described here, 2026-12-23 |
+| P2 | `signoff extract signoff/primitives.toml diffpair quad` after P1, then `python3 -m necmix.measure.network` on build/extracted/CELL.spice, 2026-12-23 |
+| P3 | `klayout -zz -r necmix/checks/capacity.py` on each GDS of P1 at the currents of cells/sizes.toml, 2026-12-23 |
+| P4 | `make layouts` and `signoff run signoff/primitives.toml -v` at commit 9d7d459, 2026-12-24 05:54 UTC |
+| P5 | `klayout -zz -r necmix/checks/capacity.py` on the rload and rload_bias GDS of P4, 2026-12-24 |
+| T1 | layout trials of the capacitor array on scratch copies of capmim.py (not committed), `signoff run --only lvs,pex` with "c", 2026-12-24 |
 
 An extracted resistance (P0, P2) is the mean voltage at a device's finger terminals per ampere
 when equal currents go into every finger and the port's pin is held at 0 V. Capacitances are
@@ -185,8 +190,127 @@ pitches apart can therefore be placed in two ways:
 pair_quad places the core-size quad with its left ring side on the core-size pair's right side,
 their bottom sides on one line (47.76 x 12.84 um, 613.24 um2, P1).
 
+## rload (rppd load pair)
+
+A matched pair of straight rppd resistors (the kit's PCell, b = 0, one segment) side by side,
+with a dummy strip at each end. The generator is asked for a resistance and a width, and takes
+the body length from the kit model: 260 ohm a square over the width plus its 12 nm of offset,
+and 35 ohm um at each head. The length is put on the 5 nm grid, which moves the value by
+under 0.01 %.
+
+- Strips sit 0.30 um apart, so that the neighbours' pSD, SalBlock and EXTBlock merge.
+- Each resistor's top head is its own pin on Metal2 (through a row of Via1), and both bottom
+  heads join on one Metal2 bar, the common pin.
+- The dummies' heads are tied to the substrate ring on Metal1. Both ends of a dummy are on one
+  net, so LVS drops the dummies and the schematic leaves them out.
+- The kit's KLayout PCell draws EXTBlock over the body and both heads (a test checks that no
+  resistor poly is left outside it), and its head contact is the PCell's own bar, which the
+  kit's DRC passes. The two rppd traps of `signoff help drawn` concern resistors that Magic
+  writes, so neither arises here.
+- Any one resistor may carry a port's whole current. The drawing code refuses a current over
+  the body (1.2 mA per um of width, from the kit's PCell table), the head's contacts, its Via1
+  row or its Metal2 pad.
+
+| cell | from the core | each resistor | value asked for | area |
+|---|---|---|---|---|
+| rload | r_load_i_p, r_load_i_n | 2 um x 6.305 um | 849.76 ohm | 129.83 um2 |
+| rload_bias | r_rf_p, r_rf_n | 0.5 um x 19.415 um | 9999.18 ohm | 137.39 um2 |
+
+Ports of rload (rload_bias has the same, on g_rf_p, g_rf_n and ibias):
+
+| port | metal | where | capacity, rload (P5) | capacity, rload_bias (P5) | tightest element |
+|---|---|---|---|---|---|
+| if_i_p | Metal2 | pad over resistor A's top head | 1.8 mA | 0.3 mA | the head's contact bar |
+| if_i_n | Metal2 | pad over resistor B's top head | 1.8 mA | 0.3 mA | the head's contact bar |
+| vdd (common) | Metal2 | bar over both bottom heads | 1.8 mA | 0.3 mA | one head's contact bar |
+| vss | Metal1 | ring, bottom side | no DC current | | |
+
+A contact bar counts as the contacts that fit along it (six on a 2 um head, one on a 0.5 um
+head), as the kit's PCell counts it for its own current limit, at 0.3 mA a contact. The core's
+loads carry about 0.5 mA each (0.42 V at tt in the sizing report's headroom chain), and the
+bias pair carries only gate leakage.
+
+Row rload_value_error (at most 2 %). The `rload` bench holds both cells and sets each
+resistor's own end to 0.1 V with the common end and the substrate at 0 V. necmix/measure/values.py
+takes each resistor against the value asked for (P4):
+
+| resistor | tt | ss | ff |
+|---|---|---|---|
+| rload A, B | 849.762 ohm, +0.00004 % | the same | the same |
+| rload_bias A, B | 9999.18 ohm, +0.00002 % | the same | the same |
+
+With "c" extraction the figure holds the generator's length and Magic's reading of the drawn
+device, not wiring resistance, which the passives' cells leave out. Resistors and capacitors stay
+typical at every corner of the rows, so the three corners agree. The res_bcs and res_wcs
+crossings are not run yet (necmix:crossings:rload).
+
+## capmim (cap_cmim array)
+
+Two to four equal capacitors, each of `units` square cap_cmim units (the kit's PCell) in two
+rows of a common-centroid pattern: ABCD/DCBA for the core's four c_if, AB/BA for its two c_rf.
+The unit's side comes from the value asked for with the kit model's 1.5 fF/um2 of area and
+40 aF/um of edge, on the grid. Every capacitor has as many units in each row, and the pattern
+is refused unless all capacitors share one centroid.
+
+- A ring of dummy strips surrounds the array, 1.8 um from the units (TM1.b between top plates,
+  Mn.f between bottom plates). Each strip is as long as the unit beside it and 2 um deep, and
+  the corners are 2 um squares. A Metal5 and TopMetal1 band ties both plates of every dummy
+  together, with TopVia1 every 2 um, and three via stacks tie the band to the substrate ring.
+- Every unit faces the channel between the rows. Its TopMetal1 tab reaches its capacitor's
+  Metal5 track through one TopVia1. The two tabs of a capacitor (one a row) add up to the
+  same length for every capacitor, every track spans every tab, and each track is its top pin
+  along its whole length.
+- Where all bottom plates are one net (c_if, on vdd), each row's plates are one Metal5 sheet
+  and Metal5 straps join the rows at both ends. The straps are the bottom pin. Where each
+  capacitor has its own bottom (c_rf), each unit's plate drops through Via4 and Via3 in its
+  edge to a Metal3 tab and its capacitor's Metal4 track, which is the bottom pin.
+- The dummies are shorted, so LVS drops them. The schematic holds each unit as its own
+  cap_cmim, top plate first.
+
+| cell | from the core | units | unit side | value asked for | area |
+|---|---|---|---|---|---|
+| capmim | c_if_i_p, c_if_i_n, c_if_q_p, c_if_q_n (bottoms on vdd) | 2 a capacitor, ABCD/DCBA | 21.32 um | 1370.17 fF | 7702.7 um2 |
+| capmim_rf | c_rf_p, c_rf_n (bottoms on rf_p, rf_n) | 2 a capacitor, AB/BA | 17.265 um | 899.88 fF | 3168 um2 |
+
+Row cap_value_error (at most 3 %). The `cap` bench holds both cells and drives one top plate at
+a time at 10 MHz, with every other top plate, the bottoms and the substrate at 0 V (P4):
+
+| capacitor | net | measured | error |
+|---|---|---|---|
+| capmim A | if_i_p | 1396.10 fF | +1.892 % |
+| capmim B | if_i_n | 1395.66 fF | +1.860 % |
+| capmim C | if_q_p | 1395.66 fF | +1.860 % |
+| capmim D | if_q_n | 1396.12 fF | +1.894 % |
+| capmim_rf A | g_rf_p | 913.59 fF | +1.523 % |
+| capmim_rf B | g_rf_n | 913.52 fF | +1.515 % |
+
+The units themselves give 0.02 % (capmim) and -0.01 % (capmim_rf) of it, from the grid. The
+rest is what the extraction adds to the top plate. Of the 25.2 to 25.7 fF that each c_if top
+plate gets (P4), a lone unit of the same size accounts for about 4.9 fF, so two units about
+9.7 fF (T1). The track and tabs add the remainder.
+
+The wiring is equal between the capacitors to within what the geometry allows. A and D have
+the two outer tracks, each beside one other track, and B and C the inner ones. The
+outer tracks couple more to the substrate and less to their neighbours, so A and D read 0.46 fF
+(0.03 %) more than B and C. I and Q differ by that much at most (A against C, B against D).
+
+How the track was chosen (T1, top plate's extracted wiring a capacitor, c_if):
+
+| top-plate route | wiring |
+|---|---|
+| TopMetal2 tracks 2 um wide across the whole array and the band, TopVia2 from each tab | 37.5 to 40.1 fF (2.7 to 2.9 %) |
+| the same with 4 um and 6 um between tracks | 37.8 to 39.3 fF |
+| Metal5 tracks 0.62 um wide over the tabs' span, 1 um apart | 27.0 to 28.4 fF |
+| the same, 2 um apart (as drawn) | 25.2 to 25.7 fF |
+| the same, 3 um apart | 24.6 to 25.6 fF |
+
+The TopMetal2 design met the row at 2.9 %, but the same parasitics over the 10 % lower kit
+capacitance of cap_bcs, which that crossing takes the value against, come to 3.3 %. For the
+design as drawn the same estimate gives 2.1 %. Both are estimates. The crossing itself is not
+run yet (necmix:crossings:capmim).
+
 ## DRC and LVS
 
-All five cells are clean in the kit's KLayout deck and match their schematics in LVS (P1).
+All nine cells are clean in the kit's KLayout deck and match their schematics in LVS (P4).
 signoff ran no density and no antenna rules. The dummies are shorted devices, so LVS drops them
 on both sides.
