@@ -46,12 +46,12 @@ def klayout(script, tmp_path, env=None, **rd):
     return subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
 
 
-def probe(tmp_path, **rd):
-    """Draw a primitive with tests/kl_probe.py; returns its report (which may hold 'error')."""
+def probe(tmp_path, script="tests/kl_probe.py", **rd):
+    """Draw a primitive with a probe script; returns its report (which may hold 'error')."""
     out = tmp_path / f"probe_{len(list(tmp_path.iterdir()))}.json"
-    proc = klayout("tests/kl_probe.py", tmp_path, out=str(out), **rd)
+    proc = klayout(script, tmp_path, out=str(out), **rd)
     if not out.exists():
-        raise AssertionError(f"kl_probe wrote nothing: {proc.stdout}{proc.stderr}")
+        raise AssertionError(f"{script} wrote nothing: {proc.stdout}{proc.stderr}")
     report = json.loads(out.read_text())
     assert ("error" in report) == (proc.returncode != 0), proc.stderr
     return report

@@ -1,9 +1,8 @@
 import collections
-import json
 
 import pytest
 
-from conftest import klayout
+from conftest import probe
 from necmix import passives
 
 IF_NETS = "if_i_p:vdd,if_i_n:vdd,if_q_p:vdd,if_q_n:vdd"
@@ -11,13 +10,7 @@ RF_NETS = "g_rf_p:rf_p,g_rf_n:rf_n"
 
 
 def passive_probe(tmp_path, **rd):
-    out = tmp_path / f"passive_{len(list(tmp_path.iterdir()))}.json"
-    proc = klayout("tests/kl_passive.py", tmp_path, out=str(out), **rd)
-    if not out.exists():
-        raise AssertionError(f"kl_passive wrote nothing: {proc.stdout}{proc.stderr}")
-    report = json.loads(out.read_text())
-    assert ("error" in report) == (proc.returncode != 0), proc.stderr
-    return report
+    return probe(tmp_path, script="tests/kl_passive.py", **rd)
 
 
 def _inside(label, box):

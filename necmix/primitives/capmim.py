@@ -3,7 +3,6 @@ import klayout.db as db
 from necmix import passives, pcells, wiring
 from necmix.patterns import two_rows
 from necmix.primitives import guardring
-from necmix.primitives.diffpair import RING_MARGIN_UM
 from necmix.primitives.row import um_box
 from necmix.tech import tech
 
@@ -152,12 +151,7 @@ def capmim(layout, c_pf, units, pattern, nets, vss="vss", name="capmim"):
             wiring.rect(array, "TopVia1.drawing", x - tv1 / 2, y - tv1 / 2, x + tv1 / 2, y + tv1 / 2)
 
     # RING
-    top = layout.create_cell(name)
-    m = RING_MARGIN_UM
-    x1, y1, x2, y2 = um_box(array.bbox())
-    dx, dy = guardring.centring(x1 - m, y1 - m, x2 + m, y2 + m)
-    top.insert(db.CellInstArray(array.cell_index(), db.Trans(wiring.dbu(dx), wiring.dbu(dy))))
-    _, sides = guardring.ring(top, x1 - m + dx, y1 - m + dy, x2 + m + dx, y2 + m + dy)
+    top, (dx, dy), sides = guardring.enclose(layout, name, array, um_box(array.bbox()))
 
     # band down to the ring's bottom side
     y_tie = (sides[1][1] + sides[1][3]) / 2

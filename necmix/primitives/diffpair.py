@@ -1,9 +1,5 @@
-import klayout.db as db
-
 from necmix import wiring
 from necmix.primitives import row, guardring
-
-RING_MARGIN_UM = 0.60
 
 
 def diffpair(layout, w_um, l_um, fingers, pattern="ABBABAAB", model="sg13_lv_nmos",
@@ -18,12 +14,7 @@ def diffpair(layout, w_um, l_um, fingers, pattern="ABBABAAB", model="sg13_lv_nmo
     i = row.currents(i_ma, (d_p, d_n, tail))
     row_cell, geo = row.draw_row(layout, name + "_row", w_um, l_um, fingers, pattern, model,
                                  i_drain_ma=max(i[d_p], i[d_n]), i_source_ma=i[tail], gate_ends=1)
-    top = layout.create_cell(name)
-    m = RING_MARGIN_UM
-    x1, y1, x2, y2 = geo["bbox"]
-    dx, dy = guardring.centring(x1 - m, y1 - m, x2 + m, y2 + m)
-    top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(wiring.dbu(dx), wiring.dbu(dy))))
-    _, sides = guardring.ring(top, x1 - m + dx, y1 - m + dy, x2 + m + dx, y2 + m + dy)
+    top, (dx, dy), sides = guardring.enclose(layout, name, row_cell, geo["bbox"])
 
     def moved(bx):
         return (bx[0] + dx, bx[1] + dy, bx[2] + dx, bx[3] + dy)

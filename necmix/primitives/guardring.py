@@ -1,9 +1,12 @@
+import klayout.db as db
+
 from necmix import wiring
 from necmix.tech import tech
 
 ACT_W_UM = 0.40      # wide enough for a contact with Cnt.c on both sides
 PSD_ENC_UM = 0.10    # more than pSD.c1, and Cnt.g2 from the contacts
 CNT_PITCH_UM = 0.36  # Cnt.a plus Cnt.b is 0.34 um
+MARGIN_UM = 0.60     # a primitive's shapes to its ring
 
 # Rings whose cells sit a whole number of pitches apart either share a side, their centre
 # lines coinciding, or keep facing centre lines at least GAP_PITCHES apart. pSD.b sets this,
@@ -77,3 +80,14 @@ def ring(cell, x1, y1, x2, y2):
     _contacts(cell, cx1 + p, cy1, cx2 - p, cy1)
     _contacts(cell, cx1 + p, cy2, cx2 - p, cy2)
     return (ox1, oy1, ox2, oy2), sides
+
+
+def enclose(layout, name, inner, box, margin=MARGIN_UM):
+    """A new cell holding `inner`, shifted to the centre of the ring that ring() draws around box
+    (um) grown by margin. Returns (cell, (dx, dy) of the shift, the ring's four Metal1 sides)."""
+    x1, y1, x2, y2 = box
+    dx, dy = centring(x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+    top = layout.create_cell(name)
+    top.insert(db.CellInstArray(inner.cell_index(), db.Trans(wiring.dbu(dx), wiring.dbu(dy))))
+    _, sides = ring(top, x1 - margin + dx, y1 - margin + dy, x2 + margin + dx, y2 + margin + dy)
+    return top, (dx, dy), sides

@@ -2,7 +2,6 @@ import klayout.db as db
 
 from necmix import wiring
 from necmix.primitives import row, guardring
-from necmix.primitives.diffpair import RING_MARGIN_UM
 
 SHIELD_UM = 0.30  # vss line on Metal3 between the two rows' facing buses
 
@@ -43,11 +42,7 @@ def quad(layout, w_um, l_um, fingers, pattern="ABBA", model="sg13_lv_nmos", name
     lo_conn = [row.um_box(wiring.vwire(core, 2, x, flip_y(y_hi), y_hi, pad)) for x in geo["x_connect"]]
 
     # the core at the centre of its ring
-    top = layout.create_cell(name)
-    m = RING_MARGIN_UM
-    dx, dy = guardring.centring(x1 - m, flip_y(y2) - m, x2 + m, y2 + m)
-    top.insert(db.CellInstArray(core.cell_index(), db.Trans(wiring.dbu(dx), wiring.dbu(dy))))
-    _, sides = guardring.ring(top, x1 - m + dx, flip_y(y2) - m + dy, x2 + m + dx, y2 + m + dy)
+    top, (dx, dy), sides = guardring.enclose(layout, name, core, (x1, flip_y(y2), x2, y2))
 
     def moved(bx):
         return (bx[0] + dx, bx[1] + dy, bx[2] + dx, bx[3] + dy)

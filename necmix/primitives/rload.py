@@ -4,7 +4,6 @@ import klayout.db as db
 
 from necmix import passives, pcells, wiring
 from necmix.primitives import guardring
-from necmix.primitives.diffpair import RING_MARGIN_UM
 from necmix.primitives.row import currents, need, um_box
 from necmix.tech import tech, cut_capacity_ma, line_capacity_ma
 
@@ -78,12 +77,7 @@ def rload(layout, r_ohm, w_um, name="rload", nets=("p", "n", "com", "vss"), i_ma
     bottom = wiring.rect(strips, "Metal2.drawing", x_a + bx1, by1 - PIN_H_UM, x_b + bx2, by2)
 
     # RING
-    top_cell = layout.create_cell(name)
-    m = RING_MARGIN_UM
-    x1, y1, x2, y2 = um_box(strips.bbox())
-    dx, dy = guardring.centring(x1 - m, y1 - m, x2 + m, y2 + m)
-    top_cell.insert(db.CellInstArray(strips.cell_index(), db.Trans(wiring.dbu(dx), wiring.dbu(dy))))
-    _, sides = guardring.ring(top_cell, x1 - m + dx, y1 - m + dy, x2 + m + dx, y2 + m + dy)
+    top_cell, (dx, dy), sides = guardring.enclose(layout, name, strips, um_box(strips.bbox()))
 
     # dummy heads out to the ring's left and right sides
     x_last = (len(STRIPS) - 1) * pitch
