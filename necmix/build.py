@@ -11,7 +11,7 @@ from necmix.primitives import guardring  # noqa: E402
 from necmix.primitives.capmim import capmim  # noqa: E402
 from necmix.primitives.diffpair import diffpair  # noqa: E402
 from necmix.primitives.quad import quad  # noqa: E402
-from necmix.primitives.rload import length_um, rload  # noqa: E402
+from necmix.primitives.rload import rload  # noqa: E402
 
 DRAW = {"diffpair": diffpair, "quad": quad}
 
@@ -61,9 +61,9 @@ def draw_passive(layout, cell, spec, sub):
         if (_um(b, "w"), _um(b, "l")) != (w_um, l_um):
             raise ValueError(f"{cell}: XR_A and XR_B differ in size; the pair draws equal resistors")
         r_ohm = passives.rppd_ohm(l_um, w_um)
-        if length_um(r_ohm, w_um) != l_um:
-            raise ValueError(f"{cell}: asked for {r_ohm:.2f} ohm the pair draws l={length_um(r_ohm, w_um)} um, "
-                             f"not the schematic's {l_um} um")
+        drawn = passives.rppd_drawn_um(r_ohm, w_um)
+        if drawn != l_um:
+            raise ValueError(f"{cell}: asked for {r_ohm:.2f} ohm the pair draws l={drawn} um, not the schematic's {l_um} um")
         com, p, body = a["nodes"]
         return rload(layout, r_ohm, w_um, name=cell, nets=(p, b["nodes"][1], com, body), i_ma=spec["i_ma"])
 
@@ -83,9 +83,10 @@ def draw_passive(layout, cell, spec, sub):
         raise ValueError(f"{cell}: the units differ or are not square ({sorted(sides)})")
     side = next(iter(sides))[0]
     c_pf = passives.cmim_ff(side, side) * units * 1e-3
-    if passives.cmim_unit_side_um(c_pf, units) != side:
-        raise ValueError(f"{cell}: asked for {c_pf:.4f} pF the array draws units of "
-                         f"{passives.cmim_unit_side_um(c_pf, units)} um, not the schematic's {side} um")
+    drawn = passives.cmim_unit_side_um(c_pf, units)
+    if drawn != side:
+        raise ValueError(f"{cell}: asked for {c_pf:.4f} pF the array draws units of {drawn} um, "
+                         f"not the schematic's {side} um")
     return capmim(layout, c_pf, units, pattern, nets, vss=sub["ports"][-1], name=cell)
 
 

@@ -33,6 +33,11 @@ def rppd_length_um(r_ohm, w_um):
     return body / RPPD_SHEET * (w_um + RPPD_DW_UM)
 
 
+def rppd_drawn_um(r_ohm, w_um):
+    """The body length on the drawing grid that gives r_ohm at width w_um, heads included."""
+    return snap_um(rppd_length_um(r_ohm, w_um))
+
+
 def cmim_ff(w_um, l_um):
     """A cap_cmim of the drawn MIM w_um by l_um: area and edge terms of the kit's model."""
     return (CMIM_AREA * w_um * l_um + CMIM_EDGE * 2 * (w_um + l_um)) * 1e15

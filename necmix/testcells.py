@@ -38,8 +38,8 @@ ABUT_KEYS = {"primitive", "cells"}
 # only what the schematic does not say. Passive dummies are shorted, so LVS drops them and the
 # schematic leaves them out.
 PASSIVES = {
-    "rload": {"keys": {"primitive", "from_core", "i_ma"}, "model": "rppd"},
-    "capmim": {"keys": {"primitive", "from_core", "units", "pattern"}, "model": "cap_cmim"},
+    "rload": {"primitive", "from_core", "i_ma"},
+    "capmim": {"primitive", "from_core", "units", "pattern"},
 }
 CORE = "qmixer"
 CORE_NETLIST = "build/spice/qmixer.spice"
@@ -84,7 +84,7 @@ def load(path):
 
 
 def _check_passive(path, cell, spec):
-    keys = PASSIVES[spec["primitive"]]["keys"]
+    keys = PASSIVES[spec["primitive"]]
     if spec.keys() != keys:
         raise SizesError(f"{path}: cell {cell} of primitive {spec['primitive']} takes exactly {sorted(keys)}")
     names = spec["from_core"]
@@ -196,7 +196,7 @@ def passive_design(cell, spec, core):
         if set(spec["i_ma"]) != {p, n, com}:
             raise SizesError(f"{cell}: give i_ma for exactly {sorted({p, n, com})}")
         r_ohm = passives.rppd_ohm(l_um, w_um)
-        size = f"w={um_str(w_um)} l={um_str(passives.snap_um(passives.rppd_length_um(r_ohm, w_um)))} b=0 m=1"
+        size = f"w={um_str(w_um)} l={um_str(passives.rppd_drawn_um(r_ohm, w_um))} b=0 m=1"
         return {"ports": [p, n, com, body],
                 "lines": [f"XR_A {com} {p} {body} rppd {size}", f"XR_B {com} {n} {body} rppd {size}"],
                 "asked": {"A": r_ohm, "B": r_ohm}}

@@ -37,7 +37,7 @@ def check_pins(report):
 def test_rload_pins_and_resistors(tmp_path, r_ohm, w_um):
     report = passive_probe(tmp_path, primitive="rload", r=r_ohm, w=w_um)
     check_pins(report)
-    l_um = passives.snap_um(passives.rppd_length_um(r_ohm, w_um))
+    l_um = passives.rppd_drawn_um(r_ohm, w_um)
     found = collections.Counter((tuple(d["nets"]), d["w_um"], d["l_um"]) for d in report["devices"])
     assert found == {(("com", "p"), w_um, l_um): 1, (("com", "n"), w_um, l_um): 1, (("vss", "vss"), w_um, l_um): 2}
     assert report["unblocked_um2"] == 0.0    # EXTBlock over every body and head, which Magic needs

@@ -153,7 +153,7 @@ def test_cap_against_area_perimeter_and_specific_capacitance(tmp_path, core_netl
 
 
 def test_a_doubled_resistor_and_a_halved_capacitor_are_caught(tmp_path, core_netlist):
-    doubled = passives.snap_um(passives.rppd_length_um(2 * passives.rppd_ohm(19.415, 0.5), 0.5))
+    doubled = passives.rppd_drawn_um(2 * passives.rppd_ohm(19.415, 0.5), 0.5)
     out = bench_run(tmp_path / "r", "rload", core_netlist,
                     ("XR_B ibias g_rf_n vss rppd w=0.5u l=19.415u", f"XR_B ibias g_rf_n vss rppd w=0.5u l={doubled}u"))
     assert out["r_rload_bias_b_error_pct"] == pytest.approx(100.0, abs=0.5)

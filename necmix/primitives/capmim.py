@@ -138,7 +138,6 @@ def capmim(layout, c_pf, units, pattern, nets, vss="vss", name="capmim"):
         wiring.rect(array, layer, inner[2], band[1], band[2], band[3])
         wiring.rect(array, layer, inner[0], band[1], inner[2], inner[1])
         wiring.rect(array, layer, inner[0], inner[3], inner[2], band[3])
-    tv1 = tech().rule("TV1_a")
     mid = (enc + BAND_UM) / 2
     lines = [((band[0] + mid, band[1] + mid), (band[0] + mid, band[3] - mid)),
              ((band[2] - mid, band[1] + mid), (band[2] - mid, band[3] - mid)),

@@ -12,29 +12,24 @@ PIN_H_UM = 0.60       # Metal2 beyond each head, for the pin
 STRIPS = "DABD"       # a dummy strip at each end
 
 
-def length_um(r_ohm, w_um):
-    """The body length on the drawing grid that gives r_ohm at width w_um, heads included."""
-    return passives.snap_um(passives.rppd_length_um(r_ohm, w_um))
-
-
 def head_contacts(w_um):
     """Contacts that the kit counts across a head of width w_um, as its PCell's current limit does."""
     pitch = tech().rule("Cnt_a") + tech().rule("Cnt_b")
     return max(1, math.floor((w_um - 2 * tech().rule("Cnt_d") + tech().rule("Cnt_b")) / pitch + 1e-6))
 
 
-def _strip_geometry(layout, ci):
+def _heads(layout, ci):
+    """The strip's two Metal1 heads (bottom, top) in um, measured from the PCell."""
     cell = layout.cell(ci)
 
     def boxes(name):
         li = wiring.layer(cell, name)
         return sorted((s.box for s in cell.shapes(li).each() if s.is_box()), key=lambda b: b.bottom)
 
-    heads = boxes("Metal1.drawing")
-    body = boxes("PolyRes.drawing")
-    if len(heads) != 2 or len(body) != 1:
-        raise RuntimeError(f"unexpected rppd PCell: {len(heads)} Metal1 heads, {len(body)} bodies")
-    return {"heads": [um_box(b) for b in heads], "body": um_box(body[0]), "bbox": um_box(cell.bbox())}
+    heads, bodies = boxes("Metal1.drawing"), boxes("PolyRes.drawing")
+    if len(heads) != 2 or len(bodies) != 1:
+        raise RuntimeError(f"unexpected rppd PCell: {len(heads)} Metal1 heads, {len(bodies)} bodies")
+    return [um_box(b) for b in heads]
 
 
 def rload(layout, r_ohm, w_um, name="rload", nets=("p", "n", "com", "vss"), i_ma=None):
@@ -47,10 +42,10 @@ def rload(layout, r_ohm, w_um, name="rload", nets=("p", "n", "com", "vss"), i_ma
     """
     p, n, com, vss = nets
     i = currents(i_ma, (p, n, com))
-    l_um = length_um(r_ohm, w_um)
+    l_um = passives.rppd_drawn_um(r_ohm, w_um)
     ci = pcells.rppd(layout, w_um, l_um)
-    g = _strip_geometry(layout, ci)
-    (bx1, by1, bx2, by2), (tx1, ty1, tx2, ty2) = g["heads"]
+    heads = _heads(layout, ci)
+    (bx1, by1, bx2, by2), (tx1, ty1, tx2, ty2) = heads
     v1_x = wiring.via_positions(1, bx1, bx2)
 
     # worst case: one resistor carries the largest port current
@@ -81,7 +76,7 @@ def rload(layout, r_ohm, w_um, name="rload", nets=("p", "n", "com", "vss"), i_ma
 
     # dummy heads out to the ring's left and right sides
     x_last = (len(STRIPS) - 1) * pitch
-    for hx1, hy1, hx2, hy2 in g["heads"]:
+    for hx1, hy1, hx2, hy2 in heads:
         wiring.rect(top_cell, "Metal1.drawing", sides[0][2], hy1 + dy, hx2 + dx, hy2 + dy)
         wiring.rect(top_cell, "Metal1.drawing", x_last + hx1 + dx, hy1 + dy, sides[2][0], hy2 + dy)
 
