@@ -278,7 +278,7 @@ def check_port(ex, port, current):
     if not finger_count:
         raise CheckError(f"port {port} reaches no transistor finger and no resistor")
 
-    # tree walk from each labelled piece; GatPoly ends the walk and carries nothing
+    # tree walk from each labelled piece; a gate's GatPoly ends it, a resistor head is a terminal
     order, children, seen = [], defaultdict(list), set()
     for root in sorted(roots, key=lambda p: (p.bbox.left, p.bbox.bottom)):
         if root.index in seen:
