@@ -55,11 +55,11 @@ def arguments(bench, description, window_ns):
     return parser
 
 
-def report(bench, run):
+def report(bench, run, errors=(WaveformError,)):
     """Print 'name = value' lines of run(), or the reason on stderr and a non-zero exit."""
     try:
         values = run()
-    except WaveformError as e:
+    except errors as e:
         print(f"{bench}: {e}", file=sys.stderr)
         return 1
     for name, value in values.items():

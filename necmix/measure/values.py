@@ -5,6 +5,7 @@ import re
 import sys
 
 from necmix import testcells
+from necmix.measure.conv import default_file, report
 
 # bench -> (primitive, prefix of the deck's names, unit, scale from the deck's SI value)
 BENCHES = {"rload": ("rload", "r", "ohm", 1.0), "cap": ("capmim", "c", "ff", 1e15)}
@@ -101,19 +102,11 @@ def main(argv=None):
     ap.add_argument("--sizes", default=os.path.join("cells", "sizes.toml"))
     ap.add_argument("--core", default=testcells.CORE_NETLIST)
     args = ap.parse_args(argv)
-    try:
-        path = args.file
-        if not path:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise ValuesError(f"no FILE given and SIGNOFF_DIR is not set (looked for {args.bench}.txt)")
-            path = os.path.join(os.environ["SIGNOFF_DIR"], f"{args.bench}.txt")
-        values = figures(args.bench, path, args.sizes, args.core)
-    except ValueError as e:
-        print(f"values: {e}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+    def run():
+        return figures(args.bench, args.file or default_file(f"{args.bench}.txt"), args.sizes, args.core)
+
+    return report("values", run, errors=(ValueError,))
 
 
 if __name__ == "__main__":
