@@ -1,6 +1,7 @@
 # necmix: layout primitives for IHP SG13G2 and the quadrature mixer built from them.
 #   make mixer   build every netlist and layout, then sign off what exists (the main job)
-#   make test    the project's tests, then the whole sign-off
+#   make test    the project's tests, the own layout checks, then the whole sign-off
+#   make checks  the project's guard ring, LU.b and wide-metal checks on every built cell
 #   make sizing  the sizing study of the core, written to doc/sizing.md (outside CI)
 # Every step runs with the SG13G2 kit, whatever the machine's default kit is.
 
@@ -21,8 +22,10 @@ KLAYOUT := klayout -zz
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 BENCHES := conv twotone
 CELLS := $(shell $(PYTHON) -m necmix.testcells --list)
+RINGED := $(shell $(PYTHON) -m necmix.testcells --ringed)
+JOBS ?= $(shell nproc)
 
-.PHONY: mixer test netlists layouts signoff sizing venv check-env clean
+.PHONY: mixer test netlists layouts checks signoff sizing venv check-env clean
 
 mixer: signoff
 
@@ -63,6 +66,27 @@ build/cells/%.spice: netlists ;
 # the test cells' schematics stay for signoff runs by hand
 .SECONDARY:
 
+# OWN LAYOUT CHECKS
+# Every built cell gets the LU.b and wide-metal checks, and each cell that declares a ring the
+# ring check. An exit 1 passes only where signoff/pending lists it as necmix:checks:CHECK:CELL;
+# an exit 2 (an input the check cannot read) always fails.
+CHECK_SOURCES := necmix/checks/layout.py necmix/tech.py
+checks: $(CELLS:%=build/checks/%.latchup) $(CELLS:%=build/checks/%.wide_metal) $(RINGED:%=build/checks/%.guard_ring)
+
+OWN_CHECK = mkdir -p build/checks; tmp=$$(mktemp -d); \
+  TMPDIR=$$tmp $(KLAYOUT) -r necmix/checks/$(1).py -rd gds=$< > $@.run 2>&1; status=$$?; rm -rf "$$tmp"; \
+  grep -v ' violation: ' $@.run | sed 's/^/$*: /'; \
+  if [ $$status -eq 1 ] && grep -q '^necmix:checks:$(1):$* ' signoff/pending; then \
+    echo "$(1) $*: fails as signoff/pending lists"; status=0; fi; \
+  test $$status -eq 0 && mv $@.run $@
+
+build/checks/%.guard_ring: build/gds/%.gds necmix/checks/guard_ring.py $(CHECK_SOURCES)
+	@$(call OWN_CHECK,guard_ring)
+build/checks/%.latchup: build/gds/%.gds necmix/checks/latchup.py $(CHECK_SOURCES)
+	@$(call OWN_CHECK,latchup)
+build/checks/%.wide_metal: build/gds/%.gds necmix/checks/wide_metal.py $(CHECK_SOURCES)
+	@$(call OWN_CHECK,wide_metal)
+
 # Both sign-offs side by side, one core each (-j 1); each prints its verdict as its last line.
 # The benches' post scripts run as python3, so the venv comes first on PATH.
 signoff: venv layouts
@@ -86,6 +110,7 @@ sizing: venv check-env build/gds/diffpair.gds build/gds/quad.gds
 
 test: venv check-env
 	$(VENV)/bin/pytest -q tests
+	$(MAKE) -j$(JOBS) checks
 	$(MAKE) mixer
 
 clean:

@@ -41,6 +41,8 @@ PASSIVES = {
     "rload": {"primitive", "from_core", "i_ma"},
     "capmim": {"primitive", "from_core", "units", "pattern"},
 }
+# every primitive draws its own substrate ring, so every test cell declares one
+RINGED = {"diffpair", "quad", ABUT, "rload", "capmim"}
 CORE = "qmixer"
 CORE_NETLIST = "build/spice/qmixer.spice"
 
@@ -242,6 +244,7 @@ def main(argv=None):
     ap.add_argument("--out", default="build/cells")
     ap.add_argument("--core", default=CORE_NETLIST, help="the core's netlist, for the cells that name its instances")
     ap.add_argument("--list", action="store_true", help="print the cell names and write nothing")
+    ap.add_argument("--ringed", action="store_true", help="print the names of the cells that declare a ring")
     ap.add_argument("cells", nargs="*")
     args = ap.parse_args(argv)
     try:
@@ -255,6 +258,9 @@ def main(argv=None):
         return 1
     if args.list:
         print(" ".join(names))
+        return 0
+    if args.ringed:
+        print(" ".join(c for c in names if table[c]["primitive"] in RINGED))
         return 0
     try:
         core = read_core(args.core) if any(table[c]["primitive"] in PASSIVES for c in names) else None

@@ -105,9 +105,9 @@ def figures(text):
     return out
 
 
-def kit_drc(gds, run_dir, top, *options):
-    """Run the kit's KLayout DRC script; returns (exit code, rule names of every item, log tail).
-    A run that leaves no report, or a report with no items section, fails the test."""
+def kit_drc_items(gds, run_dir, top, *options):
+    """Run the kit's KLayout DRC script; returns (exit code, (rule, cell, marker text) of every
+    item, log tail). A run that leaves no report, or a report with no items section, fails the test."""
     env = kit_env(TMPDIR=tempfile.mkdtemp(prefix="drc_", dir=os.path.dirname(str(run_dir))))
     deck = os.path.join(env["KLAYOUT_PATH"], "tech", "drc", "run_drc.py")
     proc = subprocess.run(["python3", deck, f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={top}", *options],
@@ -121,5 +121,14 @@ def kit_drc(gds, run_dir, top, *options):
         items = ET.parse(path).getroot().find("items")
         if items is None:
             raise AssertionError(f"{path} has no items section")
-        found += [item.findtext("category", "").strip("'") for item in items.findall("item")]
+        for item in items.findall("item"):
+            values = item.find("values")
+            text = values.findtext("value", "") if values is not None else ""
+            found.append((item.findtext("category", "").strip("'"), item.findtext("cell", ""), text))
     return proc.returncode, found, log
+
+
+def kit_drc(gds, run_dir, top, *options):
+    """Run the kit's KLayout DRC script; returns (exit code, rule names of every item, log tail)."""
+    code, found, log = kit_drc_items(gds, run_dir, top, *options)
+    return code, [rule for rule, _, _ in found], log
