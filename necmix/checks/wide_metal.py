@@ -22,32 +22,38 @@ def wide_part(metal, width):
     return metal.sized(-width // 2).sized(width // 2)
 
 
-def violations(layout, cell, name, metal_name, key):
-    space, width, run_um = rule(key), rule(f"{key}_w"), rule(f"{key}_cr")
+def pairs(layout, cell, metal_name, key, reach_um):
+    """Facing edges within reach_um beside the wide parts, over a run longer than the rule's."""
+    width, run_um = rule(f"{key}_w"), rule(f"{key}_cr")
     metal = region(layout, cell, f"{metal_name}.drawing")
     wide_from = metal - region(layout, cell, EXEMPT[metal_name]) if metal_name in EXEMPT else metal
     wide = wide_part(wide_from, dbu(layout, width))
     if wide.is_empty():
         return []
-
-    # a facing edge over a projection longer than the run; the run's own length is legal
-    pairs = metal.separation_check(wide, dbu(layout, space), False, db.Region.Euclidian, None,
+    # the run's own length is legal
+    found = metal.separation_check(wide, dbu(layout, reach_um), False, db.Region.Euclidian, None,
                                    dbu(layout, run_um) + 1, None)
-    found = []
-    for pair in pairs.each():
-        distance = pair.distance() * layout.dbu
-        c = pair.bbox().center()
-        found.append(Finding(name, cell.name, c.x * layout.dbu, c.y * layout.dbu, distance, space,
-                             f"{metal_name} space beside a line wider than {width:g} um over a run above "
-                             f"{run_um:g} um", space - distance))
-    return found
+    return [(p.distance() * layout.dbu, p.bbox().center()) for p in found.each()]
 
 
 def check(layout, cell):
-    findings = []
+    findings, closest = [], None
     for name, metal, key in RULES:
-        findings += violations(layout, cell, name, metal, key)
-    return findings, f"{len(RULES)} rules on Metal1 to Metal5 and TopMetal2"
+        space = rule(key)
+        for distance, c in pairs(layout, cell, metal, key, 2 * space):
+            x, y = c.x * layout.dbu, c.y * layout.dbu
+            if distance < space:
+                findings.append(Finding(name, cell.name, x, y, distance, space,
+                                        f"{metal} space beside a line wider than {rule(key + '_w'):g} um over a "
+                                        f"run above {rule(key + '_cr'):g} um", space - distance))
+            elif closest is None or distance - space < closest[0]:
+                closest = (distance - space, name, distance, space, x, y)
+    if closest:
+        _, name, distance, space, x, y = closest
+        summary = f"closest wide-line space {name} {distance:.3f} um at x={x:.3f} y={y:.3f} (needs {space:.3f} um)"
+    else:
+        summary = "no wide line faces another within twice its space"
+    return findings, f"{summary}, {len(RULES)} rules on Metal1 to Metal5 and TopMetal2"
 
 
 if __name__ == "__main__":
