@@ -146,10 +146,12 @@ only time or touches a stretch row.
      - The plan places each of them (necmix architecture, "Crossings", "qmixer, the core
        block", "The project's own checks", "Review table" and "Sign-off"), with a named
        ``necmix:`` row in signoff/pending for each part until it exists.
-     - The review table is this document. Not built yet are the checks' own tests with planted
-       shapes just inside and past each number ("The project's own layout checks", part 5) and
-       the crossings' figures in each block's datasheet with their runs (no open issue runs
-       the crossings). tests/test_qmixer_schematic.py holds the core's schematic to kit devices
+     - The review table is this document. tests/test_own_checks.py holds necmix/checks/
+       latchup.py and wide_metal.py to planted shapes at and one 5 nm step past each number
+       (test_latchup_at_and_past_the_distance, test_wide_metal_at_and_past_each_number), and
+       ``make checks`` runs both on every built cell (primitives datasheet, run P6). Not built
+       yet are the crossings' figures in each block's datasheet with their runs (no open issue
+       runs the crossings). tests/test_qmixer_schematic.py holds the core's schematic to kit devices
        with no multiplier but m=1 (test_only_kit_devices_and_no_multiplier_but_one).
    * - R4-1 Budget under "rc"
      - A 150 ns conv-like run of the extracted pair and two quads took 104 s, against 25 s in
@@ -204,10 +206,15 @@ only time or touches a stretch row.
        Activ outside pSD and NWell (necmix architecture, "The project's own checks"). The
        project's LU.b check is stricter than the kit's deck, which flags only N+ that touches
        nothing within 20 um.
-     - Not built yet. The planted shapes at and one grid step past each number, one planted
-       violation of each rule compared with the kit's deck, and an LU.b strip that runs past
-       20 um (passed by the deck, failed by the project's check) come with "The project's own
-       layout checks", part 5.
+     - tests/test_own_checks.py. The planted widths, runs and spaces lie on the 5 nm grid at
+       and one step past each number of M1.e, M2.e, M1.f, M3.f and TM2.bR, with TopMetal2 under
+       IND passed (test_wide_metal_covers_metal5_and_leaves_inductors_out). N+ is Activ outside
+       pSD and NWell, and a diagonal corner 12 and 16 um off a tie reads 20 um
+       (test_latchup_measures_the_diagonal).
+       test_one_planted_violation_of_each_rule_against_the_kit_deck compares one violation of
+       each rule with the kit's run_drc.py (rule, place, and space to 1 nm). On the same run an
+       N+ strip that starts 1 um from its tie and runs to 38 um passes the deck and fails the
+       project's check.
    * - L1 Every high-current exit was one Via2 on a 0.29 um Metal3 stub
      - The pair's drain exits carried 1.5 mA through one Via2 (3.8 times the 0.4 mA of the
        SG13G2 Process Specification, section 2.15) and the tail pad 3 mA (7.5 times). The

@@ -11,7 +11,8 @@ It is for RF designers building 2.4 GHz receivers on SG13G2 at 1.2 V.
 On a fresh machine with the tools below, from a clone:
 
     make mixer    # the main job: write every netlist, draw every layout, sign off what exists
-    make test     # the project's tests (pytest in .venv), then the whole sign-off
+    make test     # the project's tests (pytest in .venv), the own layout checks, then the whole sign-off
+    make checks   # the project's guard ring, LU.b and wide-metal checks on every built cell
     make sizing   # the sizing study of the core, written to doc/sizing.md (not part of CI)
 
 The Makefile sets up the environment, so nothing else needs setting. It sets
@@ -57,6 +58,7 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/measure/oxide.py` | the largest gate-oxide or drain-source voltage of any device over a run |
 | `xschem/drive.toml` | the core's declared LO, RF and bias drive, written by `make sizing` |
 | `necmix/drive.py` | reads and writes that drive, and refuses one that puts a pin outside its rails at 1.08, 1.2 or 1.32 V |
+| `necmix/checks/guard_ring.py`, `latchup.py`, `wide_metal.py` | the project's own layout checks: the ring closed around every device, LU.b over every part of each N+ area, and the kit's wide-line space rules (`klayout -zz -r necmix/checks/NAME.py -rd gds=PATH [-rd cell=NAME]`) |
 | `necmix/checks/capacity.py` | each port's current capacity along its path in a drawn cell, against the process specification's table |
 | `necmix/measure/network.py` | resistances and couplings of an extracted netlist, by nodal solve |
 | `necmix/measure/values.py` | post processing of the rload and cap benches: each value against the one asked for |
@@ -89,6 +91,9 @@ The core's load and bias resistor pairs and its two capacitor arrays are drawn a
 `capmim` primitives at the core's own sizes, which their test cells read from the core's netlist.
 All four cells are clean in DRC and LVS, and their values after extraction meet their rows
 (`doc/primitives.md`).
+
+`make checks` runs the project's own guard ring, LU.b and wide-metal checks on every built
+cell, and all nine pass (`doc/primitives.md`, own layout checks).
 
 The core's layout, the mirror and guard-ring test cells and the reference design are not built
 yet, and each stands in `signoff/pending` with its reason.

@@ -14,6 +14,7 @@ with signoff 1.6c:
 | P3 | `klayout -zz -r necmix/checks/capacity.py` on each GDS of P1 at the currents of cells/sizes.toml, 2026-12-23 |
 | P4 | `make layouts` and `signoff run signoff/primitives.toml -v` at commit 9d7d459, 2026-12-24 05:54 UTC |
 | P5 | `klayout -zz -r necmix/checks/capacity.py` on the rload and rload_bias GDS of P4, 2026-12-24 |
+| P6 | `make checks` (the project's ring, LU.b and wide-metal checks) on the GDS that `make layouts` wrote at commit 9c2dd35, 2026-12-24 06:59 UTC |
 | T1 | layout trials of the capacitor array on scratch copies of capmim.py (not committed), `signoff run --only lvs,pex` with "c", 2026-12-24 |
 
 An extracted resistance (P0, P2) is the mean voltage at a device's finger terminals per ampere
@@ -314,3 +315,40 @@ run yet (necmix:crossings:capmim).
 All nine cells are clean in the kit's KLayout deck and match their schematics in LVS (P4).
 signoff ran no density and no antenna rules. The dummies are shorted devices, so LVS drops them
 on both sides.
+
+## Own layout checks
+
+`make checks` runs three KLayout scripts of the project on every built cell (P6). Each prints
+its worst case with its place and value, and exits 1 on a violation and 2 on an input it cannot
+read. The rule numbers come from the kit's DRC table.
+
+- necmix/checks/guard_ring.py finds the ring as p+ active under Metal1, outside NWell. The ring
+  must close around every device body (active, gate poly, MIM), and every part of it must lie
+  within 1 um in x and y of a contact. A gap is measured as the width that closes it.
+- necmix/checks/latchup.py measures LU.b over every part of each N+ area (active outside pSD
+  and NWell), as a Euclidean distance to the nearest contacted p+ tie outside NWell. The kit's
+  deck flags only an N+ area with no part within 20 um, so a strip that starts beside a tie
+  passes the deck and fails here.
+- necmix/checks/wide_metal.py checks M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR as the
+  kit's deck words them, with TopMetal2 under IND left out of the wide lines.
+
+| cell | ring | LU.b, farthest N+ from a tie | closest wide-line space |
+|---|---|---|---|
+| diffpair | closed, 1 hole | 3.040 um | none within twice the rule |
+| diffpair_small | closed, 1 hole | 3.040 um | none within twice the rule |
+| quad | closed, 1 hole | 4.170 um | M3.e 0.240 um (rule 0.240 um) |
+| quad_small | closed, 1 hole | 3.400 um | M3.e 0.240 um (rule 0.240 um) |
+| pair_quad | closed, 2 holes | 4.170 um | M3.e 0.240 um (rule 0.240 um) |
+| rload | closed, 1 hole | no N+ | none within twice the rule |
+| rload_bias | closed, 1 hole | no N+ | none within twice the rule |
+| capmim | closed, 1 hole | no N+ | M5.f 0.600 um (rule 0.600 um) |
+| capmim_rf | closed, 1 hole | no N+ | M5.f 0.600 um (rule 0.600 um) |
+
+Every cell passes all three. Two spaces sit exactly at their rule. In the quads it is 0.240 um
+between the 1.12 um Metal3 drain bus and the 0.30 um Metal3 line below it, and in the arrays it
+is 0.600 um between a row's Metal5 bottom-plate sheet and the Metal5 of the dummy strips.
+
+tests/test_own_checks.py draws planted shapes at and one 5 nm step past each number, and
+compares one planted violation of each rule with the kit's own deck (run_drc.py with the
+metal1, metaln, topmetal2 and latchup tables). The two agree on the rule, the place and the
+space to 1 nm.
