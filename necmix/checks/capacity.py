@@ -7,6 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 
 import klayout.db as db  # noqa: E402
 
+from necmix.checks.layout import Unreadable, open_cell  # noqa: E402
 from necmix.tech import METALS, VIAS, tech, line_capacity_ma, cut_capacity_ma  # noqa: E402
 
 GRID_UM = 0.005    # widths are measured in steps of the drawing grid
@@ -45,22 +46,10 @@ def parse_currents(text):
 
 
 def read_top(path, top_name=None):
-    if not path or not os.path.isfile(path):
-        raise CheckError(f"no GDS file at {path!r}")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as e:
-        raise CheckError(f"cannot read {path}: {e}") from None
-    if top_name:
-        cell = layout.cell(top_name)
-        if cell is None:
-            raise CheckError(f"{path} has no cell {top_name}")
-        return layout, cell
-    tops = list(layout.each_top_cell())
-    if len(tops) != 1:
-        raise CheckError(f"{path} has {len(tops)} top cells; name one with -rd top=CELL")
-    return layout, layout.cell(tops[0])
+        return open_cell(path, top_name)
+    except Unreadable as e:
+        raise CheckError(str(e)) from None
 
 
 # EXTRACTION

@@ -49,7 +49,7 @@ def open_cell(gds, cell_name=None):
     else:
         tops = list(layout.each_top_cell())
         if len(tops) != 1:
-            raise Unreadable(f"{gds} has {len(tops)} top cells; name one with -rd cell=NAME")
+            raise Unreadable(f"{gds} has {len(tops)} top cells; name one")
         cell = layout.cell(tops[0])
     try:
         known = set(tech().layers.values())
