@@ -54,10 +54,7 @@ def main(g):
     return {"results": results}
 
 
-try:
-    report, code = main(globals()), 0
-except Exception as e:
-    report, code = {"error": f"{type(e).__name__}: {e}"}, 1
-with open(globals()["out"], "w") as fh:
-    json.dump(report, fh, indent=1, default=str)
-sys.exit(code)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kl_report import finish  # noqa: E402
+
+finish(lambda: main(globals()), globals()["out"])

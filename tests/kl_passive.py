@@ -1,4 +1,3 @@
-import json
 import os
 import sys
 
@@ -103,11 +102,7 @@ def main():
             "unblocked_um2": unblocked_um2(layout, top), "bbox": [top.dbbox().left, top.dbbox().bottom, top.dbbox().right, top.dbbox().top]}
 
 
-try:
-    report = main()
-    code = 0
-except Exception as e:
-    report, code = {"error": f"{type(e).__name__}: {e}"}, 1
-with open(globals()["out"], "w") as fh:
-    json.dump(report, fh, indent=1)
-sys.exit(code)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kl_report import finish  # noqa: E402
+
+finish(main, globals()["out"])

@@ -1,4 +1,3 @@
-import json
 import os
 import sys
 
@@ -135,11 +134,7 @@ def main():
             "labels": labels(layout, top), "devices": extract(layout, top), "fingers": finger_ends(layout, top)}
 
 
-try:
-    report = main()
-    code = 0
-except Exception as e:
-    report, code = {"error": f"{type(e).__name__}: {e}"}, 1
-with open(globals()["out"], "w") as fh:
-    json.dump(report, fh, indent=1)
-sys.exit(code)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kl_report import finish  # noqa: E402
+
+finish(main, globals()["out"])

@@ -53,11 +53,7 @@ def main():
     return {"necmix": necmix.__file__, "constants": constants, "rings": rings}
 
 
-try:
-    report = main()
-    code = 0
-except Exception as e:
-    report, code = {"error": f"{type(e).__name__}: {e}"}, 1
-with open(globals()["out"], "w") as fh:
-    json.dump(report, fh, indent=1)
-sys.exit(code)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kl_report import finish  # noqa: E402
+
+finish(main, globals()["out"])

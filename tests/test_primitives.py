@@ -138,7 +138,8 @@ def test_both_end_gate_rule_fails_on_a_far_line_without_its_poly(tmp_path):
     copy = tmp_path / "project"
     shutil.copytree(os.path.join(ROOT, "necmix"), copy / "necmix", ignore=shutil.ignore_patterns("__pycache__"))
     (copy / "tests").mkdir()
-    shutil.copy(os.path.join(ROOT, "tests", "kl_probe.py"), copy / "tests")
+    for script in ("kl_probe.py", "kl_report.py"):
+        shutil.copy(os.path.join(ROOT, "tests", script), copy / "tests")
     with open(os.path.join(ROOT, "tests", "faults", "gate_far_poly_dropped.patch")) as fh:
         subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=fh, check=True)
     out = tmp_path / "mutant.json"
