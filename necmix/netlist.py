@@ -1,13 +1,8 @@
-"""Reads the SPICE that xschem (or necmix/testcells.py) writes: subcircuit -> ports and
-instances, each instance -> nodes, model and numeric parameters (w, l, ng, m in SI units).
-
-Only what a layout recipe needs is read; a line it cannot read is an error, never skipped.
-"""
-
 import re
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
+UNITS = ("", "m", "f", "h", "v", "a", "s", "ohm", "hz")  # after the scale, as in 0.13um
+_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?([a-z]*)$")
 
 
 class NetlistError(ValueError):
@@ -18,6 +13,8 @@ def number(text):
     """'64u' -> 6.4e-05, '0.13u' -> 1.3e-07, '2' -> 2.0 (SPICE suffixes, case-insensitive)."""
     m = _NUM.match(str(text).strip().lower())
     if not m:
+        raise NetlistError(f"'{text}' is not a SPICE number")
+    if m.group(3) not in UNITS:
         raise NetlistError(f"'{text}' is not a SPICE number")
     return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
 
@@ -75,10 +72,13 @@ def _instance(line, words):
     for w in words[1:]:
         if "=" in w:
             k, v = w.split("=", 1)
+            if v[:1] in ("{", "'"):
+                params[k.lower()] = v  # an expression, left to the simulator
+                continue
             try:
                 params[k.lower()] = number(v)
             except NetlistError:
-                params[k.lower()] = v
+                raise NetlistError(f"{k}={v!r} is not a number in '{line}'") from None
     if len(plain) < 2:
         raise NetlistError(f"an instance with no model or nodes: '{line}'")
     return {"nodes": plain[:-1], "model": plain[-1], "params": params}

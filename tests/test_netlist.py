@@ -1,5 +1,3 @@
-"""The SPICE reader that layout recipes use: numbers, continuations, and refusal of garble."""
-
 import pytest
 
 from necmix.netlist import NetlistError, number, read, read_file
@@ -8,12 +6,13 @@ from necmix.netlist import NetlistError, number, read, read_file
 @pytest.mark.parametrize("text, value", [
     ("64u", 64e-6), ("0.13u", 0.13e-6), ("2", 2.0), ("1e-6", 1e-6), ("5MEG", 5e6),
     ("1.5p", 1.5e-12), ("10k", 1e4), ("3m", 3e-3), (".5n", 0.5e-9), ("0.13um", 0.13e-6),
+    ("2meg", 2e6), ("1kohm", 1e3), ("10ohm", 10.0), ("0.5pf", 0.5e-12),
 ])
 def test_spice_numbers(text, value):
     assert number(text) == pytest.approx(value)
 
 
-@pytest.mark.parametrize("text", ["abc", "1x2", "", "u", "1..2"])
+@pytest.mark.parametrize("text", ["abc", "1x2", "", "u", "1..2", "10abc", "1.2.3u", "5kx"])
 def test_garbled_numbers_fail(text):
     with pytest.raises(NetlistError):
         number(text)
@@ -45,6 +44,18 @@ XM_B d_n g_n tail vss sg13_lv_nmos w=64u l=0.13u ng=32 m=1 ; a comment
 def test_garbled_netlists_fail(text, words):
     with pytest.raises(NetlistError, match=words):
         read(text)
+
+
+@pytest.mark.parametrize("value", ["10abc", "1.2.3u", ""])
+def test_a_garbled_size_names_its_line(value):
+    text = f".subckt a d g s b\nXM1 d g s b sg13_lv_nmos w={value} l=0.13u\n.ends\n"
+    with pytest.raises(NetlistError, match=r"w='.*' is not a number in 'XM1 d g s b sg13_lv_nmos"):
+        read(text)
+
+
+def test_an_expression_is_kept_as_text():
+    cells = read(".subckt a d g s b\nXM1 d g s b sg13_lv_nmos w={wp} l='2*lmin'\n.ends\n")
+    assert cells["a"]["instances"]["XM1"]["params"] == {"w": "{wp}", "l": "'2*lmin'"}
 
 
 def test_missing_or_empty_file_fails(tmp_path):
