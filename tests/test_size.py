@@ -4,7 +4,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import replace
 
 import numpy as np
@@ -13,19 +12,16 @@ import pytest
 from conftest import ROOT, figures, kit_env, ngspice
 from necmix.measure.phasor import WaveformError
 from necmix.netlist import read as read_netlist
-from necmix import passives
-from necmix.sizing import curves, size
+from necmix import passives, testcells
+from necmix.sizing import curves, headroom, loss, runs, size
 from necmix.drive import Drive, DriveError, read_drive, write_drive
-from necmix.sizing.size import Design, SizingError
+from necmix.sizing.conditions import SizingError
+from necmix.sizing.design import Design, netlist
+from necmix.sizing.proposal import couple, predicted_db, propose
 
 KIT_MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}  # model -> node count
 SMALL = Design("small", Drive(0.6, 0.375, 0.5, 50.0), pair_w_um=16.0, pair_fingers=8, switch_w_um=8.0,
                switch_fingers=4, r_load_ohm=1000.0)
-
-
-def cell_sizes():
-    with open(os.path.join(ROOT, "cells", "sizes.toml"), "rb") as fh:
-        return tomllib.load(fh)
 
 
 @pytest.fixture(scope="module")
@@ -45,9 +41,9 @@ def tables(swept):
 @pytest.fixture(scope="module")
 def proposal(tables, tmp_path_factory):
     """The proposal with its RF coupling from an op run at tt: (design, op)."""
-    design = size.propose(tables)
-    op = size.operating_point(design, "tt", str(tmp_path_factory.mktemp("op") / "op_tt"))
-    return size.couple(design, op, design.notes), op
+    design = propose(tables)
+    op = runs.operating_point(design, "tt", str(tmp_path_factory.mktemp("op") / "op_tt"))
+    return couple(design, op, design.notes), op
 
 
 # DRIVE
@@ -156,7 +152,7 @@ def found(checks, prefix, corner, vdd):
 
 
 def test_headroom_all_passing():
-    checks = size.headroom_checks(all_runs())
+    checks = headroom.headroom_checks(all_runs())
     assert checks and all(c[4] for c in checks)
 
 
@@ -164,7 +160,7 @@ def test_headroom_all_passing():
 def test_pair_margin_at_ss(margin, ok):
     results = all_runs()
     results[("ss", 1.2)]["chain"]["pair_margin"] = margin
-    checks = size.headroom_checks(results)
+    checks = headroom.headroom_checks(results)
     pair = found(checks, "pair >=", "ss", 1.2)
     assert pair[3] == margin and pair[4] is ok
     assert all(c[4] for c in checks if c is not pair)
@@ -175,7 +171,7 @@ def test_pair_rule_only_at_ss_and_nominal_supply():
     results = all_runs()
     for key in results:
         results[key]["chain"]["pair_margin"] = 0.05
-    checks = size.headroom_checks(results)
+    checks = headroom.headroom_checks(results)
     pairs = [c for c in checks if c[0].startswith("pair >=")]
     assert [(c[1], c[2]) for c in pairs] == [("ss", 1.2)]
     assert not pairs[0][4]
@@ -185,13 +181,13 @@ def test_pair_rule_only_at_ss_and_nominal_supply():
 def test_tail_at_ss_every_supply(vdd):
     results = all_runs()
     results[("ss", vdd)]["chain"]["tail_margin"] = -0.001
-    checks = size.headroom_checks(results)
+    checks = headroom.headroom_checks(results)
     tail = found(checks, "tail mirror", "ss", vdd)
     assert tail is not None and tail[4] is False
     assert [c for c in checks if not c[4]] == [tail]
 
     results[("ss", vdd)]["chain"]["tail_margin"] = 0.0
-    assert found(size.headroom_checks(results), "tail mirror", "ss", vdd)[4] is True
+    assert found(headroom.headroom_checks(results), "tail mirror", "ss", vdd)[4] is True
 
 
 @pytest.mark.parametrize("corner", size.CORNERS)
@@ -200,7 +196,7 @@ def test_tail_at_ss_every_supply(vdd):
 def test_oxide_every_corner_and_supply(corner, vdd, oxide_v, ok):
     results = all_runs()
     results[(corner, vdd)]["oxide_v"] = oxide_v
-    checks = size.headroom_checks(results)
+    checks = headroom.headroom_checks(results)
     check = found(checks, "oxide", corner, vdd)
     assert check[3] == oxide_v and check[4] is ok
     assert sum(not c[4] for c in checks) == (0 if ok else 1)
@@ -211,18 +207,18 @@ def test_switches_keep_vds_over_vdsat(corner):
     results = all_runs()
     chain = results[(corner, 1.08)]["chain"]
     chain.update(switch_vds=0.300, switch_vdsat=0.301)
-    assert found(size.headroom_checks(results), "switches", corner, 1.08)[4] is False
+    assert found(headroom.headroom_checks(results), "switches", corner, 1.08)[4] is False
     chain.update(switch_vds=0.302)
-    assert found(size.headroom_checks(results), "switches", corner, 1.08)[4] is True
+    assert found(headroom.headroom_checks(results), "switches", corner, 1.08)[4] is True
 
 
 def test_bleeding_sources_in_saturation():
     results = all_runs()
     results[("ff", 1.32)]["chain"].update(bleed_vsd=0.399, bleed_vdsat=0.400)
-    check = found(size.headroom_checks(results), "bleeding", "ff", 1.32)
+    check = found(headroom.headroom_checks(results), "bleeding", "ff", 1.32)
     assert check[3] == pytest.approx(-0.001) and check[4] is False
     results[("ff", 1.32)]["chain"].update(bleed_vsd=0.401)
-    assert found(size.headroom_checks(results), "bleeding", "ff", 1.32)[4] is True
+    assert found(headroom.headroom_checks(results), "bleeding", "ff", 1.32)[4] is True
 
 
 # VERDICTS
@@ -237,7 +233,7 @@ def verdict(figures, limits=None, target=9.0):
     results = {(corner, size.VDD): dict(passing_figures()) for corner in size.CORNERS}
     results[("ss", size.VDD)].update(figures)
     results[("tt", 1.08)] = {}  # only 1.2 V runs have verdicts
-    return [v for v in size.verdicts(results, limits, target) if v[1] == "ss"]
+    return [v for v in headroom.verdicts(results, limits, target) if v[1] == "ss"]
 
 
 def test_limits_of_the_locked_file():
@@ -283,7 +279,7 @@ def test_missing_iip3_fails(name):
     figures = passing_figures()
     del figures[name]
     results = {("ss", size.VDD): figures}
-    rows = size.verdicts(results, size.rows(), 9.0)
+    rows = headroom.verdicts(results, size.rows(), 9.0)
     missing = [v for v in rows if v[0] == name[:6]]
     assert missing == [(name[:6], "ss", None, -4, False)]
 
@@ -305,7 +301,7 @@ def test_limits_file_unreadable(tmp_path, text, reason):
 
 def expected_vectors(design):
     """Probe and vdss names of a netlist, read here from its MOS lines and pins."""
-    text = size.netlist(design)
+    text = netlist(design)
     pins = set(next(line for line in text.splitlines() if line.startswith(".subckt")).split()[2:])
     nodes, devices = set(), []
     for line in text.splitlines():
@@ -357,7 +353,7 @@ def test_vectors_of_the_bench():
     assert "v(xdut.a)" in probes and "v(lo_i_p)" in probes and "v(ibias)" in probes
     assert not any("vss" in p for p in probes)
     assert vdss == ["@n.xdut.xm_gm_p.nsg13_lv_nmos[vdss]", "@n.xdut.xm_sw_i1.nsg13_lv_nmos[vdss]"]
-    deck = size.bench(SMALL, "tt", "conv")
+    deck = runs.bench(SMALL, "tt", "conv")
     saved = next(line for line in deck.splitlines() if line.startswith("wrdata nodes.dat")).split()[2:]
     assert sorted(saved) == sorted(probes + vdss)
 
@@ -369,7 +365,7 @@ def test_vectors_of_the_bench():
 @pytest.mark.parametrize("vdd", [1.2, 1.08])
 def test_chain_at_the_crossovers(tmp_path, vdd):
     write_nodes(tmp_path / "nodes.dat", chain_columns(SMALL))
-    row = size.chain(str(tmp_path), SMALL, vdd)
+    row = headroom.chain(str(tmp_path), SMALL, vdd)
     hand = dict(gate_x=1.00, v_if=0.90, load_drop=vdd - 0.90, v_a=0.39, switch_vds=0.51, switch_vdsat=0.22,
                 pair_vds=0.39, pair_vdsat=0.18, pair_margin=0.21, tail_margin=0.21)
     for key, value in hand.items():
@@ -380,7 +376,7 @@ def test_chain_at_the_crossovers(tmp_path, vdd):
 def test_chain_with_bleeding(tmp_path):
     design = replace(SMALL, bleed_units=1)
     write_nodes(tmp_path / "nodes.dat", chain_columns(design))
-    row = size.chain(str(tmp_path), design, 1.2)
+    row = headroom.chain(str(tmp_path), design, 1.2)
     assert row["bleed_vsd"] == pytest.approx(0.81, abs=1e-5)
     assert row["bleed_vdsat"] == pytest.approx(0.33, abs=1e-5)
     assert row["pair_margin"] == pytest.approx(0.21, abs=1e-5)
@@ -389,7 +385,7 @@ def test_chain_with_bleeding(tmp_path):
 def test_chain_of_a_short_run(tmp_path):
     write_nodes(tmp_path / "nodes.dat", chain_columns(SMALL), stop_ns=140.0)
     with pytest.raises(SizingError, match="shorter than its settling and window"):
-        size.chain(str(tmp_path), SMALL, 1.2)
+        headroom.chain(str(tmp_path), SMALL, 1.2)
 
 
 def test_chain_missing_column(tmp_path):
@@ -397,7 +393,7 @@ def test_chain_missing_column(tmp_path):
     del columns["@n.xdut.xm_sw_i1.nsg13_lv_nmos[vdss]"]
     write_nodes(tmp_path / "nodes.dat", columns)
     with pytest.raises(WaveformError, match="no column"):
-        size.chain(str(tmp_path), SMALL, 1.2)
+        headroom.chain(str(tmp_path), SMALL, 1.2)
 
 
 def garble(path):
@@ -417,9 +413,9 @@ def test_unreadable_nodes(tmp_path, reader, fault):
         path.write_text("")
     with pytest.raises((WaveformError, SizingError)):
         if reader == "chain":
-            size.chain(str(tmp_path), SMALL, 1.2)
+            headroom.chain(str(tmp_path), SMALL, 1.2)
         else:
-            size.oxide(str(tmp_path), SMALL)
+            headroom.oxide(str(tmp_path), SMALL)
 
 
 def oxide_columns(b_peak, g_dip):
@@ -447,7 +443,7 @@ def oxide_columns(b_peak, g_dip):
 
 def test_oxide_of_flat_levels(tmp_path):
     write_nodes(tmp_path / "nodes.dat", oxide_columns(0.40, 0.60))
-    worst, where = size.oxide(str(tmp_path), SMALL)
+    worst, where = headroom.oxide(str(tmp_path), SMALL)
     # switch gate over vss
     assert worst == pytest.approx(0.72) and where.endswith("Vgb") and where.startswith("xm_sw_")
 
@@ -459,7 +455,7 @@ def test_oxide_of_flat_levels(tmp_path):
 def test_oxide_picks_the_worst_device(tmp_path, b_peak, g_dip, worst, where):
     # the dip on g_rf_p against node a at 0.4 V is the pair device's gate-drain voltage
     write_nodes(tmp_path / "nodes.dat", oxide_columns(b_peak, g_dip))
-    assert size.oxide(str(tmp_path), SMALL) == (pytest.approx(worst), where)
+    assert headroom.oxide(str(tmp_path), SMALL) == (pytest.approx(worst), where)
 
 
 # PROPOSAL
@@ -471,9 +467,10 @@ def subckt_body(text):
     return [line for line in lines[start + 1:end] if line.strip() and not line.startswith("*")]
 
 
-def test_proposal_pair_and_switches_are_the_test_cells(tables):
-    cells = cell_sizes()
-    design = size.propose(tables)
+def test_proposal_pair_and_switches_are_the_test_cells(tables, core_netlist):
+    cells = testcells.resolve(testcells.load(os.path.join(ROOT, "cells", "sizes.toml")),
+                              testcells.read_core(core_netlist))
+    design = propose(tables)
     pair, quad = cells["diffpair"], cells["quad"]
     assert (design.pair_w_um, design.pair_l_um, design.pair_fingers) == (pair["w_um"], pair["l_um"],
                                                                           pair["fingers"])
@@ -501,8 +498,8 @@ def check_netlist(text):
 
 
 def test_proposal_netlist(tables):
-    design = size.propose(tables)
-    names = check_netlist(size.netlist(design))
+    design = propose(tables)
+    names = check_netlist(netlist(design))
     assert sum(n.startswith("xm_gm_") for n in names) == 2
     assert sum(n.startswith("xm_sw_") for n in names) == 8
     assert sum(n.startswith("xr_load_") for n in names) == 4
@@ -515,8 +512,8 @@ def test_proposal_netlist(tables):
     dict(topology="tail", tail_units=5, lo_coupling="ac", lo_bias=0.6, bleed_units=2),
 ], ids=["bleeding", "ac lo", "tail"])
 def test_variant_netlists(tables, changes):
-    design = replace(size.propose(tables), **changes)
-    names = check_netlist(size.netlist(design))
+    design = replace(propose(tables), **changes)
+    names = check_netlist(netlist(design))
     units = changes.get("bleed_units", 0)
     assert sum(n.startswith("xm_bleed_a") for n in names) == units
     assert sum(n.startswith("xm_bleed_b") for n in names) == units
@@ -525,9 +522,9 @@ def test_variant_netlists(tables, changes):
 
 def test_predicted_against_simulated_gain(proposal, tmp_path):
     design, op = proposal
-    results = size.run_design(design, str(tmp_path), corners=("tt",), twotone=False, jobs=1)
+    results = runs.run_design(design, str(tmp_path), corners=("tt",), twotone=False, jobs=1)
     fig = results[("tt", size.VDD)]
-    predicted = size.predicted_db(design, op)
+    predicted = predicted_db(design, op)
     assert fig["gain_i_db"] > 0, fig
     assert abs(fig["gain_i_db"] - fig["gain_q_db"]) < 0.1
     assert fig["irr_db"] > 30
@@ -575,9 +572,9 @@ def fake_cells(folder, pair=("64u", "0.13u", 32), quad=("8u", "0.13u", 4)):
     folder.mkdir(exist_ok=True)
     w, l, ng = pair
     (folder / "diffpair.spice").write_text(
-        ".subckt diffpair d_p d_n g_p g_n tail vss\n"
-        f"XM_A d_p g_p tail vss sg13_lv_nmos w={w} l={l} ng={ng} m=1\n"
-        f"XM_B d_n g_n tail vss sg13_lv_nmos w={w} l={l} ng={ng} m=1\n"
+        ".subckt diffpair d_p d_n g_p g_n vss\n"
+        f"XM_A d_p g_p vss vss sg13_lv_nmos w={w} l={l} ng={ng} m=1\n"
+        f"XM_B d_n g_n vss vss sg13_lv_nmos w={w} l={l} ng={ng} m=1\n"
         ".ends\n")
     w, l, ng = quad
     (folder / "quad.spice").write_text(
@@ -599,14 +596,14 @@ def test_loss_core(tmp_path, source):
     extracted = fake_cells(tmp_path / "extracted")
     (tmp_path / "extracted" / "quad.spice").write_text(
         (tmp_path / "extracted" / "quad.spice").read_text().replace(".subckt quad", "* rc\n.subckt quad"))
-    text = size.loss_core(LOSS_DESIGN, source, cells_dir=cells, extracted_dir=extracted)
+    text = loss.loss_core(LOSS_DESIGN, source, cells_dir=cells, extracted_dir=extracted)
     names = [line.split()[0] for line in text.splitlines() if line.strip()]
     assert sum(n.startswith("xquad_i") for n in names) == 3
     assert sum(n.startswith("xquad_q") for n in names) == 3
     assert names.count("xpair") == 1
     assert not any(n.startswith(("xm_gm_", "xm_sw_")) for n in names)
     assert ("* rc" in text) is (source == "rc")
-    assert "xpair a b g_rf_p g_rf_n vss vss diffpair" in text
+    assert "xpair a b g_rf_p g_rf_n vss diffpair" in text
     assert "xquad_i1 a b lo_i_p lo_i_n if_i_p if_i_n vss quad" in text
     assert "xquad_q3 a b lo_q_p lo_q_n if_q_p if_q_n vss quad" in text
 
@@ -624,7 +621,14 @@ def test_loss_core(tmp_path, source):
 def test_loss_core_refuses_other_cells(tmp_path, pair, quad, changes, cell):
     cells = fake_cells(tmp_path / "cells", pair, quad)
     with pytest.raises(SizingError, match=f"the {cell} test cell"):
-        size.loss_core(replace(LOSS_DESIGN, **changes), "schematic", cells_dir=cells,
+        loss.loss_core(replace(LOSS_DESIGN, **changes), "schematic", cells_dir=cells,
+                       extracted_dir=cells)
+
+
+def test_loss_core_refuses_a_tail_design(tmp_path):
+    cells = fake_cells(tmp_path / "cells")
+    with pytest.raises(SizingError, match="sources on vss"):
+        loss.loss_core(replace(LOSS_DESIGN, topology="tail", tail_units=4), "schematic", cells_dir=cells,
                        extracted_dir=cells)
 
 
@@ -633,28 +637,28 @@ def test_loss_core_without_a_cell(tmp_path, missing):
     cells = fake_cells(tmp_path / "cells")
     os.remove(os.path.join(cells, f"{missing}.spice"))
     with pytest.raises(SizingError, match=f"{missing}.spice"):
-        size.loss_core(LOSS_DESIGN, "schematic", cells_dir=cells, extracted_dir=cells)
+        loss.loss_core(LOSS_DESIGN, "schematic", cells_dir=cells, extracted_dir=cells)
 
 
 def test_loss_core_without_extraction(tmp_path):
     cells = fake_cells(tmp_path / "cells")
     with pytest.raises(SizingError, match="no .*diffpair.spice"):
-        size.loss_core(LOSS_DESIGN, "rc", cells_dir=cells, extracted_dir=str(tmp_path / "none"))
+        loss.loss_core(LOSS_DESIGN, "rc", cells_dir=cells, extracted_dir=str(tmp_path / "none"))
     with pytest.raises(SizingError, match="unknown netlist source"):
-        size.loss_core(LOSS_DESIGN, "c", cells_dir=cells, extracted_dir=cells)
+        loss.loss_core(LOSS_DESIGN, "c", cells_dir=cells, extracted_dir=cells)
 
 
 @pytest.mark.parametrize("w_um, l_um", [(240.0, 0.13), (64.0, 0.2)])
 def test_loss_core_takes_a_matching_pair(tmp_path, w_um, l_um):
     cells = fake_cells(tmp_path / "cells", (f"{w_um:g}u", f"{l_um:g}u", int(w_um / 2)))
     design = replace(LOSS_DESIGN, pair_w_um=w_um, pair_l_um=l_um, pair_fingers=int(w_um / 2))
-    size.loss_core(design, "schematic", cells_dir=cells, extracted_dir=cells)
+    loss.loss_core(design, "schematic", cells_dir=cells, extracted_dir=cells)
 
 
 def test_passive_sizes_on_the_grid():
     design = Design(name="grid", drive=Drive(0.6, 0.375, 0.5, 77.5), r_load_ohm=851.0, c_if_pf=1.37,
                     c_rf_pf=0.9, bleed_units=2)
-    for name, inst in read_netlist(size.netlist(design))["qmixer"]["instances"].items():
+    for name, inst in read_netlist(netlist(design))["qmixer"]["instances"].items():
         if inst["model"] in ("rppd", "cap_cmim"):
             for key in ("w", "l"):
                 steps = inst["params"][key] * 1e6 / passives.GRID_UM

@@ -1,0 +1,63 @@
+import os
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+LIMITS = os.path.join(ROOT, "signoff", "qmixer.limits.toml")
+OUT = os.path.join(ROOT, "build", "sizing")
+
+
+class SizingError(ValueError):
+    """A proposal, a run or a file that gives no figure."""
+
+
+# SPECIFICATION
+
+def rows(path=LIMITS):
+    """The binding rows of the locked limits: name -> (min, max)."""
+    try:
+        with open(path, "rb") as fh:
+            spec = tomllib.load(fh)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise SizingError(f"cannot read the limits {path}: {e}") from e
+    found = {row["name"]: (row.get("min"), row.get("max")) for row in spec.get("spec", [])}
+    for name in ("conversion_gain_i", "conversion_gain_q", "iip3_i", "iip3_q",
+                 "image_rejection_corners", "core_current"):
+        if name not in found:
+            raise SizingError(f"the limits {path} have no row {name}")
+    return found
+
+
+# CONDITIONS
+
+F_LO = 2.4e9
+F_IF = 10e6
+F_IF2 = 12e6
+IF_LOAD_PF = 0.5
+STEP = "10.4p"  # T_LO / 40
+SETTLING_NS = 50.0
+CONV_WINDOW_NS = 100.0
+TWOTONE_WINDOW_NS = 500.0
+VDD = 1.2
+OXIDE_V = 1.32
+CORNERS = ("tt", "ss", "ff")
+RUN_TIMEOUT_S = 1800  # a guard only; the runs are step counts
+
+# SIZING RULES
+GAIN_ALLOWANCE_DB = 1.0  # on top of the row and the layout loss, at ss
+GAIN_AIM_DB = 0.5  # the correction loop aims this far over the target
+PAIR_MARGIN_V = 0.1  # pair Vds over its Vdsat at ss, at the LO crossover
+SWITCH_VDS_V = 0.33  # switch Vds at the crossover at ff; IIP3 follows it
+BODY_ALLOWANCE_V = 0.06  # switch Vth rise with its source at node a
+CURRENT_SHARE = 2 / 3  # of the core_current row, for the pair
+PAIR_GM_ID = 11.0  # moderate inversion at tt
+FINGER_UM = 2.0
+PAIR_FINGER_STEP = 8  # the pair's interdigitation pattern
+SWITCH_FINGER_STEP = 4  # the quad's pattern
+REF_FINGERS = 2
+IF_POLE_HZ = 100e6  # ten times the IF, 28 dB under at the LO
+RF_COUPLING_LOSS_DB = 0.25
+R_RF_BIAS_OHM = 10e3
+R_LOAD_STEP_OHM = 25
+LOAD_W_UM = 2.0
+BLEED_W_UM, BLEED_L_UM, BLEED_FINGERS = 4.0, 0.5, 2
+CORRECTIONS = 3  # simulate-and-rescale passes of R_L

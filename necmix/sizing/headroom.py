@@ -1,0 +1,117 @@
+import math
+import os
+
+import numpy as np
+
+from necmix.measure.oxide import largest as largest_device_v
+from necmix.measure.phasor import read_waveforms
+from necmix.sizing.conditions import (CONV_WINDOW_NS, F_LO, OXIDE_V, PAIR_MARGIN_V, SETTLING_NS, VDD,
+                                      SizingError)
+from necmix.sizing.design import PINS, devices, gate_node, netlist, probes
+
+
+# HEADROOM AND OXIDE
+
+def crossover_times(t0, t1):
+    """LO crossovers in [t0, t1]: lo_i_p and lo_q_p equal and highest, at T/8 past each period."""
+    period = 1 / F_LO
+    first = math.ceil(t0 / period)
+    last = math.floor(t1 / period) - 1
+    return (np.arange(first, last + 1) + 0.125) * period
+
+
+def chain(run_dir, design, vdd, window_ns=CONV_WINDOW_NS):
+    """The headroom chain at the LO crossover, averaged over the window's crossovers."""
+    voltages, vdss = probes(netlist(design))
+    t, waves = read_waveforms(os.path.join(run_dir, "nodes.dat"), voltages + vdss)
+    t1 = t[-1]
+    t0 = t1 - window_ns * 1e-9
+    if t0 < SETTLING_NS * 1e-9 * 0.999:
+        raise SizingError(f"{run_dir}: the run is shorter than its settling and window")
+    at = crossover_times(t0, t1)
+    if len(at) < 10:
+        raise SizingError(f"{run_dir}: too few LO crossovers in the window")
+
+    def v(node):
+        name = f"v({node})" if node in PINS else f"v(xdut.{node})"
+        return float(np.mean(np.interp(at, t, waves[name])))
+
+    def sat(dev, model):
+        return float(np.mean(np.interp(at, t, waves[f"@n.xdut.{dev}.n{model}[vdss]"])))
+
+    gate_x = v(gate_node(design, "i_p"))
+    v_if = v("if_i_p")
+    v_a = v("a")
+    v_tail = v("tail") if design.topology == "tail" else 0.0
+    pair_vdsat = sat("xm_gm_p", "sg13_lv_nmos")
+    switch_vdsat = sat("xm_sw_i1", "sg13_lv_nmos")
+    row = dict(vdd=vdd, gate_x=gate_x, load_drop=vdd - v_if, v_if=v_if, switch_vds=v_if - v_a,
+               switch_vdsat=switch_vdsat, v_a=v_a, pair_vds=v_a - v_tail, pair_vdsat=pair_vdsat,
+               pair_margin=v_a - v_tail - pair_vdsat)
+    if design.topology == "tail":
+        row.update(tail_vds=v_tail, tail_vdsat=sat("xm_tail1", "sg13_lv_nmos"))
+        row["tail_margin"] = row["tail_vds"] - row["tail_vdsat"]
+    else:
+        # the pair is the mirror's output
+        row.update(tail_vds=row["pair_vds"], tail_vdsat=pair_vdsat, tail_margin=row["pair_vds"] - pair_vdsat)
+    if design.bleed_units:
+        row["bleed_vsd"] = vdd - v_a
+        row["bleed_vdsat"] = sat("xm_bleed_a1", "sg13_lv_pmos")
+    return row
+
+
+def oxide(run_dir, design):
+    """The largest |Vgs|, |Vgd|, |Vgb| or |Vds| of any device at any instant: (volts, where)."""
+    core = netlist(design)
+    voltages, _ = probes(core)
+    t, waves = read_waveforms(os.path.join(run_dir, "nodes.dat"), voltages)
+
+    def wave(node):
+        if node == "vss":
+            return np.zeros_like(t)
+        return waves[f"v({node})" if node in PINS else f"v(xdut.{node})"]
+
+    return largest_device_v(devices(core), wave)
+
+
+# CHECKS
+
+def verdicts(results, limits, target_db):
+    """Each binding row at each corner (1.2 V): (row, corner, value, limit, ok)."""
+    out = []
+    for (corner, vdd), fig in sorted(results.items()):
+        if vdd != VDD:
+            continue
+        for row, value, limit, sense in (
+                ("gain_i (sizing target)", fig["gain_i_db"], target_db, "min"),
+                ("gain_q (sizing target)", fig["gain_q_db"], target_db, "min"),
+                ("iip3_i", fig.get("iip3_i_dbm"), limits["iip3_i"][0], "min"),
+                ("iip3_q", fig.get("iip3_q_dbm"), limits["iip3_q"][0], "min"),
+                ("image_rejection_corners", fig["irr_db"], limits["image_rejection_corners"][0], "min"),
+                ("core_current", fig["core_current_ma"], limits["core_current"][1], "max")):
+            if value is None:
+                out.append((row, corner, None, limit, False))
+                continue
+            ok = value >= limit if sense == "min" else value <= limit
+            out.append((row, corner, value, limit, ok))
+    return out
+
+
+def headroom_checks(results):
+    """The chain's checks per corner and supply: (check, corner, vdd, value, ok)."""
+    out = []
+    for (corner, vdd), fig in sorted(results.items()):
+        c = fig["chain"]
+        if corner in ("ss", "ff"):
+            out.append(("switches keep Vds over Vdsat", corner, vdd, c["switch_vds"] - c["switch_vdsat"],
+                        c["switch_vds"] > c["switch_vdsat"]))
+        if corner == "ss" and vdd == VDD:
+            out.append((f"pair >= {PAIR_MARGIN_V:g} V over Vdsat", corner, vdd, c["pair_margin"],
+                        c["pair_margin"] >= PAIR_MARGIN_V))
+        if corner == "ss":
+            out.append(("tail mirror in saturation", corner, vdd, c["tail_margin"], c["tail_margin"] >= 0))
+        if "bleed_vsd" in c:
+            out.append(("bleeding sources in saturation", corner, vdd, c["bleed_vsd"] - c["bleed_vdsat"],
+                        c["bleed_vsd"] >= c["bleed_vdsat"]))
+        out.append((f"oxide and Vds <= {OXIDE_V:g} V", corner, vdd, fig["oxide_v"], fig["oxide_v"] <= OXIDE_V))
+    return out

@@ -1,0 +1,145 @@
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+from necmix import ngspice
+from necmix.drive import GENERATED, P_IN_DBM, V_RF
+from necmix.measure.conv import conv_figures
+from necmix.measure.twotone import twotone_figures
+from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, F_IF, F_IF2, F_LO, IF_LOAD_PF, RUN_TIMEOUT_S,
+                                      SETTLING_NS, STEP, TWOTONE_WINDOW_NS, VDD, SizingError)
+from necmix.sizing.design import netlist, probes
+from necmix.sizing.headroom import chain, oxide
+
+
+# BENCHES
+
+def bench(design, corner, kind, vdd=VDD, core=None):
+    """A conv or twotone deck on the proposal (or a given core text), the conditions of the
+    benches: one ideal vdd source also feeding ibias, quadrature sine LO, 0.5 pF IF loads."""
+    if kind not in ("conv", "twotone"):
+        raise SizingError(f"unknown bench {kind!r}")
+    drive = design.drive
+    core = core if core is not None else netlist(design)
+    stop_ns = SETTLING_NS + (CONV_WINDOW_NS if kind == "conv" else TWOTONE_WINDOW_NS)
+    half = V_RF / 2
+    lines = [f"{kind} bench on the qmixer proposal '{design.name}' ({GENERATED})",
+             f".lib cornerMOSlv.lib mos_{corner}",
+             ".lib cornerRES.lib res_typ",
+             ".lib cornerCAP.lib cap_typ",
+             ".temp 27",
+             f".param vdd={vdd}",
+             f".param v_lo_cm={{{drive.lo_cm}*vdd}} v_lo={{{drive.lo_amplitude}*vdd}} "
+             f"v_rf_cm={{{drive.rf_cm}*vdd}}",
+             core,
+             "vdd vdd 0 {vdd}",
+             f"iref vdd ibias {drive.ibias_ua:g}u",
+             # sin phase in degrees: 90 gives a cosine
+             "vlo_i_p lo_i_p 0 dc {v_lo_cm} sin({v_lo_cm} {v_lo} 2.4g 0 0 90)",
+             "vlo_i_n lo_i_n 0 dc {v_lo_cm} sin({v_lo_cm} {v_lo} 2.4g 0 0 270)",
+             "vlo_q_p lo_q_p 0 dc {v_lo_cm} sin({v_lo_cm} {v_lo} 2.4g 0 0 0)",
+             "vlo_q_n lo_q_n 0 dc {v_lo_cm} sin({v_lo_cm} {v_lo} 2.4g 0 0 180)"]
+    if kind == "conv":
+        lines += [f"vrf_p rf_p 0 dc {{v_rf_cm}} sin({{v_rf_cm}} {half:.6g} 2.41g 0 0 90)",
+                  f"vrf_n rf_n 0 dc {{v_rf_cm}} sin({{v_rf_cm}} {half:.6g} 2.41g 0 0 270)"]
+    else:
+        lines += [f"vrf_p rf_p rf_p2 dc {{v_rf_cm}} sin({{v_rf_cm}} {half:.6g} 2.41g 0 0 90)",
+                  f"vrf_p2 rf_p2 0 dc 0 sin(0 {half:.6g} 2.412g 0 0 90)",
+                  f"vrf_n rf_n rf_n2 dc {{v_rf_cm}} sin({{v_rf_cm}} {half:.6g} 2.41g 0 0 270)",
+                  f"vrf_n2 rf_n2 0 dc 0 sin(0 {half:.6g} 2.412g 0 0 270)"]
+    lines.append("xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n ibias qmixer")
+    for out in ("if_i_p", "if_i_n", "if_q_p", "if_q_n"):
+        lines.append(f"cl_{out[3:]} {out} 0 {IF_LOAD_PF}p")
+
+    # inner nodes and the pair's vdss for the headroom chain and the oxide check
+    voltages, vdss = probes(core)
+    lines += [".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=9",
+              f"save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd) {' '.join(voltages + vdss)}",
+              f"tran {STEP} {stop_ns:g}n 0 {STEP}",
+              f"wrdata {kind}.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd)",
+              f"wrdata nodes.dat {' '.join(voltages + vdss)}",
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(text, run_dir):
+    """Run one deck in its own folder, one thread; returns the folder."""
+    try:
+        output = ngspice.run(text, run_dir, RUN_TIMEOUT_S)
+    except ngspice.NgspiceError as e:
+        raise SizingError(str(e)) from e
+    # a failed measure or a missing vector prints an error and still exits 0
+    if "error" in output.lower() and "no error" not in output.lower():
+        tail = output.strip().splitlines()[-5:]
+        raise SizingError(f"ngspice printed an error in {run_dir}: " + " | ".join(tail))
+    return run_dir
+
+
+# RUNS OF A DESIGN
+
+def slug(name):
+    return "".join(c if c.isalnum() else "_" for c in name).strip("_")
+
+
+def run_design(design, out_dir, corners=CORNERS, supplies=(VDD,), twotone=True, jobs=2):
+    """conv at every corner and supply, twotone at every corner at 1.2 V; figures per run."""
+    tasks = []
+    for corner in corners:
+        for vdd in supplies:
+            tasks.append(("conv", corner, vdd))
+        if twotone:
+            tasks.append(("twotone", corner, VDD))
+
+    def one(task):
+        kind, corner, vdd = task
+        run = os.path.join(out_dir, slug(design.name), f"{kind}_{corner}_{vdd:g}")
+        simulate(bench(design, corner, kind, vdd), run)
+        if kind == "conv":
+            figures = conv_figures(os.path.join(run, "conv.dat"), P_IN_DBM, F_LO, F_IF, CONV_WINDOW_NS,
+                                   SETTLING_NS)
+            figures["chain"] = chain(run, design, vdd)
+            figures["oxide_v"], figures["oxide_at"] = oxide(run, design)
+        else:
+            figures = twotone_figures(os.path.join(run, "twotone.dat"), P_IN_DBM, F_LO, F_IF, F_IF2,
+                                      TWOTONE_WINDOW_NS, SETTLING_NS)
+        return task, figures
+
+    results = {}
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        for (kind, corner, vdd), figures in pool.map(one, tasks):
+            results.setdefault((corner, vdd), {}).update(figures)
+    return results
+
+
+def operating_point(design, corner, run_dir):
+    """The pair's quiescent current, gm and cgg at a corner (an op run of the proposal)."""
+    core = netlist(design)
+    drive = design.drive
+    inner = "@n.xdut.xm_gm_p.nsg13_lv_nmos"
+    text = "\n".join([
+        f"op of the qmixer proposal '{design.name}' ({GENERATED})",
+        f".lib cornerMOSlv.lib mos_{corner}", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+        f".param vdd={VDD}", core,
+        "vdd vdd 0 {vdd}", f"iref vdd ibias {drive.ibias_ua:g}u",
+        f"vlo_i_p lo_i_p 0 {drive.lo_cm * VDD}", f"vlo_i_n lo_i_n 0 {drive.lo_cm * VDD}",
+        f"vlo_q_p lo_q_p 0 {drive.lo_cm * VDD}", f"vlo_q_n lo_q_n 0 {drive.lo_cm * VDD}",
+        f"vrf_p rf_p 0 {drive.rf_cm * VDD}", f"vrf_n rf_n 0 {drive.rf_cm * VDD}",
+        "xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n ibias qmixer",
+        ".control", "op",
+        f"print {inner}[ids] {inner}[gm] {inner}[cgg] > op.txt",
+        "quit", ".endc", ".end"]) + "\n"
+    simulate(text, run_dir)
+    values = {}
+    with open(os.path.join(run_dir, "op.txt")) as fh:
+        for line in fh:
+            if "=" in line:
+                name, value = line.split("=")
+                values[name.strip().split("[")[-1].rstrip("]")] = float(value)
+    for key in ("ids", "gm", "cgg"):
+        if key not in values:
+            raise SizingError(f"{run_dir}: the op run printed no {key}")
+    return values
