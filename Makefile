@@ -41,11 +41,14 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# the core as a subcircuit, then each testbench through xschem and the substitution of its tokens
+# the core as a subcircuit and its operating point at tt (the test cells' port currents and the
+# dp bench's bias), then each testbench through xschem and the substitution of its tokens
 netlists: check-env
 	@mkdir -p build/spice build/xschem build/benches
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/spice -N qmixer.spice xschem/qmixer.sch
 	@test -s build/spice/qmixer.spice && ! grep -H 'IS MISSING' build/spice/qmixer.spice   # xschem exits 0 on a missing symbol
+	$(PYTHON) -m necmix.coreop --core build/spice/qmixer.spice --drive xschem/drive.toml \
+	  --out build/spice/qmixer_op.json --dp build/benches/dp_core.spice --run build/op
 	for b in $(BENCHES); do \
 	  $(XSCHEM) -o build/xschem -N tb_$$b.spice xschem/tb_$$b.sch && \
 	  $(PYTHON) -m necmix.decks --form signoff --drive xschem/drive.toml build/xschem/tb_$$b.spice \

@@ -5,13 +5,14 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import klayout.db as db  # noqa: E402
 
-from necmix import netlist, passives, testcells, wiring  # noqa: E402
+from necmix import coreop, netlist, passives, testcells, wiring  # noqa: E402
 from necmix.patterns import two_rows  # noqa: E402
 from necmix.primitives import guardring  # noqa: E402
 from necmix.primitives.capmim import capmim  # noqa: E402
 from necmix.primitives.diffpair import diffpair  # noqa: E402
 from necmix.primitives.quad import quad  # noqa: E402
 from necmix.primitives.rload import rload  # noqa: E402
+from necmix.tech import tech  # noqa: E402
 
 DRAW = {"diffpair": diffpair, "quad": quad}
 
@@ -104,11 +105,12 @@ def side_by_side(layout, cell, parts, sub):
     (name1, spec1), (name2, spec2) = parts
     first, ports1 = draw(layout, name1, spec1, sub)
     second, ports2 = draw(layout, name2, spec2, sub)
-    # both rings' bottom sides are their vss pins: outer edges to centre lines
+    # each ring is its cell's outermost active: outer edges to centre lines
     hw = guardring.ACT_W_UM / 2
-    (_, b1), (_, b2) = ports1[testcells.BODY][0], ports2[testcells.BODY][0]
-    dx = (b1[2] - hw) - (b2[0] + hw)
-    dy = b1[1] - b2[1]
+    activ = layout.layer(*tech().layer("Activ.drawing"))
+    b1, b2 = (c.dbbox_per_layer(activ) for c in (first, second))
+    dx = (b1.right - hw) - (b2.left + hw)
+    dy = b1.bottom - b2.bottom
     pitch = wiring.dbu(guardring.CNT_PITCH_UM)
     if wiring.dbu(dx) % pitch or wiring.dbu(dy) % pitch:
         raise ValueError(f"{cell}: the rings of {name1} and {name2} are off the contact pitch")
@@ -124,10 +126,13 @@ def side_by_side(layout, cell, parts, sub):
     return top, ports
 
 
-def build(cell, out, sizes_path="cells/sizes.toml", cells_dir="build/cells"):
+def build(cell, out, sizes_path="cells/sizes.toml", cells_dir="build/cells", core=testcells.CORE_NETLIST,
+          op=testcells.CORE_OP):
+    tech()  # a wrong or missing kit stops here
     table = testcells.load(sizes_path)
     if cell not in table:
         raise ValueError(f"{sizes_path} has no cell {cell}")
+    table = testcells.resolve(table, testcells.read_core(core), coreop.read(op))
     spec = table[cell]
     subs = netlist.read_file(os.path.join(cells_dir, f"{cell}.spice"))
     if cell not in subs:
@@ -153,7 +158,8 @@ def _main():
     if not cell or not out:
         raise SystemExit("build: give -rd cell=NAME -rd out=PATH")
     try:
-        build(cell, out, g.get("sizes", "cells/sizes.toml"), g.get("cells_dir", "build/cells"))
+        build(cell, out, g.get("sizes", "cells/sizes.toml"), g.get("cells_dir", "build/cells"),
+              g.get("core", testcells.CORE_NETLIST), g.get("op", testcells.CORE_OP))
     except Exception as e:  # one line for make, and a failing exit
         print(f"build: {cell}: {type(e).__name__}: {e}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,7 @@ import os
 import sys
 import tomllib
 
-from necmix import netlist, passives
+from necmix import coreop, netlist, passives
 from necmix.patterns import PatternError, two_rows
 from necmix.pcells import check_mos, um_str
 
@@ -13,10 +13,10 @@ from necmix.pcells import check_mos, um_str
 # two dummies are one device of four fingers in the schematic.
 PRIMITIVES = {
     "diffpair": {
-        "ports": ["d_p", "d_n", "g_p", "g_n", "tail", "vss"],
-        "devices": [("XM_A", "d_p", "g_p", "tail"), ("XM_B", "d_n", "g_n", "tail")],
-        "dummies": [("XM_DUM", "tail")],
-        "currents": ["d_p", "d_n", "tail"],
+        "ports": ["d_p", "d_n", "g_p", "g_n", "vss"],
+        "devices": [("XM_A", "d_p", "g_p", "vss"), ("XM_B", "d_n", "g_n", "vss")],
+        "dummies": [("XM_DUM", "vss")],
+        "currents": ["d_p", "d_n", "vss"],
     },
     "quad": {
         "ports": ["a", "b", "lo_p", "lo_n", "out_p", "out_n", "vss"],
@@ -28,7 +28,10 @@ PRIMITIVES = {
 }
 DUMMY_FINGERS = 4
 BODY = "vss"
-KEYS = {"primitive", "model", "w_um", "l_um", "fingers", "pattern", "i_ma"}
+# A MOS test cell either names the core's instances, in the order of the primitive's devices,
+# or gives a size of its own and takes the current a micron of width of a cell that does.
+CORE_KEYS = {"primitive", "from_core", "pattern"}
+KEYS = {"primitive", "model", "w_um", "l_um", "fingers", "pattern", "current_of"}
 # two test cells side by side, sharing a ring side: the parts are other cells of the table
 ABUT = "abut"
 ABUT_KEYS = {"primitive", "cells"}
@@ -38,13 +41,14 @@ ABUT_KEYS = {"primitive", "cells"}
 # only what the schematic does not say. Passive dummies are shorted, so LVS drops them and the
 # schematic leaves them out.
 PASSIVES = {
-    "rload": {"primitive", "from_core", "i_ma"},
+    "rload": {"primitive", "from_core"},
     "capmim": {"primitive", "from_core", "units", "pattern"},
 }
 # every primitive draws its own substrate ring, so every test cell declares one
 RINGED = {"diffpair", "quad", ABUT, "rload", "capmim"}
 CORE = "qmixer"
 CORE_NETLIST = "build/spice/qmixer.spice"
+CORE_OP = "build/spice/qmixer_op.json"
 
 
 class SizesError(ValueError):
@@ -68,20 +72,26 @@ def load(path):
         if spec.get("primitive") in PASSIVES:
             _check_passive(path, cell, spec)
             continue
+        if spec.get("primitive") not in PRIMITIVES:
+            raise SizesError(f"{path}: cell {cell} names primitive '{spec.get('primitive')}', "
+                             f"which is none of {sorted(PRIMITIVES) + sorted(PASSIVES)}")
+        if "from_core" in spec:
+            if spec.keys() != CORE_KEYS:
+                raise SizesError(f"{path}: cell {cell} from the core takes exactly {sorted(CORE_KEYS)}")
+            names, roles = spec["from_core"], PRIMITIVES[spec["primitive"]]["devices"]
+            if (not isinstance(names, list) or len(names) != len(roles) or len(set(names)) != len(names)
+                    or not all(isinstance(n, str) and n for n in names)):
+                raise SizesError(f"{path}: cell {cell} must name {len(roles)} distinct instances of the core, "
+                                 f"one for each of {', '.join(r[0] for r in roles)}")
+            continue
         missing, extra = KEYS - spec.keys(), spec.keys() - KEYS
         if missing or extra:
             raise SizesError(f"{path}: cell {cell} lacks {sorted(missing)} or has unknown {sorted(extra)}")
-        if spec["primitive"] not in PRIMITIVES:
-            raise SizesError(f"{path}: cell {cell} names primitive '{spec['primitive']}', "
-                             f"which is none of {sorted(PRIMITIVES) + sorted(PASSIVES)}")
         check_mos(spec["w_um"], spec["l_um"], spec["fingers"])
-        ports = PRIMITIVES[spec["primitive"]]["currents"]
-        i_ma = spec["i_ma"]
-        if not isinstance(i_ma, dict) or set(i_ma) != set(ports):
-            raise SizesError(f"{path}: cell {cell} must give i_ma for exactly {ports}")
-        bad = [p for p, v in i_ma.items() if isinstance(v, bool) or not isinstance(v, (int, float)) or v < 0]
-        if bad:
-            raise SizesError(f"{path}: cell {cell} gives no current of zero or more mA for {bad}")
+        source = table.get(spec["current_of"])
+        if not isinstance(source, dict) or source.get("primitive") != spec["primitive"] or "from_core" not in source:
+            raise SizesError(f"{path}: cell {cell} takes its current from '{spec['current_of']}', which must be "
+                             f"a {spec['primitive']} cell of the table that names the core's instances")
     return table
 
 
@@ -96,10 +106,6 @@ def _check_passive(path, cell, spec):
     if spec["primitive"] == "rload":
         if len(names) != 2:
             raise SizesError(f"{path}: cell {cell} is a pair, so from_core names exactly two resistors")
-        i_ma = spec["i_ma"]
-        if not isinstance(i_ma, dict) or any(isinstance(v, bool) or not isinstance(v, (int, float)) or v < 0
-                                             for v in i_ma.values()):
-            raise SizesError(f"{path}: cell {cell} gives no current of zero or more mA for every port of i_ma")
         return
     units = spec["units"]
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
@@ -131,6 +137,83 @@ def ports(table, cell):
         first, second = spec["cells"]
         return [p for p in ports(table, first) if p != BODY] + ports(table, second)
     return PRIMITIVES[spec["primitive"]]["ports"]
+
+
+# THE CORE'S DEVICES
+def core_key(core, name):
+    """The netlist's name of the core's instance (xschem writes it with an X in front)."""
+    for key in core:
+        if key.lower() in (name.lower(), "x" + name.lower()):
+            return key
+    raise SizesError(f"the core's netlist has no instance {name}")
+
+
+def core_mos(cell, spec, core):
+    """(model, w_um, l_um, fingers) that the named core devices share, and the core net of each
+    of the primitive's ports."""
+    names, roles = spec["from_core"], PRIMITIVES[spec["primitive"]]["devices"]
+    sizes, nets = set(), {}
+    for name, (_, d, g, s) in zip(names, roles):
+        inst = core[core_key(core, name)]
+        if inst["model"] != "sg13_lv_nmos" or len(inst["nodes"]) != 4:
+            raise SizesError(f"the core's {name} is a {inst['model']} on {len(inst['nodes'])} nodes; "
+                             f"{cell} draws sg13_lv_nmos")
+        p = inst["params"]
+        for key in ("w", "l", "ng"):
+            if not isinstance(p.get(key), float) or p[key] <= 0:
+                raise SizesError(f"the core's {name} gives no size {key}")
+        if p.get("m", 1) != 1:
+            raise SizesError(f"the core's {name} has m={p['m']:g}; {cell} draws single devices")
+        sizes.add((inst["model"], round(p["w"] * 1e6, 4), round(p["l"] * 1e6, 4), int(p["ng"])))
+        for port, net in zip((d, g, s, BODY), inst["nodes"]):
+            if nets.setdefault(port, net) != net:
+                raise SizesError(f"{cell}: port {port} would stand for both {nets[port]} and {net} of the core, "
+                                 f"so {', '.join(names)} are not wired as the {spec['primitive']}'s devices")
+    if len(sizes) != 1:
+        raise SizesError(f"{cell}: {', '.join(names)} differ in size ({sorted(sizes)}); the primitive draws equal devices")
+    if len(set(nets.values())) != len(nets):
+        raise SizesError(f"{cell}: two ports of the {spec['primitive']} stand for one net of the core ({nets})")
+    return sizes.pop(), nets
+
+
+def _terminal_ma(op, core, name, net):
+    key = core_key(core, name)
+    if key not in op["terminals"]:
+        raise SizesError(f"the core's operating point has no currents of {name}")
+    return op["terminals"][key].get(net, 0.0) * 1e3
+
+
+def resolve(table, core=None, op=None):
+    """Every cell's spec with the core's sizes filled in (model, w_um, l_um, fingers) and, given
+    the core's operating point, each current-carrying port's DC current in mA (i_ma)."""
+    out = {}
+    for cell, spec in table.items():
+        spec = dict(spec)
+        if spec["primitive"] in PRIMITIVES and "from_core" in spec:
+            if core is None:
+                raise SizesError(f"{cell} names the core's instances; give the core's netlist")
+            (spec["model"], spec["w_um"], spec["l_um"], spec["fingers"]), nets = core_mos(cell, spec, core)
+            check_mos(spec["w_um"], spec["l_um"], spec["fingers"])
+            if op is not None:
+                roles = PRIMITIVES[spec["primitive"]]["devices"]
+                spec["i_ma"] = {port: abs(sum(_terminal_ma(op, core, name, nets[port])
+                                              for name, role in zip(spec["from_core"], roles) if port in role[1:]))
+                                for port in PRIMITIVES[spec["primitive"]]["currents"]}
+        elif spec["primitive"] == "rload" and op is not None:
+            design = passive_design(cell, spec, core)
+            spec["i_ma"] = {net: abs(sum(_terminal_ma(op, core, name, net) for name in spec["from_core"]))
+                            for net in design["ports"][:3]}
+        out[cell] = spec
+    for cell, spec in out.items():
+        if spec["primitive"] in PRIMITIVES and "current_of" in spec and op is not None:
+            source = out[spec["current_of"]]
+            scale = spec["w_um"] / source["w_um"]
+            spec["i_ma"] = {port: value * scale for port, value in source["i_ma"].items()}
+    return out
+
+
+def currents_text(i_ma):
+    return ",".join(f"{port}={value:.6g}" for port, value in i_ma.items())
 
 
 def dummy_size(spec):
@@ -195,8 +278,6 @@ def passive_design(cell, spec, core):
         p = next(x for x in a["nodes"][:2] if x != com)
         n = next(x for x in b["nodes"][:2] if x != com)
         body = a["nodes"][2]
-        if set(spec["i_ma"]) != {p, n, com}:
-            raise SizesError(f"{cell}: give i_ma for exactly {sorted({p, n, com})}")
         r_ohm = passives.rppd_ohm(l_um, w_um)
         size = f"w={um_str(w_um)} l={um_str(passives.rppd_drawn_um(r_ohm, w_um))} b=0 m=1"
         return {"ports": [p, n, com, body],
@@ -222,14 +303,17 @@ def passive_design(cell, spec, core):
 
 
 def schematic(cell, table, core=None):
-    """The LVS schematic of one test cell, as SPICE text; a passive cell needs the core's instances."""
+    """The LVS schematic of one test cell, as SPICE text; a cell of the core's instances needs the
+    core's netlist."""
+    table = resolve(table, core)
     spec = table[cell]
     if spec["primitive"] in PASSIVES:
         design = passive_design(cell, spec, core)
         source, cell_ports, body = "cells/sizes.toml and the core's netlist", design["ports"], design["lines"]
     else:
         parts = spec["cells"] if spec["primitive"] == ABUT else [cell]
-        source, cell_ports = "cells/sizes.toml", ports(table, cell)
+        from_core = any("from_core" in table[p] for p in parts)
+        source, cell_ports = "cells/sizes.toml" + (" and the core's netlist" if from_core else ""), ports(table, cell)
         body = [line for part in parts for line in _devices(table[part])]
     lines = [f"* {cell}: LVS schematic of the {spec['primitive']} test cell.",
              f"* Generated by necmix/testcells.py from {source}; do not edit.",
@@ -245,6 +329,8 @@ def main(argv=None):
     ap.add_argument("--core", default=CORE_NETLIST, help="the core's netlist, for the cells that name its instances")
     ap.add_argument("--list", action="store_true", help="print the cell names and write nothing")
     ap.add_argument("--ringed", action="store_true", help="print the names of the cells that declare a ring")
+    ap.add_argument("--op", default=CORE_OP, help="the core's operating point, for --currents")
+    ap.add_argument("--currents", action="store_true", help="print each cell's port currents (mA) and write nothing")
     ap.add_argument("cells", nargs="*")
     args = ap.parse_args(argv)
     try:
@@ -263,7 +349,12 @@ def main(argv=None):
         print(" ".join(c for c in names if table[c]["primitive"] in RINGED))
         return 0
     try:
-        core = read_core(args.core) if any(table[c]["primitive"] in PASSIVES for c in names) else None
+        core = read_core(args.core)
+        if args.currents:
+            resolved = resolve(table, core, coreop.read(args.op))
+            for c in names:
+                print(f"{c} {currents_text(resolved[c].get('i_ma', {}))}")
+            return 0
         texts = {c: schematic(c, table, core) for c in names}
     except (SizesError, ValueError) as e:
         print(f"testcells: {e}", file=sys.stderr)

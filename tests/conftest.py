@@ -81,6 +81,17 @@ def core_netlist(tmp_path_factory):
     return path
 
 
+@pytest.fixture(scope="session")
+def core_op(tmp_path_factory, core_netlist):
+    """The core's operating point at tt as make netlists writes it; returns the JSON file's path."""
+    from necmix import coreop
+    folder = tmp_path_factory.mktemp("op")
+    path = folder / "qmixer_op.json"
+    op = coreop.run(core_netlist, os.path.join(ROOT, "xschem", "drive.toml"), str(folder / "run"))
+    path.write_text(json.dumps(op))
+    return str(path)
+
+
 def ngspice(deck_text, tmp_path, name="deck.spice"):
     """Run a deck in batch ngspice, one thread, with the kit's .spiceinit beside it; returns stdout."""
     run = tmp_path / name.replace(".spice", "")

@@ -122,7 +122,7 @@ def main():
         return {"top": top.name, "labels": labels(layout, top), "devices": extract(layout, top),
                 "fingers": finger_ends(layout, top)}
     draw = {"diffpair": diffpair, "quad": quad}[g["primitive"]]
-    currents = {"diffpair": "d_p:0.1,d_n:0.1,tail:0.2", "quad": "a:0.1,b:0.1,out_p:0.1,out_n:0.1"}
+    currents = {"diffpair": "d_p:0.1,d_n:0.1,vss:0.2", "quad": "a:0.1,b:0.1,out_p:0.1,out_n:0.1"}
     i_ma = {k: float(v) for k, v in (p.split(":") for p in g.get("i_ma", currents[g["primitive"]]).split(","))}
     layout = db.Layout()
     layout.dbu = 0.001

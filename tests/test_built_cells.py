@@ -3,20 +3,22 @@ import os
 import pytest
 
 from conftest import ROOT, figures, kit_drc, klayout, probe
-from necmix import testcells
+from necmix import coreop, testcells
 
 SIZES = os.path.join(ROOT, "cells", "sizes.toml")
 TABLE = testcells.load(SIZES)
 
 
-def _currents(cell):
-    """The ports that carry a DC current; a capacitor array and the bias pair carry none."""
-    spec = TABLE[cell]
+def _currents(cell, core_netlist, core_op):
+    """The ports that carry a DC current at the core's operating point. The abutted cell leaves out
+    vss, which the quad's ring pin joins to the pair's sheet; diffpair checks that sheet alone."""
+    resolved = testcells.resolve(TABLE, testcells.read_core(core_netlist), coreop.read(core_op))
+    spec = resolved[cell]
     parts = spec["cells"] if spec["primitive"] == testcells.ABUT else [cell]
-    return {port: value for part in parts for port, value in TABLE[part].get("i_ma", {}).items() if value > 0}
-
-
-CARRYING = [cell for cell in TABLE if _currents(cell)]
+    found = {port: value for part in parts for port, value in resolved[part].get("i_ma", {}).items() if value > 0}
+    if spec["primitive"] == testcells.ABUT:
+        found.pop(testcells.BODY, None)
+    return found
 
 
 def _check(tmp_path, gds, currents):
@@ -26,29 +28,36 @@ def _check(tmp_path, gds, currents):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory, core_netlist):
+def built(tmp_path_factory, core_netlist, core_op):
     folder = tmp_path_factory.mktemp("cells")
     assert testcells.main(["--sizes", SIZES, "--out", str(folder), "--core", core_netlist]) == 0
     for cell in TABLE:
-        proc = klayout("necmix/build.py", folder, cell=cell, out=str(folder / f"{cell}.gds"), cells_dir=str(folder))
+        proc = klayout("necmix/build.py", folder, cell=cell, out=str(folder / f"{cell}.gds"), cells_dir=str(folder),
+                       core=core_netlist, op=core_op)
         assert proc.returncode == 0, proc.stderr
     return folder
 
 
-@pytest.mark.parametrize("cell", CARRYING)
-def test_every_port_carries_its_declared_current(tmp_path, built, cell):
-    code, f, text = _check(tmp_path, built / f"{cell}.gds", _currents(cell))
+@pytest.mark.parametrize("cell", list(TABLE))
+def test_every_port_carries_its_current_at_the_core_s_operating_point(tmp_path, built, cell, core_netlist, core_op):
+    currents = _currents(cell, core_netlist, core_op)
+    if not currents:
+        # the capacitor arrays carry none, and the bias pair only gate leakage
+        assert TABLE[cell]["primitive"] == "capmim" or cell == "rload_bias", cell
+        return
+    code, f, text = _check(tmp_path, built / f"{cell}.gds", currents)
     assert code == 0 and "capacity: PASS" in text, text
-    assert sorted(k for k in f if k.endswith("_margin")) == sorted(f"capacity_{p}_margin" for p in _currents(cell))
+    assert sorted(k for k in f if k.endswith("_margin")) == sorted(f"capacity_{p}_margin" for p in currents)
 
 
 @pytest.mark.parametrize("cell, port, at_limit, past", [
-    ("quad", "out_p", 1.52, 1.521),   # a switch's 0.38 um drain stub carries 0.76 mA, two of its four fingers
-    ("diffpair", "tail", 4.0, 4.01),  # the pair's 2 um source sheet carries 4 mA
+    ("quad", "out_p", 2.24, 2.245),   # a switch's 1.12 um Metal3 drain bus carries 2.24 mA
+    ("diffpair", "vss", 4.0, 4.01),   # the pair's 2 um source sheet carries 4 mA
     ("rload", "vdd", 1.8, 1.805),     # a head's bar of six contacts and its 0.9 um Metal2 pad carry 1.8 mA
 ])
-def test_a_real_cell_just_past_its_tightest_element_fails(tmp_path, built, cell, port, at_limit, past):
-    currents = _currents(cell)
+def test_a_real_cell_just_past_its_tightest_element_fails(tmp_path, built, cell, port, at_limit, past,
+                                                          core_netlist, core_op):
+    currents = _currents(cell, core_netlist, core_op)
     code, f, text = _check(tmp_path, built / f"{cell}.gds", dict(currents, **{port: at_limit}))
     assert code == 0 and f[f"capacity_{port}_margin"] == pytest.approx(1.0), text
     code, f, text = _check(tmp_path, built / f"{cell}.gds", dict(currents, **{port: past}))
@@ -57,7 +66,7 @@ def test_a_real_cell_just_past_its_tightest_element_fails(tmp_path, built, cell,
 
 # ANTENNA
 # signoff runs no antenna rules, so the kit's own antenna deck runs on every test cell
-LO_BUDGET_UM2 = 407.98   # Ant.b 200 x 2.08 um2 of gate, less the quad's own 8.02 um2 on a LO net
+LO_BUDGET_UM2 = 1230.18  # Ant.b 200 x 6.24 um2 of gate, less the quad's own 17.82 um2 on a LO net
 
 
 def _antenna(tmp_path, gds, top):

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT, kit_env, ngspice
 from necmix import ngspice as runs
-from necmix.sizing import size
+from necmix.sizing import runs as size
 
 THREAD_DECK = """threads of one run
 .lib cornerMOSlv.lib mos_tt

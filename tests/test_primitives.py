@@ -35,7 +35,7 @@ def _devices(report):
 
 
 @pytest.mark.parametrize("w, fingers, pattern", [
-    (64, 32, "ABBABAAB"),   # the core's first cut
+    (64, 32, "ABBABAAB"),   # the core's pair
     (16, 8, "ABBABAAB"),
     (16, 8, "ABBA"),
     (8, 4, "AB"),
@@ -46,9 +46,9 @@ def test_diffpair_pins_and_devices(tmp_path, w, fingers, pattern):
     _check_pins(report)
     wf = w / fingers
     assert _devices(report) == {
-        ("g_p", ("d_p", "tail")): w,
-        ("g_n", ("d_n", "tail")): w,
-        ("tail", ("tail", "tail")): 4 * wf,   # a two-finger dummy at each end, gate on its source
+        ("g_p", ("d_p", "vss")): w,
+        ("g_n", ("d_n", "vss")): w,
+        ("vss", ("vss", "vss")): 4 * wf,   # a two-finger dummy at each end, gate on its source
     }
     # g_p contacted above only, g_n below only; each dummy at one end
     assert _ends(report) == (0, fingers + 2, fingers + 2, 0)
@@ -92,7 +92,7 @@ def test_finger_too_narrow_for_a_via_column_is_refused_just_past_it(tmp_path):
     # ABBA puts two fingers of one switch on a 0.21 um source stub (0.6 mA): 1.2 mA a switch
     ("quad", "ABBA", "a:1.2,b:1.2,out_p:1.2,out_n:1.2", "a:1.2,b:1.21,out_p:1.2,out_n:1.2", "source stub"),
     # the 2 um source sheet carries 4 mA
-    ("diffpair", "ABBABAAB", "d_p:1.5,d_n:1.5,tail:4.0", "d_p:1.5,d_n:1.5,tail:4.01", "source sheet"),
+    ("diffpair", "ABBABAAB", "d_p:1.5,d_n:1.5,vss:4.0", "d_p:1.5,d_n:1.5,vss:4.01", "source sheet"),
 ])
 def test_current_just_past_an_element_s_capacity_is_refused(tmp_path, primitive, pattern, ok, over, words):
     w, fingers = (8, 4) if primitive == "quad" else (64, 32)

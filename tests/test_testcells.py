@@ -1,9 +1,10 @@
+import json
 import os
 
 import pytest
 
 from conftest import CASES, ROOT, klayout, probe, xschem
-from necmix import netlist, passives, testcells
+from necmix import coreop, netlist, passives, testcells
 from necmix.testcells import SizesError
 from test_passive_cells import passive_probe
 
@@ -12,8 +13,8 @@ SIZES = os.path.join(ROOT, "cells", "sizes.toml")
 
 def test_every_listed_cell_gets_its_schematic(tmp_path, core_netlist):
     assert testcells.main(["--sizes", SIZES, "--out", str(tmp_path), "--core", core_netlist]) == 0
-    table = testcells.load(SIZES)
     core = netlist.read_file(core_netlist)["qmixer"]["instances"]
+    table = testcells.resolve(testcells.load(SIZES), core)
     for cell, spec in table.items():
         sub = netlist.read_file(str(tmp_path / f"{cell}.spice"))[cell]
         if spec["primitive"] in testcells.PASSIVES:
@@ -30,32 +31,60 @@ def test_every_listed_cell_gets_its_schematic(tmp_path, core_netlist):
             continue
         prim = testcells.PRIMITIVES[spec["primitive"]]
         assert sub["ports"] == prim["ports"]
-        for inst, *_ in prim["devices"]:
+        for k, (inst, *_) in enumerate(prim["devices"]):
             p = sub["instances"][inst]["params"]
             assert p["w"] == pytest.approx(spec["w_um"] * 1e-6) and p["ng"] == spec["fingers"]
+            if "from_core" in spec:
+                mine = core[f"X{spec['from_core'][k]}"]["params"]
+                assert (p["w"], p["l"], p["ng"]) == (mine["w"], mine["l"], mine["ng"])
         for inst, net in prim["dummies"]:
             d = sub["instances"][inst]
             assert d["nodes"] == [net, net, net, "vss"]
             assert d["params"]["w"] == pytest.approx(4 * spec["w_um"] / spec["fingers"] * 1e-6)
 
 
-QUAD_I = "i_ma = { a = 1.0, b = 1.0, out_p = 1.0, out_n = 1.0 }\n"
+def test_the_core_size_cells_are_the_core_s_pair_and_switch(core_netlist):
+    table = testcells.resolve(testcells.load(SIZES), testcells.read_core(core_netlist))
+    assert (table["diffpair"]["w_um"], table["diffpair"]["fingers"]) == (64.0, 32)
+    assert (table["quad"]["w_um"], table["quad"]["l_um"], table["quad"]["fingers"]) == (24.0, 0.13, 12)
+
+
+def test_port_currents_come_from_the_core_s_operating_point(core_netlist, core_op):
+    """Hand sums of the op's device currents: the pair's drains, their sum on the sheet, node a's
+    share into the I quad, and the load current, which Kirchhoff's law gives from the switches."""
+    op = coreop.read(core_op)
+    table = testcells.resolve(testcells.load(SIZES), testcells.read_core(core_netlist), op)
+    ids = {name: flow for name, flow in op["terminals"].items()}
+    gm = ids["Xm_gm_p"]["a"] * 1e3
+    assert table["diffpair"]["i_ma"] == pytest.approx({"d_p": gm, "d_n": gm, "vss": 2 * gm})
+    sw = ids["Xm_sw_i1"]["if_i_p"] * 1e3
+    assert table["quad"]["i_ma"] == pytest.approx({"a": 2 * sw, "b": 2 * sw, "out_p": 2 * sw, "out_n": 2 * sw})
+    assert table["rload"]["i_ma"] == pytest.approx({"if_i_p": 2 * sw, "if_i_n": 2 * sw, "vdd": 4 * sw})
+    # node a: the pair's current less the two bleed currents, over the I and Q quads
+    bleed = -ids["Xm_bleed_a1"]["a"] * 1e3
+    assert 2 * (2 * sw) == pytest.approx(gm - 2 * bleed, rel=1e-6)
+    scale = table["diffpair_small"]["w_um"] / table["diffpair"]["w_um"]
+    assert table["diffpair_small"]["i_ma"] == pytest.approx({k: v * scale for k, v in table["diffpair"]["i_ma"].items()})
+    assert table["rload_bias"]["i_ma"] == pytest.approx({"g_rf_p": 0, "g_rf_n": 0, "ibias": 0}, abs=1e-6)
+    assert testcells.main(["--sizes", SIZES, "--core", core_netlist, "--op", core_op, "--currents", "quad"]) == 0
+
+
+MOS = "[x]\nprimitive = 'quad'\nmodel = 'm'\npattern = 'AB'\ncurrent_of = 'q'\n"
+CORE_QUAD = "[q]\nprimitive = 'quad'\nfrom_core = ['m_sw_i1', 'm_sw_i2', 'm_sw_i4', 'm_sw_i3']\npattern = 'ABAB'\n"
 
 
 @pytest.mark.parametrize("text, words", [
     ("[diffpair\nw_um = 1\n", "not valid TOML"),
     ("[diffpair]\nprimitive = 'diffpair'\n", "lacks"),
-    ("[x]\nprimitive = 'opamp'\nmodel = 'm'\nw_um = 1.0\nl_um = 0.13\nfingers = 2\npattern = 'AB'\n" + QUAD_I, "opamp"),
-    ("[x]\nprimitive = 'quad'\nmodel = 'm'\nw_um = 1.0\nl_um = 0.13\nfingers = 2\npattern = 'AB'\nsize = 3\n",
-     "unknown"),
-    ("[x]\nprimitive = 'quad'\nmodel = 'm'\nw_um = 0.29\nl_um = 0.12\nfingers = 1\npattern = 'AB'\n" + QUAD_I,
-     "Lmin"),
-    ("[x]\nprimitive = 'quad'\nmodel = 'm'\nw_um = 8.0\nl_um = 0.13\nfingers = 4\npattern = 'AB'\n"
-     "i_ma = { a = 1.0, b = 1.0, out_p = 1.0 }\n", "exactly"),
-    ("[x]\nprimitive = 'quad'\nmodel = 'm'\nw_um = 8.0\nl_um = 0.13\nfingers = 4\npattern = 'AB'\n"
-     "i_ma = { a = 1.0, b = 1.0, out_p = 1.0, out_n = -0.1 }\n", "zero or more"),
-    ("[x]\nprimitive = 'quad'\nmodel = 'm'\nw_um = 8.0\nl_um = 0.13\nfingers = 4\npattern = 'AB'\n"
-     "i_ma = { a = 1.0, b = 1.0, out_p = 1.0, out_n = '1' }\n", "zero or more"),
+    ("[x]\nprimitive = 'opamp'\nmodel = 'm'\nw_um = 1.0\nl_um = 0.13\nfingers = 2\npattern = 'AB'\n", "opamp"),
+    (CORE_QUAD + MOS + "w_um = 1.0\nl_um = 0.13\nfingers = 2\nsize = 3\n", "unknown"),
+    (CORE_QUAD + MOS + "w_um = 0.29\nl_um = 0.12\nfingers = 1\n", "Lmin"),
+    (CORE_QUAD + MOS.replace("'q'", "'nocell'") + "w_um = 8.0\nl_um = 0.13\nfingers = 4\n", "takes its current"),
+    (CORE_QUAD.replace("'quad'", "'diffpair'", 1).replace(", 'm_sw_i4', 'm_sw_i3'", "") + MOS
+     + "w_um = 8.0\nl_um = 0.13\nfingers = 4\n", "takes its current"),
+    (CORE_QUAD.replace(", 'm_sw_i3'", ""), "must name 4 distinct"),
+    (CORE_QUAD.replace("'m_sw_i3'", "'m_sw_i1'"), "must name 4 distinct"),
+    (CORE_QUAD + "model = 'm'\n", "takes exactly"),
     ("x = 3\n", "not a table"),
 ])
 def test_garbled_sizes_fail(tmp_path, text, words):
@@ -89,35 +118,62 @@ def test_missing_sizes_or_unknown_cell_fails(tmp_path):
                            "nocell"]) == 1
 
 
-def test_a_size_changed_in_one_place_reaches_the_layout(tmp_path):
-    sizes = os.path.join(CASES, "sizes_resized.toml")
+@pytest.mark.parametrize("old, new, words", [
+    ("Xm_sw_i3 ", "Xm_other ", "no instance m_sw_i3"),
+    ("Xm_sw_i4 if_i_n lo_i_p b vss sg13_lv_nmos w=24u", "Xm_sw_i4 if_i_n lo_i_p b vss sg13_lv_nmos w=20u",
+     "differ in size"),
+    ("Xm_sw_i4 if_i_n lo_i_p b", "Xm_sw_i4 if_i_n lo_i_n b", "not wired as the quad"),
+    ("Xm_gm_n b g_rf_n vss vss sg13_lv_nmos", "Xm_gm_n b g_rf_n vss vss sg13_lv_pmos", "draws sg13_lv_nmos"),
+    ("Xm_gm_n b g_rf_n vss vss sg13_lv_nmos w=64u l=0.13u ng=32 m=1",
+     "Xm_gm_n b g_rf_n vss vss sg13_lv_nmos w=64u l=0.13u ng=32 m=2", "single devices"),
+])
+def test_a_core_that_does_not_fit_a_mos_cell_is_refused_by_name(tmp_path, core_netlist, old, new, words, capsys):
+    text = open(core_netlist).read()
+    assert old in text
+    core = tmp_path / "qmixer.spice"
+    core.write_text(text.replace(old, new))
+    assert testcells.main(["--sizes", SIZES, "--out", str(tmp_path / "out"), "--core", str(core)]) == 1
+    assert words in capsys.readouterr().err
+
+
+def test_a_switch_size_changed_in_a_copy_of_the_schematic_reaches_the_quad(tmp_path):
+    sch = open(os.path.join(ROOT, "xschem", "qmixer.sch")).read()
+    assert sch.count("W=24u") + sch.count("w=24u") == 8
+    (tmp_path / "qmixer.sch").write_text(sch.replace("W=24u", "W=18u").replace("w=24u", "w=18u"))
+    core, _ = xschem(str(tmp_path / "qmixer.sch"), tmp_path, "qmixer.spice", top_is_subckt=True)
+    op_path = tmp_path / "op.json"
+    op_path.write_text(json.dumps(coreop.run(core, os.path.join(ROOT, "xschem", "drive.toml"), str(tmp_path / "op"))))
     cells = tmp_path / "cells"
-    assert testcells.main(["--sizes", sizes, "--out", str(cells), "diffpair"]) == 0
-    gds = tmp_path / "diffpair.gds"
-    proc = klayout("necmix/build.py", tmp_path, cell="diffpair", out=str(gds), sizes=sizes, cells_dir=str(cells))
+    assert testcells.main(["--sizes", SIZES, "--out", str(cells), "--core", core, "quad"]) == 0
+    sub = netlist.read_file(str(cells / "quad.spice"))["quad"]
+    assert {round(d["params"]["w"] * 1e6, 3) for n, d in sub["instances"].items() if n.startswith("XM") and "DUM" not in n} == {18.0}
+    gds = tmp_path / "quad.gds"
+    proc = klayout("necmix/build.py", tmp_path, cell="quad", out=str(gds), cells_dir=str(cells), core=core,
+                   op=str(op_path))
     assert proc.returncode == 0, proc.stderr
     report = probe(tmp_path, gds_in=str(gds))
-    widths = {d["g"]: d["w_um"] for d in report["devices"]}
-    assert widths == {"g_p": 32.0, "g_n": 32.0, "tail": 8.0}
+    widths = sorted(d["w_um"] for d in report["devices"])
+    assert widths == [6.0, 6.0, 18.0, 18.0, 18.0, 18.0]
 
 
-def test_build_refuses_a_schematic_that_does_not_fit_the_primitive(tmp_path):
+def test_build_refuses_a_schematic_that_does_not_fit_the_primitive(tmp_path, core_netlist, core_op):
     cells = tmp_path / "cells"
     cells.mkdir()
     good = open(os.path.join(CASES, "diffpair_small.spice")).read()
-    (cells / "diffpair_small.spice").write_text(good.replace("XM_B d_n g_n tail vss sg13_lv_nmos w=16u",
-                                                             "XM_B d_n g_n tail vss sg13_lv_nmos w=8u"))
-    proc = klayout("necmix/build.py", tmp_path, cell="diffpair_small", out=str(tmp_path / "a.gds"),
-                   cells_dir=str(cells))
+    (cells / "diffpair_small.spice").write_text(good.replace("XM_B d_n g_n vss vss sg13_lv_nmos w=16u",
+                                                             "XM_B d_n g_n vss vss sg13_lv_nmos w=8u"))
+    rd = dict(cells_dir=str(cells), core=core_netlist, op=core_op)
+    proc = klayout("necmix/build.py", tmp_path, cell="diffpair_small", out=str(tmp_path / "a.gds"), **rd)
     assert proc.returncode != 0 and "differ in size" in proc.stderr
     (cells / "diffpair_small.spice").write_text(good.replace("XM_DUM", "XM_OTHER"))
-    proc = klayout("necmix/build.py", tmp_path, cell="diffpair_small", out=str(tmp_path / "b.gds"),
-                   cells_dir=str(cells))
+    proc = klayout("necmix/build.py", tmp_path, cell="diffpair_small", out=str(tmp_path / "b.gds"), **rd)
     assert proc.returncode != 0 and "lacks XM_DUM" in proc.stderr
     (cells / "diffpair_small.spice").unlink()
-    proc = klayout("necmix/build.py", tmp_path, cell="diffpair_small", out=str(tmp_path / "c.gds"),
-                   cells_dir=str(cells))
+    proc = klayout("necmix/build.py", tmp_path, cell="diffpair_small", out=str(tmp_path / "c.gds"), **rd)
     assert proc.returncode != 0 and "cannot read netlist" in proc.stderr
+    proc = klayout("necmix/build.py", tmp_path, cell="diffpair_small", out=str(tmp_path / "d.gds"),
+                   cells_dir=str(cells), core=core_netlist, op=str(tmp_path / "none.json"))
+    assert proc.returncode != 0 and "operating point" in proc.stderr
 
 
 # PASSIVE CELLS FROM THE CORE
@@ -126,12 +182,11 @@ CAPS = "[x]\nprimitive = 'capmim'\n"
 
 
 @pytest.mark.parametrize("text, words", [
-    (RLOAD + "from_core = ['r_load_i_p']\ni_ma = {}\n", "two or more"),
-    (RLOAD + "from_core = ['r_load_i_p', 'r_load_i_p']\ni_ma = {}\n", "two or more"),
-    (RLOAD + "from_core = 'r_load_i_p'\ni_ma = {}\n", "two or more"),
-    (RLOAD + "from_core = ['r_a', 'r_b', 'r_c']\ni_ma = {}\n", "exactly two"),
-    (RLOAD + "from_core = ['r_a', 'r_b']\ni_ma = { a = -0.1 }\n", "zero or more"),
-    (RLOAD + "from_core = ['r_a', 'r_b']\n", "takes exactly"),
+    (RLOAD + "from_core = ['r_load_i_p']\n", "two or more"),
+    (RLOAD + "from_core = ['r_load_i_p', 'r_load_i_p']\n", "two or more"),
+    (RLOAD + "from_core = 'r_load_i_p'\n", "two or more"),
+    (RLOAD + "from_core = ['r_a', 'r_b', 'r_c']\n", "exactly two"),
+    (RLOAD + "from_core = ['r_a', 'r_b']\ni_ma = { a = 0.1 }\n", "takes exactly"),
     (CAPS + "from_core = ['c_a', 'c_b']\nunits = 0\npattern = 'AB/BA'\n", "whole number"),
     (CAPS + "from_core = ['c_a', 'c_b']\nunits = true\npattern = 'AB/BA'\n", "whole number"),
     (CAPS + "from_core = ['c_a', 'c_b']\nunits = 2\npattern = 'AB/AB'\n", "centred"),
@@ -168,12 +223,15 @@ def test_a_passive_size_changed_in_the_core_reaches_the_test_cells(tmp_path):
     assert sch.count("l=6.305u") == 4 and sch.count("w=30.170u") == 4
     (tmp_path / "qmixer.sch").write_text(sch.replace("l=6.305u", "l=8.000u").replace("w=30.170u", "w=25.000u"))
     core, _ = xschem(str(tmp_path / "qmixer.sch"), tmp_path, "qmixer.spice", top_is_subckt=True)
+    op_path = tmp_path / "op.json"
+    op_path.write_text(json.dumps(coreop.run(core, os.path.join(ROOT, "xschem", "drive.toml"), str(tmp_path / "op"))))
     cells = tmp_path / "cells"
     assert testcells.main(["--sizes", SIZES, "--out", str(cells), "--core", core, "rload", "capmim"]) == 0
     side = passives.cmim_unit_side_um(passives.cmim_ff(25.0, 30.17) * 1e-3, 2)
     for cell in ("rload", "capmim"):
         gds = tmp_path / f"{cell}.gds"
-        proc = klayout("necmix/build.py", tmp_path, cell=cell, out=str(gds), cells_dir=str(cells))
+        proc = klayout("necmix/build.py", tmp_path, cell=cell, out=str(gds), cells_dir=str(cells), core=core,
+                       op=str(op_path))
         assert proc.returncode == 0, proc.stderr
         devices = passive_probe(tmp_path, gds_in=str(gds))["devices"]
         if cell == "rload":
