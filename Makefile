@@ -90,21 +90,25 @@ build/checks/%.latchup: build/gds/%.gds necmix/checks/latchup.py $(CHECK_SOURCES
 build/checks/%.wide_metal: build/gds/%.gds necmix/checks/wide_metal.py $(CHECK_SOURCES)
 	@$(call OWN_CHECK,wide_metal)
 
-# Both sign-offs side by side, one core each (-j 1); each prints its verdict as its last line.
-# The benches' post scripts run as python3, so the venv comes first on PATH.
+# The primitives' sign-off first, then the block's, each on every core; each prints its verdict
+# as its last line, and make prints each one's wall time. The benches' post scripts run as
+# python3, so the venv comes first on PATH.
+SIGNOFF_RUN = start=$$(date +%s); tmp=$$(mktemp -d); \
+  TMPDIR=$$tmp signoff run -v -j $(JOBS) signoff/$(1).toml > build/signoff-$(1).txt 2>&1; \
+  status=$$?; rm -rf "$$tmp"; cat build/signoff-$(1).txt; \
+  echo "signoff $(1): exit $$status, $$(( $$(date +%s) - start )) s wall with -j $(JOBS)"; echo
+
 signoff: venv layouts
 	@mkdir -p build
-	@export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; t1=$$(mktemp -d); t2=$$(mktemp -d); \
-	 TMPDIR=$$t1 signoff run -v -j 1 signoff/primitives.toml > build/signoff-primitives.txt 2>&1 & p1=$$!; \
-	 TMPDIR=$$t2 signoff run -v -j 1 signoff/qmixer.toml > build/signoff-qmixer.txt 2>&1 & p2=$$!; \
-	 wait $$p1; r1=$$?; wait $$p2; r2=$$?; rm -rf "$$t1" "$$t2"; \
-	 cat build/signoff-primitives.txt; echo; cat build/signoff-qmixer.txt; \
+	@export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; \
+	 $(call SIGNOFF_RUN,primitives); r1=$$status; \
+	 $(call SIGNOFF_RUN,qmixer); r2=$$status; \
 	 echo "signoff exit codes: primitives $$r1, qmixer $$r2"; \
 	 test $$r1 -eq 0 && test $$r2 -eq 0
 
 # SIZING
 # device curves, the pair's and quad's "rc" netlists for the layout loss, then the study
-SIZING_JOBS ?= 2
+SIZING_JOBS ?= $(JOBS)
 sizing: venv check-env build/gds/diffpair.gds build/gds/quad.gds
 	$(VENV)/bin/python -m necmix.sizing.curves --out build/sizing -j $(SIZING_JOBS)
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp signoff extract signoff/primitives.toml diffpair quad; \
@@ -112,7 +116,7 @@ sizing: venv check-env build/gds/diffpair.gds build/gds/quad.gds
 	$(VENV)/bin/python -m necmix.sizing.size all --out build/sizing --jobs $(SIZING_JOBS)
 
 test: venv check-env
-	$(VENV)/bin/pytest -q tests
+	$(VENV)/bin/pytest -q -n $(JOBS) tests
 	$(MAKE) -j$(JOBS) checks
 	$(MAKE) mixer
 
