@@ -110,6 +110,12 @@ def balance(instances, terminals):
     return worst
 
 
+def verify_balance(instances, terminals):
+    residual, net = balance(instances, terminals)
+    if residual > KCL_A:
+        raise OpError(f"net {net} is left with {residual:.3g} A unbalanced; a device's current has the wrong sign")
+
+
 # RUN
 def run(core_path, drive_path, run_dir, corner="tt"):
     cells = read_file(core_path)
@@ -132,9 +138,7 @@ def run(core_path, drive_path, run_dir, corner="tt"):
     nodes["vss"] = 0.0
     ids = {name: printed[c.lower()] for c, name in currents.items()}
     terminals = terminal_currents(instances, ids)
-    residual, net = balance(instances, terminals)
-    if residual > KCL_A:
-        raise OpError(f"net {net} is left with {residual:.3g} A unbalanced; a device's current has the wrong sign")
+    verify_balance(instances, terminals)
     return {"generated": GENERATED, "core": core_path, "drive": drive_path, "corner": corner, "vdd": VDD,
             "ibias_ua": drive.ibias_ua, "nodes": nodes, "terminals": terminals}
 
