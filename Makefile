@@ -23,7 +23,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 BENCHES := conv twotone
 CELLS := $(shell $(PYTHON) -m necmix.testcells --list)
 RINGED := $(shell $(PYTHON) -m necmix.testcells --ringed)
-JOBS ?= $(shell nproc)
+# nproc alone would read the OMP_NUM_THREADS=1 exported above
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: mixer test netlists layouts checks signoff sizing venv check-env clean
 
