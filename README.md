@@ -30,8 +30,10 @@ The machine must have:
 - KLayout 0.30 (`klayout -zz`), xschem 3.4, ngspice 45 with OSDI, Magic, Netgen and Python 3.11 or newer
 - `signoff`, the machine's sign-off command, which the project needs and does not carry
 
-`make mixer` runs `signoff run signoff/primitives.toml` and `signoff run signoff/qmixer.toml`
-side by side, with the venv first on PATH for the benches' post scripts. The last line of each signoff run is its verdict, and only `SIGNOFF PASS` is
+`make mixer` runs `signoff run signoff/primitives.toml` and then `signoff run
+signoff/qmixer.toml`, each with `-j` from the machine's core count and the venv first on PATH
+for the benches' post scripts, and prints each one's wall time. pytest runs under pytest-xdist
+with `-n` from the core count, and `make checks` with `-j` likewise. The last line of each signoff run is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that failed stands in
 `signoff/pending` with its reason.
 
@@ -47,9 +49,10 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/passives.py` | the kit models' rppd and cap_cmim values, and the sizes that give a requested value |
 | `necmix/ngspice.py` | the kit's ngspice start-up file in each run folder, held to one thread |
 | `necmix/netlist.py` | reads SPICE subcircuits: instance -> model, w, l, ng |
-| `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` and, for the passive cells, the core's instances |
+| `necmix/coreop.py` | the core's operating point at tt (`make netlists`): every net's voltage and each device's current, for the test cells' port currents and the dp bench's bias |
+| `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` and, for the cells that stand for a part of the core, the core's instances and operating point |
 | `necmix/build.py` | `klayout -zz -r necmix/build.py -rd cell=NAME -rd out=PATH` |
-| `necmix/sizing/` | the gain theory in sympy (`theory.py`), the kit's device curves (`curves.py`) and the sizing script (`size.py`) |
+| `necmix/sizing/` | the gain theory in sympy (`theory.py`), the kit's device curves (`curves.py`) and the sizing script: `size.py` runs the steps of `proposal.py`, `runs.py` (benches and transients), `headroom.py` (headroom and oxide checks), `loss.py` (layout loss) and `report.py`, over `conditions.py` and `design.py` |
 | `necmix/measure/phasor.py` and its neighbours | post processing of the conv and twotone benches: phasors, image rejection, IIP3, core current |
 | `xschem/qmixer.sch`, `xschem/qmixer.sym` | the core's schematic, drawn from the sizing proposal: the one source of its topology and device sizes |
 | `xschem/tb_conv.sch`, `xschem/tb_twotone.sch` | the conv and twotone testbenches, written once with CACE tokens; the symbol is a primitive, so a testbench takes the core from `CACE{DUT_path}` |
@@ -62,8 +65,8 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/checks/capacity.py` | each port's current capacity along its path in a drawn cell, against the process specification's table |
 | `necmix/measure/network.py` | resistances and couplings of an extracted netlist, by nodal solve |
 | `necmix/measure/values.py` | post processing of the rload and cap benches: each value against the one asked for |
-| `cells/sizes.toml` | the primitive test cells: primitive, size or the core's instances, placement pattern, port currents |
-| `benches/` | ngspice decks that signoff runs (`dp`: the pair's offset; `rload`, `cap`: the passives' values) |
+| `cells/sizes.toml` | the primitive test cells: primitive, the core's instances or a size of their own, placement pattern |
+| `benches/` | ngspice decks that signoff runs (`dp`: the pair's offset at the core's operating point; `rload`, `cap`: the passives' values) |
 | `signoff/` | signoff configurations, the locked limits, and `pending` |
 | `doc/` | datasheets and the design review table (`doc/design_review.rst`) |
 | `tests/` | pytest, with inputs the project writes in `cases/`, inputs from elsewhere in `fixtures/` and deliberate test bugs in `faults/` |
@@ -72,11 +75,14 @@ Built files go to `build/` and are never committed.
 
 ## State
 
-The interdigitated pair and the commutating quad are drawn at the core's first-cut size and
-one smaller size, and the core-size pair and quad once more side by side, sharing a ring side.
-Each primitive carries its ports' declared currents within the process specification's limits.
-All five cells are clean in the kit's DRC and in LVS, and extracted with wiring resistance.
-Figures and the runs that made them are in `doc/primitives.md`.
+The interdigitated pair and the commutating quad are drawn at the core's own sizes, which their
+test cells read from the core's netlist by instance name, and at one smaller size each; the
+core-size pair and quad are drawn once more side by side, sharing a ring side. The pair is the
+core's pseudo-differential pair, its sources on a sheet to vss. Each port carries the current
+of the core's operating point at tt within the process specification's limits. All five cells
+are clean in the kit's DRC and in LVS, extracted with wiring resistance, and the pair's offset
+at the core's operating point meets its row at tt, ss and ff. Figures and the runs that made
+them are in `doc/primitives.md`.
 
 `make sizing` proposes the core from the kit's device curves and checks the proposal in
 simulation at tt, ss and ff (`doc/sizing.md`). The core is a pseudo-differential pair, because a

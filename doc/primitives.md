@@ -1,10 +1,12 @@
 # Primitive test cells: datasheet
 
 These are the cells that `signoff run signoff/primitives.toml` signs off. necmix/build.py draws
-each one from its LVS schematic, which necmix/testcells.py writes from cells/sizes.toml and, for
-the passive cells, from the core's own instances in build/spice/qmixer.spice. Each cell also
-declares the DC current of every port that carries one. The figures come from these runs, all
-with signoff 1.6c:
+each one from its LVS schematic, which necmix/testcells.py writes. A cell that stands for a part
+of the core (diffpair, quad, rload, rload_bias, capmim, capmim_rf) names the core's instances in
+cells/sizes.toml and takes model and sizes from build/spice/qmixer.spice. Its port currents come
+from the core's operating point at tt, which `make netlists` writes to
+build/spice/qmixer_op.json (necmix/coreop.py). The *_small cells keep sizes of their own at the
+same current a micron of width. The figures come from these runs, all with signoff 1.6c:
 
 | run | what was run |
 |---|---|
@@ -15,6 +17,9 @@ with signoff 1.6c:
 | P4 | `make layouts` and `signoff run signoff/primitives.toml -v` at commit 9d7d459, 2026-12-24 05:54 UTC |
 | P5 | `klayout -zz -r necmix/checks/capacity.py` on the rload and rload_bias GDS of P4, 2026-12-24 |
 | P6 | `make checks` (the project's ring, LU.b and wide-metal checks) on the GDS that `make layouts` wrote at commit 9c2dd35, 2026-12-24 06:59 UTC |
+| P7 | `make mixer` (netlists, the core's op, layouts, `signoff run -v` of both configurations) at commit 28c5537, 2026-12-24 08:34 UTC |
+| P8 | `klayout -zz -r necmix/checks/capacity.py` on each GDS of P7 at the currents that `python3 -m necmix.testcells --currents` prints, and `python3 -m necmix.measure.network` on the diffpair and quad netlists of P7's pex, 2026-12-24 |
+| P9 | `make checks` on the GDS of P7, 2026-12-24 08:56 UTC |
 | T1 | layout trials of the capacitor array on scratch copies of capmim.py (not committed), `signoff run --only lvs,pex` with "c", 2026-12-24 |
 
 An extracted resistance (P0, P2) is the mean voltage at a device's finger terminals per ampere
@@ -46,63 +51,77 @@ limits are those of the SG13G2 Process Specification, section 2.15 "Maximum Curr
 
 ## diffpair (interdigitated sg13_lv_nmos pair)
 
-| cell | each device | placement | current | area | wiring C (rc) |
+The core's pseudo-differential pair: both devices' sources are on one Metal3 sheet over the row,
+which is the vss pin. The sheet reaches the ring's left side through a Metal3 strip and a
+Via2 and Via1 column. It is tied on that side only, because a tie on both sides closes a loop
+through the ring that the capacity check cannot split between its paths.
+
+| cell | each device | placement | current at the core's op (tt) | area (P7) | wiring C, rc (P7) |
 |---|---|---|---|---|---|
-| diffpair | 64 um / 0.13 um, 32 fingers of 2 um | D + ABBABAAB x 4 + D | 1.5 mA a device, 3 mA tail | 271.87 um2 | 87.63 fF |
-| diffpair_small | 16 um / 0.13 um, 8 fingers of 2 um | D + ABBABAAB + D | 0.375 mA a device, 0.75 mA tail | 98.55 um2 | 24.01 fF |
+| diffpair | m_gm_p, m_gm_n: 64 um / 0.13 um, 32 fingers of 2 um | D + ABBABAAB x 4 + D | 0.889 mA a device, 1.779 mA on vss | 271.87 um2 | 86.12 fF |
+| diffpair_small | 16 um / 0.13 um, 8 fingers of 2 um | D + ABBABAAB + D | 0.222 mA a device, 0.445 mA on vss | 98.55 um2 | 22.87 fF |
 
 Each gate is contacted on one side only. g_p is contacted on a Metal1 line above the row and
 g_n on one below, so the two gate nets never run side by side.
 
-| port | metal | where | capacity, diffpair (P3) | tightest element |
+| port | metal | where | capacity, diffpair (P8) | tightest element |
 |---|---|---|---|---|
-| d_p | Metal3 | bus above the row | 2.24 mA | the bus, 1.12 um |
-| d_n | Metal3 | bus below the row | 2.24 mA | the bus, 1.12 um |
-| tail | Metal3 | sheet over the row | 4.0 mA | the sheet, 2.0 um |
+| d_p | Metal3 | bus above the row | 2.24 mA, 2.52 times the current | the bus, 1.12 um |
+| d_n | Metal3 | bus below the row | 2.24 mA, 2.52 times | the bus, 1.12 um |
+| vss | Metal3 | sheet over the row, tied to the ring's left side | 4.0 mA, 2.25 times | the sheet, 2.0 um |
 | g_p | Metal2 | pad at the left end of g_p's line | no DC current | |
 | g_n | Metal2 | pad at the right end of g_n's line | no DC current | |
-| vss | Metal1 | ring, bottom side | no DC current | |
 
-The block must tap d_p, d_n and tail through via arrays of its own. Each bus and the sheet are
-whole pins, so the block can tap them anywhere along their length.
+The dummies and the ring are on vss as well. The block must tap d_p, d_n and the sheet through
+via arrays of its own. Each bus and the sheet are whole pins, so the block can tap them anywhere
+along their length.
 
-Extracted figures of the core-size pair (ohm and fF):
+Extracted figures of the core-size pair (ohm and fF). P0 and P2 are the pair with a tail pin,
+before the sheet became vss:
 
-| figure | as landed (P0) | now (P2) |
-|---|---|---|
-| d_p to device A's drains | 12.03 | 0.725 |
-| d_n to device B's drains | 12.03 | 0.725 |
-| tail to device A's sources / B's | 9.94 / 9.94 | 0.373 / 0.372 |
-| g_p to device A's gates | 7.49 | 14.51 |
-| g_n to device B's gates | 7.49 | 14.51 |
-| g_p to g_n | 12.04 | 0.87 |
-| g_p to d_p / g_n to d_n | 2.12 / 2.12 | 2.34 / 2.34 |
-| g_p to d_n / g_n to d_p | 1.06 / 1.06 | 0.87 / 0.87 |
-| d_p to d_n | 0.62 | 0.22 |
+| figure | as landed (P0) | tail pin (P2) | now (P8) |
+|---|---|---|---|
+| d_p to device A's drains | 12.03 | 0.725 | 0.725 |
+| d_n to device B's drains | 12.03 | 0.725 | 0.725 |
+| the sheet's pin to device A's sources / B's | 9.94 / 9.94 | 0.373 / 0.372 | 0.373 / 0.372 |
+| g_p to device A's gates | 7.49 | 14.51 | 14.51 |
+| g_n to device B's gates | 7.49 | 14.51 | 14.51 |
+| g_p to g_n | 12.04 | 0.87 | 0.87 |
+| g_p to d_p / g_n to d_n | 2.12 / 2.12 | 2.34 / 2.34 | 2.34 / 2.34 |
+| g_p to d_n / g_n to d_p | 1.06 / 1.06 | 0.87 / 0.87 | 0.87 / 0.87 |
+| d_p to d_n | 0.62 | 0.22 | 0.22 |
 
 Contacting each gate on one side nearly doubles the gate resistance, to 14.5 ohm. That is small
 against a 100 ohm differential source, and in exchange the g_p to g_n coupling falls from
 12.0 fF to 0.87 fF.
 
-Offset row (diffpair_offset, at most 50 uV). The `dp` bench uses an ideal 2.4 mA tail sink,
-583 ohm ideal loads to vdd, gates at 0.8 V and a DC sweep of the differential input (P1):
+Offset row (diffpair_offset, at most 50 uV). The `dp` bench runs the extracted pair at the
+core's operating point at tt, which `make netlists` writes into build/benches/dp_core.spice:
 
-| corner | offset | dc gain (diagnostic) |
-|---|---|---|
-| tt | 1.52 uV | 4.564 |
-| ss | 1.50 uV | 4.883 |
-| ff | 1.54 uV | 4.331 |
+- The gates sit at the core's bias: a kit diode of m_ref's size (4 um / 0.13 um, 2 fingers) at
+  the core's ibias of 77.5 uA, 0.592 V.
+- Each drain is fed through an equal 500 ohm ideal load from a source at node a's voltage plus
+  the drop of the core's pair current (0.1897 V at 0.889 mA).
+- The sources reach vss through the cell's own extracted sheet.
+- A DC sweep of the differential input finds the input that zeroes the differential output.
 
-The wiring now costs the pair 0.02 dB of dc gain at tt (4.564 against the 4.574 that the same
-bench gave with "c" extraction). Before this rework it cost 0.18 dB (4.482). The operating
-point is still the plan's first cut, not yet the core's (pending row necmix:dp_operating_point).
+| corner (P7) | offset | dc gain (diagnostic) | drain voltage at zero input |
+|---|---|---|---|
+| tt | 1.173 uV | 3.094 | 0.192 V |
+| ss | 1.145 uV | 3.244 | 0.196 V |
+| ff | 1.210 uV | 3.013 | 0.183 V |
+
+The row is met at all three corners with 40 times its figure to spare. The drains sit at the
+core's node voltage at tt only; at ss and ff the same bias moves them by a few mV.
 
 ## quad (commutating switch quad)
 
-| cell | each switch | placement a row | current | area | wiring C (rc) |
+The quad is one of the core's two quads: m_sw_i1 and m_sw_i2 on a, m_sw_i4 and m_sw_i3 on b.
+
+| cell | each switch | placement a row | current at the core's op (tt) | area (P7) | wiring C, rc (P7) |
 |---|---|---|---|---|---|
-| quad | 8 um / 0.13 um, 4 fingers of 2 um | D + ABAB + D | 1.5 mA a switch | 127.89 um2 | 34.30 fF |
-| quad_small | 4 um / 0.13 um, 2 fingers of 2 um | D + AB + D | 0.75 mA a switch | 100.15 um2 | 21.27 fF |
+| quad | 24 um / 0.13 um, 12 fingers of 2 um | D + ABAB x 3 + D | 0.376 mA a switch | 234.20 um2 (18.24 x 12.84 um) | 87.79 fF |
+| quad_small | 4 um / 0.13 um, 2 fingers of 2 um | D + AB + D | 0.063 mA a switch | 100.15 um2 | 21.27 fF |
 
 Row a on top holds the two switches on a, which are out_p/lo_p (A) and out_n/lo_n (B). Row b is
 the mirror image of row a on b, with out_n/lo_p (A) and out_p/lo_n (B). Every finger is
@@ -117,54 +136,58 @@ contacted at both ends.
 - A Metal3 line on vss between the two facing buses shields each row's source from the other
   row's outputs. It is tied to the ring at both ends.
 
-| port | metal | where | capacity, quad (P3) | tightest element |
+| port | metal | where | capacity, quad (P8) | tightest element |
 |---|---|---|---|---|
-| a | Metal3 | sheet over row a | 4.0 mA | the sheet, 2.0 um |
-| b | Metal3 | sheet over row b | 4.0 mA | the sheet, 2.0 um |
-| out_p | Metal3 | row a's top bus and row b's upper bus | 1.52 mA a switch | a 0.38 um drain stub, which carries two fingers |
-| out_n | Metal3 | row a's lower bus and row b's bottom bus | 1.52 mA a switch | a 0.38 um drain stub |
+| a | Metal3 | sheet over row a | 4.0 mA, 10.6 times the current | the sheet, 2.0 um |
+| b | Metal3 | sheet over row b | 4.0 mA, 10.6 times | the sheet, 2.0 um |
+| out_p | Metal3 | row a's top bus and row b's upper bus | 2.24 mA, 5.95 times | a bus, 1.12 um |
+| out_n | Metal3 | row a's lower bus and row b's bottom bus | 2.24 mA, 5.95 times | a bus, 1.12 um |
 | lo_p | Metal2 | left connector, both rows | no DC current | |
 | lo_n | Metal2 | right connector, both rows | no DC current | |
 | vss | Metal1 | ring, bottom side | no DC current | |
 
-The quad holds 1.5 mA a switch with 1 % to spare (P3). The drain stub is as wide as the PCell's
-0.51 um stripe pitch allows beside a 0.21 um source stub, under the 0.39 um at which Mn.e asks
-for more space. quad_small has the same stub with two fingers, so it holds 0.76 mA a switch.
+At the core's current the 1.12 um output buses are the tightest element (P8). A drain stub is
+as wide as the PCell's 0.51 um stripe pitch allows beside a 0.21 um source stub, under the
+0.39 um at which Mn.e asks for more space, and carries two fingers, so it holds 0.76 mA. That
+is the tightest element of quad_small (12.1 times its 0.063 mA).
 
-The four switches, extracted (ohm and fF):
+The four switches, extracted (ohm and fF). P0 and P2 are the earlier 8 um quad, P8 the core's
+24 um switch:
 
-| figure | as landed (P0) | now (P2) |
-|---|---|---|
-| out_p to its lo_p switch (row a) / its lo_n switch (row b) | 15.58 / 25.37 | 4.113 / 4.113 |
-| out_n to its lo_n switch (row a) / its lo_p switch (row b) | 15.58 / 25.37 | 4.113 / 4.113 |
-| a to out_p / a to out_n | 2.51 / 2.30 | 4.121 / 4.116 |
-| b to out_n / b to out_p | 2.51 / 2.30 | 4.121 / 4.116 |
-| a to the sources of the lo_p switch / of the lo_n switch | 11.68 / 11.56 | 1.446 / 1.378 |
-| lo_p to its gates in row a / lo_n to its gates in row a | 8.96 / 8.96 | 9.23 / 9.39 |
-| lo_p to vss / lo_n to vss | 3.20 / 3.73 | 2.53 / 2.66 |
-| lo_p to lo_n | 1.31 | 1.28 |
-| lo_p to out_p / lo_p to out_n | 0.65 / 0.61 | 0.56 / 0.56 |
-| lo_n to out_p / lo_n to out_n | 0.61 / 0.64 | 0.56 / 0.56 |
+| figure | 8 um, as landed (P0) | 8 um (P2) | 24 um, now (P8) |
+|---|---|---|---|
+| out_p to its lo_p switch (row a) / its lo_n switch (row b) | 15.58 / 25.37 | 4.113 / 4.113 | 1.443 / 1.443 |
+| out_n to its lo_n switch (row a) / its lo_p switch (row b) | 15.58 / 25.37 | 4.113 / 4.113 | 1.443 / 1.443 |
+| a to out_p / a to out_n | 2.51 / 2.30 | 4.121 / 4.116 | 11.42 / 11.41 |
+| b to out_n / b to out_p | 2.51 / 2.30 | 4.121 / 4.116 | 11.42 / 11.41 |
+| a to the sources of the lo_p switch / of the lo_n switch | 11.68 / 11.56 | 1.446 / 1.378 | 0.568 / 0.560 |
+| lo_p to its gates in row a / lo_n to its gates in row a | 8.96 / 8.96 | 9.23 / 9.39 | 7.21 / 7.36 |
+| lo_p to vss / lo_n to vss | 3.20 / 3.73 | 2.53 / 2.66 | 5.45 / 5.95 |
+| lo_p to lo_n | 1.31 | 1.28 | 7.97 |
+| lo_p to out_p / lo_p to out_n | 0.65 / 0.61 | 0.56 / 0.56 | 1.59 / 1.59 |
+| lo_n to out_p / lo_n to out_n | 0.61 / 0.64 | 0.56 / 0.56 | 1.58 / 1.58 |
 
 All four switches see the same resistance to their output pin, and a and b couple to out_p and
-out_n within 0.13 %. Three figures still differ between the lo_p and lo_n switches:
+out_n within 0.09 %. Three figures still differ between the lo_p and lo_n switches:
 
-- lo_n couples 0.12 fF (4.8 %) more to vss than lo_p. With both-end contacts, lo_n's far lines are
+- lo_n couples 0.49 fF (9.0 %) more to vss than lo_p. With both-end contacts, lo_n's far lines are
   the outermost lines of each row, nearer the ring, while lo_p's far lines face the shield. The
-  difference is about 0.4 % of the 29 fF of gate oxide that each LO net drives (2.08 um2 at the
+  difference is about 0.6 % of the 88 fF of gate oxide that each LO net drives (6.24 um2 at the
   2.45 nm of the SG13G2 Process Specification, section 2.16).
-- Gate resistance differs by 1.7 % (9.23 against 9.39 ohm).
-- The resistance from a to the switches' sources differs by 0.07 ohm (1.446 against 1.378 ohm),
+- Gate resistance differs by 2.2 % (7.21 against 7.36 ohm).
+- The resistance from a to the switches' sources differs by 0.008 ohm (0.568 against 0.560 ohm),
   although the row turns into itself under a half turn. The difference sits in the reduced
-  network that Magic's resistance extraction writes, and 0.07 ohm is well under a switch's on
+  network that Magic's resistance extraction writes, and is far under a switch's on
   resistance.
 
 Pattern. ABAB puts the lo_p and lo_n centroids 1.02 um apart. Two arrangements of two units a
 switch make them coincide, and neither is used:
 
-- ABBA puts two fingers of one switch on the middle source stripe. At 1.5 mA a switch that stripe
-  carries 0.75 mA, and a 0.21 um stub carries 0.6 mA. The primitive refuses ABBA above 1.2 mA a
-  switch.
+- ABBA puts two fingers of one switch on a shared source stripe, whose 0.21 um stub carries
+  0.6 mA, so the primitive refuses ABBA above 1.2 mA a switch. It was ruled out at the first
+  cut's 1.5 mA a switch. At the core's 0.376 mA it would fit, but ABBA does not reverse into its
+  own swap, so the row would no longer turn into itself under a half turn. The quad keeps ABAB
+  until the block's recipe weighs the two.
 - Row b as a shifted copy of row a, with the roles of A and B exchanged, would make the centroids
   coincide with ABAB. lo_p would then join row a's left connector to row b's right one, and lo_n
   the other two, so the LO nets would cross between the rows and their connectors would differ.
@@ -172,10 +195,10 @@ switch make them coincide, and neither is used:
 A gradient across 1.02 um moves the switches' threshold by far less than their random mismatch.
 
 Antenna. signoff runs no antenna rules, so the tests run the kit's antenna deck on every test
-cell, and all are clean. Each LO net has 2.08 um2 of gate, so Ant.b (200) allows 416 um2 of
-metal on it. The quad itself uses 8.02 um2 of this, which leaves 407.98 um2 for the block's LO
-route. A test adds a Metal2 strap to lo_p 1 um2 under and 1 um2 over that figure, and the kit's
-deck passes the first and flags the second. The block's own antenna run stands pending as
+cell, and all are clean. Each LO net of the core's quad has 6.24 um2 of gate, so Ant.b (200)
+allows 1248 um2 of metal on it. The quad itself uses 17.82 um2 of this, which leaves 1230.18 um2
+for the block's LO route. A test adds a Metal2 strap to lo_p 1 um2 under and 1 um2 over that
+figure, and the kit's deck passes the first and flags the second. The block's own antenna run stands pending as
 necmix:antenna_lo.
 
 ## pair_quad and the ring's placements
@@ -189,7 +212,8 @@ pitches apart can therefore be placed in two ways:
 - They can keep facing centre lines 3 pitches (1.08 um) apart or more. pSD.b sets this spacing.
 
 pair_quad places the core-size quad with its left ring side on the core-size pair's right side,
-their bottom sides on one line (47.76 x 12.84 um, 613.24 um2, P1).
+their bottom sides on one line (56.04 x 12.84 um, 719.55 um2, P7). The pair's vss sheet and the
+quad's shield both reach the shared ring, so the two cells' vss is one net.
 
 ## rload (rppd load pair)
 
@@ -227,9 +251,9 @@ Ports of rload (rload_bias has the same, on g_rf_p, g_rf_n and ibias):
 | vss | Metal1 | ring, bottom side | no DC current | | |
 
 A contact bar counts as the contacts that fit along it (six on a 2 um head, one on a 0.5 um
-head), as the kit's PCell counts it for its own current limit, at 0.3 mA a contact. The core's
-loads carry about 0.5 mA each (0.42 V at tt in the sizing report's headroom chain), and the
-bias pair carries only gate leakage.
+head), as the kit's PCell counts it for its own current limit, at 0.3 mA a contact. At the
+core's operating point each load carries 0.376 mA and the common end 0.753 mA, which leaves
+4.78 and 2.39 times the current (P8). The bias pair carries no DC current, so it declares none.
 
 Row rload_value_error (at most 2 %). The `rload` bench holds both cells and sets each
 resistor's own end to 0.1 V with the common end and the substrate at 0 V. necmix/measure/values.py
@@ -312,13 +336,15 @@ run yet (necmix:crossings:capmim).
 
 ## DRC and LVS
 
-All nine cells are clean in the kit's KLayout deck and match their schematics in LVS (P4).
+All nine cells are clean in the kit's KLayout deck and match their schematics in LVS (P4, and
+again P7 with the core-size pair and quad).
 signoff ran no density and no antenna rules. The dummies are shorted devices, so LVS drops them
 on both sides.
 
 ## Own layout checks
 
-`make checks` runs three KLayout scripts of the project on every built cell (P6). Each prints
+`make checks` runs three KLayout scripts of the project on every built cell (P6; P9 gives the
+same figures with the core's pair and switch). Each prints
 its worst case with its place and value, and exits 1 on a violation and 2 on an input it cannot
 read. The rule numbers come from the kit's DRC table.
 

@@ -64,18 +64,25 @@ project's tests run.
 ## Figures at schematic level
 
 From `signoff sim signoff/qmixer.toml conv twotone --schematic` at commit 8f039c4 (run of
-2026-12-24 03:28 UTC), 1.2 V and 27 C:
+2026-12-24 03:28 UTC), 1.2 V and 27 C. Every output drives the benches' IF load: 0.5 pF to
+ground on each IF pin and no resistor, so the gains are into that load alone.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| gain I (dB) | 10.085 | 10.085 | 10.322 | >= 8 |
-| gain Q (dB) | 10.085 | 10.085 | 10.322 | >= 8 |
+| gain I (dB), 0.5 pF per output | 10.085 | 10.085 | 10.322 | >= 8 |
+| gain Q (dB), 0.5 pF per output | 10.085 | 10.085 | 10.322 | >= 8 |
 | IIP3 I (dBm) | 6.79 | 7.53 | 3.81 | >= -4 |
 | IIP3 Q (dBm) | 6.70 | 7.45 | 3.75 | >= -4 |
-| image rejection, no mismatch (dB) | 98.5 | 103.6 | 96.7 | >= 30 |
+| image rejection, no mismatch (dB) | over 90 | over 90 | over 90 | >= 30 |
 | core current (mA) | 2.344 | 2.226 | 2.492 | <= 3 |
 | IM3 margin I at -30 dBm (dB) | 73.6 | 75.1 | 67.6 | |
 | largest device voltage (V) | 1.17 | 1.17 | 1.17 | (1.32 V rule) |
+
+The nominal image rejection is given as "over 90 dB" because its digits are the simulator's
+floor, not the circuit's. signoff prints 98.5, 103.6 and 96.7 dB for the three corners. In a
+second simulation, the conv deck at tt from `python3 -m necmix.decks --form ngspice` run in
+plain ngspice to 250 ns (commit 28c5537, 2026-12-24 08:47 UTC), the same 100 ns window gives
+98.5 dB after 50 ns of settling and 135.5 dB after 150 ns. The gains agree to 0.0003 dB between the two windows.
 
 Every binding row is met on the schematic at every corner. The transconductor W fault (both
 pair devices at a quarter of their width, tests/faults/transconductor_w_quartered.patch) drops
