@@ -113,9 +113,9 @@ def test_pcell_limits_reach_the_primitive(tmp_path):
     ({"KLAYOUT_PATH": None}, "KLAYOUT_PATH"),
     ({"PDK": "nokit"}, "nokit"),
 ])
-def test_build_fails_loudly_without_the_kit(tmp_path, changes, words):
+def test_build_fails_loudly_without_the_kit(tmp_path, core_netlist, core_op, changes, words):
     proc = klayout("necmix/build.py", tmp_path, env=kit_env(**changes), cell="diffpair_small",
-                   out=str(tmp_path / "x.gds"), cells_dir="tests/cases")
+                   out=str(tmp_path / "x.gds"), cells_dir="tests/cases", core=core_netlist, op=core_op)
     assert proc.returncode != 0
     assert words in proc.stderr + proc.stdout
     assert not (tmp_path / "x.gds").exists()
