@@ -85,18 +85,16 @@ only time or touches a stretch row.
      - The schematic is the one source of sizes, and xschem/drive.toml of the drive. The
        primitive test cells' LVS netlists are written at build time from cells/sizes.toml and
        the core's netlist.
-     - Partly built. In tests/test_testcells.py,
-       test_a_size_changed_in_one_place_reaches_the_layout builds from a resized copy of
-       cells/sizes.toml and finds the new widths in the drawn devices, and
-       test_every_listed_cell_gets_its_schematic writes a schematic for every listed cell
-       (pytest output of ``make test``). The passive test cells (rload, rload_bias, capmim,
-       capmim_rf) name the core's instances and take their sizes from its netlist, and
-       test_a_passive_size_changed_in_the_core_reaches_the_test_cells resizes the loads and
-       c_if in a copy of xschem/qmixer.sch and finds the new sizes in the drawn rload and capmim
-       cells. Not built yet are the same for the MOS test cells ("Test cells and benches follow
-       the core's schematic", part 1), the test that holds gilbert_pair to half the core's
-       transconductor width and tail current (no open issue), and the dp bench's operating point
-       read from the core (pending as necmix:dp_operating_point).
+     - Partly built. Every test cell that stands for a part of the core names the core's
+       instances and takes its sizes from its netlist and its port currents from its operating
+       point at tt (necmix/coreop.py). In tests/test_testcells.py,
+       test_a_switch_size_changed_in_a_copy_of_the_schematic_reaches_the_quad and
+       test_a_passive_size_changed_in_the_core_reaches_the_test_cells resize a copy of
+       xschem/qmixer.sch and find the new sizes in the drawn quad, rload and capmim cells;
+       test_port_currents_come_from_the_core_s_operating_point holds the currents to hand sums
+       of the op's device currents. The dp bench takes its bias from the same op (primitives
+       datasheet, run P7). Not built yet is the test that holds gilbert_pair to half the core's
+       transconductor width and current (no open issue).
    * - DR-7 CACE and signoff read different deck dialects
      - signoff decks use {vdd} and get models, corner and cells from signoff, while CACE
        substitutes only CACE{...}. A datasheet sweep would run every point at 1.2 V and 27 C
@@ -282,11 +280,11 @@ only time or touches a stretch row.
        (clean) and on rings 2 pitches apart (pSD.b errors). The pair_quad test cell places the
        quad on the pair's right side and is clean in signoff's DRC and LVS (run P1).
    * - L7 The quad's LO nets have no antenna check
-     - Each LO net has 2.08 um2 of gate, so Ant.b (200) allows about 416 um2 of metal before a
-       diode is needed. signoff runs no antenna rules.
+     - Each LO net of the first-cut quad had 2.08 um2 of gate, so Ant.b (200) allowed about
+       416 um2 of metal before a diode is needed. signoff runs no antenna rules.
      - medium
-     - The quad leaves 407.98 um2 of metal to the block's LO route. The kit's antenna deck runs
-       in the tests.
+     - The core's quad (6.24 um2 of gate a LO net) leaves 1230.18 um2 of metal to the block's
+       LO route. The kit's antenna deck runs in the tests.
      - tests/test_built_cells.py runs the kit's antenna deck on every test cell (clean) and adds a
        Metal2 strap to lo_p 1 um2 under and over the budget, which the deck passes and flags. The
        block's own run stands pending as necmix:antenna_lo.
@@ -308,6 +306,58 @@ only time or touches a stretch row.
        signoff run of ``make signoff``.
      - tests/test_concurrent_builds.py starts eight builds at once and sees all eight draw.
 
+   * - R5-1 The quartered-W fault stops being caught once the layout exists
+     - The fault's build rewrites only the schematic netlist. Once qmixer has a layout,
+       signoff's copy keeps the full-width GDS, the extracted pair stays at 64 um and
+       conversion_gain_i stays near 10 dB, so the fault is missed.
+     - high
+     - The fault's build also draws the layouts, from a recipe that reads its sizes from the
+       schematic netlist, and it still fails spec:conversion_gain_i. The copy's layout build and
+       extraction go into the budget ledger.
+     - Open: "The core laid out whole", part 4. Until the layout exists the fault is caught on
+       the schematic in every ``.ci/run`` (-0.36 dB at ss, doc/qmixer.md).
+   * - R5-2 No row measures the ratio that sets the core's current
+     - The core has no tail: its 1:16 outputs are the pair devices themselves, and the diode is
+       a lone 4/0.13 um device of 2 fingers (0.13 mA, about 6 %, of core-current sigma). The
+       mirror row was planned on a stand-alone mirror, and the test cells still held the first
+       cut (an 8 um quad in 4 fingers, a 3 mA tail).
+     - high
+     - Test cells take their sizes from the core's netlist by instance name, and the diffpair
+       cell is the core's pseudo-differential pair. The diode's fingers go into the pair's row
+       at its centroid, on the pair's source sheet, and that structure is the mirror test cell,
+       with the bleed sink and the PMOS bleed mirror beside it.
+     - Built: the cells from the core (tests/test_testcells.py,
+       test_the_core_size_cells_are_the_core_s_pair_and_switch and
+       test_a_switch_size_changed_in_a_copy_of_the_schematic_reaches_the_quad). Open: the
+       mirrors and mirror_ratio_error over every output, "The core's mirrors as common-centroid
+       primitives, and the guard ring cell" (pending as primitives:spec:mirror_ratio_error).
+   * - R5-3 CI gave the block's sign-off one core
+     - The two sign-offs ran side by side at -j 1 each. The primitives' ended in under a minute
+       and the second core then idled.
+     - medium
+     - ``make signoff`` runs the primitives' sign-off and then the block's, each with -j from
+       the machine's core count, and prints each one's wall time. pytest runs under
+       pytest-xdist with -n from the core count. No condition, count or extraction changed.
+       GNU nproc reads OMP_NUM_THREADS, which the Makefile exports as 1, so the Makefile counts
+       the cores with it unset.
+     - "DR-3 times" below, on all eight cores and with ``taskset -c 0,1``.
+   * - R5-4 The gain holds only into the specification's capacitive load
+     - Each IF output sits at about 850 ohm, so 1 pF plus 2 kohm across the outputs gives
+       5.14 dB at tt (the review's second simulation) against 10.085 dB into 0.5 pF alone
+       (doc/qmixer.md).
+     - medium
+     - The row's condition stays. doc/qmixer.md states the benches' IF load (0.5 pF per output,
+       no resistor) beside the gain; the datasheet gives the output impedance at 10 MHz and the
+       gain into resistive loads as a plot.
+     - The load is stated beside the gain in doc/qmixer.md. Open: the IF-load sweep and the
+       output impedance, "The qmixer datasheet run by CACE", part 2.
+   * - R5-5 The nominal image rejection printed the simulator's floor
+     - With no mismatch, the figure read 97 to 110 dB depending on the settling time, digits
+       that carry no meaning.
+     - low
+     - It is reported as "over 90 dB", never with digits.
+     - doc/qmixer.md: signoff's 98.5 dB at tt after 50 ns of settling, and 135.5 dB after 150 ns
+       in a second simulation of the same deck run to 250 ns (plain ngspice, commit 28c5537).
    * - S1 A tail mirror cannot stay in saturation under the pin and oxide rules
      - With the LO pins within 0 to vdd and the switch gates at most vdd (so the gate oxide stays
        under 1.32 V on a 1.32 V supply), the LO crossover sits near 1.04 V. The switches take
