@@ -92,12 +92,15 @@ build/checks/%.wide_metal: build/gds/%.gds necmix/checks/wide_metal.py $(CHECK_S
 	@$(call OWN_CHECK,wide_metal)
 
 # The primitives' sign-off first, then the block's, each on every core; each prints its verdict
-# as its last line, and make prints each one's wall time. The benches' post scripts run as
-# python3, so the venv comes first on PATH.
-SIGNOFF_RUN = start=$$(date +%s); tmp=$$(mktemp -d); \
-  TMPDIR=$$tmp signoff run -v -j $(JOBS) signoff/$(1).toml > build/signoff-$(1).txt 2>&1; \
+# as its last line, and make prints each one's wall time and core-minutes (user and system
+# time of signoff and all it waited for). The benches' post scripts run as python3, so the
+# venv comes first on PATH.
+SIGNOFF_RUN = tmp=$$(mktemp -d); \
+  TMPDIR=$$tmp /usr/bin/time -f '%e %U %S' -o build/signoff-$(1).time \
+    signoff run -v -j $(JOBS) signoff/$(1).toml > build/signoff-$(1).txt 2>&1; \
   status=$$?; rm -rf "$$tmp"; cat build/signoff-$(1).txt; \
-  echo "signoff $(1): exit $$status, $$(( $$(date +%s) - start )) s wall with -j $(JOBS)"; echo
+  awk -v name=$(1) -v code=$$status -v jobs=$(JOBS) 'END { printf "signoff %s: exit %d, %.0f s wall, %.1f core-minutes, -j %d\n", \
+    name, code, $$1, ($$2 + $$3) / 60, jobs }' build/signoff-$(1).time; echo
 
 signoff: venv layouts
 	@mkdir -p build
