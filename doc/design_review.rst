@@ -52,10 +52,11 @@ only time or touches a stretch row.
      - A ledger by run count (necmix architecture, "Budgets") with conv at 25 s, twotone at
        75 s, noise at 6 minutes in CI and compare at tt only, about 50 core-minutes in all. It
        is measured on the first extracted core before more rows are added.
-     - Partly built. The whole ``.ci/run`` time on two cores (``taskset -c 0,1``) and the
-       per-check times from signoff's log stand in "DR-3 times" below. At schematic level one
-       conv run takes 5.6 s and one twotone run 19.2 s on one core with KLU (doc/qmixer.md,
-       Run times). The extracted per-run times come with "The core laid out whole", part 7.
+     - Partly built. The whole ``.ci/run`` time on two cores (``taskset -c 0,1``) and on all
+       eight, each sign-off's wall time and core-minutes, and the per-check times from
+       signoff's log stand in "DR-3 times" below. At schematic level one conv run takes 5.6 s
+       and one twotone run 19.2 s on one core with KLU (doc/qmixer.md, Run times). The
+       extracted per-run times come with "The core laid out whole", part 7.
    * - DR-4 The noise bench could not work as a plain deck, nor give a steady figure
      - A deck cannot place trnoise sources inside the extracted subcircuit. A 15-minute record
        holds about 4 to 14 independent bins in 9 to 11 MHz, which gives 1 to 2 dB of spread
@@ -390,51 +391,56 @@ only time or touches a stretch row.
 DR-3 times
 ----------
 
-Measured by ``.ci/run`` on clean clones with an empty HOME: on 2026-12-24 for commit b0f400c
-(the core's schematic and benches; the two-core and six-core runs went side by side on disjoint
-cores), and on 2026-12-23 for commit f5053da (the pair and quad rework) and the first
-primitives issue. Each signoff run used ``-j 1``, and the two ran side by side.
+Measured by ``.ci/run`` on clean clones with an empty HOME, one run after the other: on
+2026-12-24 for commit 1082681 (sign-offs one after the other on every core, pytest under
+pytest-xdist), and for the earlier commits b0f400c (the core's schematic and benches) and
+f5053da (the pair and quad rework), when each signoff run used ``-j 1``, the two ran side by
+side and pytest ran one test at a time. Core-minutes are the user and system time of signoff
+and everything it waited for, as ``make signoff`` prints them.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Time, b0f400c
-     - Time, f5053da
-     - Time, first primitives
-   * - whole ``.ci/run``, ``taskset -c 0,1``
+     - 1082681, ``taskset -c 0,1``
+     - 1082681, all 8 cores
+     - b0f400c, ``taskset -c 0,1``
+     - f5053da, ``taskset -c 0,1``
+   * - whole ``.ci/run``
+     - 448 s
+     - 208 s
      - 723 s
      - 374 s
-     - 76 s
-   * - whole ``.ci/run``, more cores
-     - 686 s (six cores, ``taskset -c 2-7``)
-     - 387 s (all 8 cores)
-     - 69 s (all 8 cores)
-   * - pytest, two cores
+   * - pytest
+     - 245 s (720 tests, ``-n 2``)
+     - 107 s (720 tests, ``-n 8``)
      - 395 s (566 tests)
      - 334 s (242 tests)
-     - 45 s (85 tests)
-   * - signoff primitives on two cores, drc / lvs / pex ("rc")
-     - 18 s / 3 s / 4 s (5 cells)
-     - 14 s / 2 s / 3 s (5 cells)
-     - 12 s / 2 s / 2 s (4 cells)
-   * - signoff primitives on two cores, spec (``dp`` at 3 corners)
-     - 22 s
-     - 18 s
-     - 17 s
-   * - signoff qmixer on two cores, spec on the schematic (conv at 3 corners and 40 samples,
-       twotone at 3 corners)
-     - 282 s
+   * - signoff primitives, wall and core-minutes
+     - 13 s, 0.4 core-minutes
+     - 7 s, 0.4 core-minutes
+     - not recorded (``-j 1``)
+     - not recorded (``-j 1``)
+   * - signoff primitives, drc / lvs / pex ("rc") / spec (``dp`` at 3 corners)
+     - 13 s / 8 s / 8 s / 11 s (9 cells)
+     - 6 s / 1 s / 2 s / 2 s (9 cells)
+     - 18 s / 3 s / 4 s / 22 s (5 cells)
+     - 14 s / 2 s / 3 s / 18 s (5 cells)
+   * - signoff qmixer, wall and core-minutes
+     - 105 s, 3.3 core-minutes
+     - 36 s, 3.9 core-minutes
+     - not recorded (``-j 1``)
      - (none)
-     - (none)
-   * - signoff qmixer on two cores, the W fault (netlists and conv at 3 corners in a copy)
-     - 19 s
-     - (none)
+   * - signoff qmixer, spec on the schematic (conv at 3 corners and 40 samples, twotone at 3
+       corners) / the W fault (netlists and conv at 3 corners in a copy)
+     - 96 s / 9 s
+     - 30 s / 6 s
+     - 282 s / 19 s
      - (none)
 
-pytest runs one test at a time, and its KLayout builds, DRC runs of the ring placements,
-capacity checks, antenna runs and the benches' own ngspice runs take most of a CI run. The two
-sign-offs run after pytest, side by side, one core each. The necmix architecture ("Budgets")
-gives 8 core-minutes to install, netlists, layouts and pytest, of which pytest alone now takes
-6.6, and about 19 to the conv runs of one CI, against the schematic's 5 minutes. The whole run
-takes 12 of the 60 minutes on two cores.
+Checks of one configuration run in parallel, so their times overlap and do not add up to the
+configuration's wall time. On two cores pytest now takes just over half of a CI run. The necmix
+architecture ("Budgets") gives 8 core-minutes to install, netlists, layouts and pytest, and
+pytest alone takes 8.2 on two cores. The block's sign-off takes 3.3 to 3.9 core-minutes at
+schematic level, against the ledger's 19 for the conv runs of one CI once they run on the
+extracted block. The whole run takes 7.5 of the 60 minutes on two cores.
