@@ -240,11 +240,7 @@ def read_core(path=CORE_NETLIST):
 
 
 def core_instance(core, name):
-    """The core's instance of this name; xschem writes it with an X in front."""
-    for key, inst in core.items():
-        if key.lower() in (name.lower(), "x" + name.lower()):
-            return inst
-    raise SizesError(f"the core's netlist has no instance {name}")
+    return core[core_key(core, name)]
 
 
 def _kit_device(core, name, model, nodes):

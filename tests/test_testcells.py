@@ -118,7 +118,7 @@ def test_missing_sizes_or_unknown_cell_fails(tmp_path):
                            "nocell"]) == 1
 
 
-@pytest.mark.parametrize("old, new, words", [
+MOS_MISFITS = [
     ("Xm_sw_i3 ", "Xm_other ", "no instance m_sw_i3"),
     ("Xm_sw_i4 if_i_n lo_i_p b vss sg13_lv_nmos w=24u", "Xm_sw_i4 if_i_n lo_i_p b vss sg13_lv_nmos w=20u",
      "differ in size"),
@@ -126,14 +126,7 @@ def test_missing_sizes_or_unknown_cell_fails(tmp_path):
     ("Xm_gm_n b g_rf_n vss vss sg13_lv_nmos", "Xm_gm_n b g_rf_n vss vss sg13_lv_pmos", "draws sg13_lv_nmos"),
     ("Xm_gm_n b g_rf_n vss vss sg13_lv_nmos w=64u l=0.13u ng=32 m=1",
      "Xm_gm_n b g_rf_n vss vss sg13_lv_nmos w=64u l=0.13u ng=32 m=2", "single devices"),
-])
-def test_a_core_that_does_not_fit_a_mos_cell_is_refused_by_name(tmp_path, core_netlist, old, new, words, capsys):
-    text = open(core_netlist).read()
-    assert old in text
-    core = tmp_path / "qmixer.spice"
-    core.write_text(text.replace(old, new))
-    assert testcells.main(["--sizes", SIZES, "--out", str(tmp_path / "out"), "--core", str(core)]) == 1
-    assert words in capsys.readouterr().err
+]
 
 
 def test_a_switch_size_changed_in_a_copy_of_the_schematic_reaches_the_quad(tmp_path):
@@ -200,7 +193,7 @@ def test_garbled_passive_cells_fail(tmp_path, text, words):
         testcells.load(str(path))
 
 
-@pytest.mark.parametrize("old, new, words", [
+@pytest.mark.parametrize("old, new, words", MOS_MISFITS + [
     ("Xr_load_i_n ", "Xr_other ", "no instance r_load_i_n"),
     ("Xc_if_q_n ", "Xc_other ", "no instance c_if_q_n"),
     ("Xr_load_i_n vdd if_i_n vss rppd w=2u", "Xr_load_i_n vdd if_i_n vss rppd w=2.5u", "differ in size"),
