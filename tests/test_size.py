@@ -14,8 +14,8 @@ from necmix.measure.phasor import WaveformError
 from necmix.netlist import read as read_netlist
 from necmix import passives, testcells
 from necmix.sizing import curves, headroom, loss, runs, size
-from necmix.drive import Drive, DriveError, read_drive, write_drive
-from necmix.sizing.conditions import SizingError
+from necmix.drive import V_RF, Drive, DriveError, read_drive, write_drive
+from necmix.sizing.conditions import F_LO, LIMITS, SizingError
 from necmix.sizing.design import Design, netlist
 from necmix.sizing.proposal import couple, predicted_db, propose
 
@@ -72,8 +72,8 @@ def test_drive_one_step_past_a_rail_is_refused(lo_cm, lo_amplitude, side, suppli
 
 def test_rf_common_mode_past_a_rail_is_refused():
     # the RF pin swings by the twotone bench's peak, both tones at once
-    low = size.V_RF / 1.08
-    high = 1 - size.V_RF / 1.08
+    low = V_RF / 1.08
+    high = 1 - V_RF / 1.08
     Drive(0.5, 0.4, low * 1.01, 80.0).pins()
     Drive(0.5, 0.4, high * 0.999, 80.0).pins()
     with pytest.raises(DriveError, match="at vdd 1.08 V the rf low pin"):
@@ -85,7 +85,7 @@ def test_rf_common_mode_past_a_rail_is_refused():
             Drive(0.5, 0.4, rf_cm, 80.0).pins()
 
     # legal at 1.2 and 1.32 V, past the rail only at 1.08 V
-    edge = Drive(0.5, 0.4, size.V_RF / 1.2 * 1.001, 80.0)
+    edge = Drive(0.5, 0.4, V_RF / 1.2 * 1.001, 80.0)
     edge.pins((1.2, 1.32))
     with pytest.raises(DriveError, match="at vdd 1.08 V"):
         edge.pins()
@@ -262,7 +262,7 @@ def test_verdict_at_each_limit(name, row, past, inside):
 
 
 def test_current_limit_follows_the_limits_file(tmp_path):
-    with open(size.LIMITS) as fh:
+    with open(LIMITS) as fh:
         text = fh.read()
     changed = re.sub(r'(name = "core_current"[^\[]*?max = )3', r"\g<1>2.5", text)
     assert changed != text
@@ -317,7 +317,7 @@ def expected_vectors(design):
 
 def write_nodes(path, columns, stop_ns=150.0):
     """A wrdata-style file (single scale, vector names), T_LO / 40 a step, from functions of time."""
-    period = 1 / size.F_LO
+    period = 1 / F_LO
     t = np.arange(int(round(stop_ns * 1e-9 / period * 40)) + 1) * period / 40
     data = [t] + [f(t) for f in columns.values()]
     with open(path, "w") as fh:
@@ -329,7 +329,7 @@ def write_nodes(path, columns, stop_ns=150.0):
 def crossing_wave(level, swing):
     """level + swing at (k + 1/8) T_LO, level at a quarter period off, level - swing at half; 50 mV
     more before 49 ns, so that an average reaching into settling shows."""
-    w = 2 * math.pi * size.F_LO
+    w = 2 * math.pi * F_LO
     return lambda t: level + swing * np.cos(w * t - math.pi / 4) + 0.05 * (t < 49e-9)
 
 

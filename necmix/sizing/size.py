@@ -15,10 +15,6 @@ from necmix.sizing.proposal import alternatives, correct, couple, gain_target_db
 from necmix.sizing.report import report, run_label
 from necmix.sizing.runs import operating_point, run_design
 
-# conditions the tests read from this module
-from necmix.drive import V_RF  # noqa: F401
-from necmix.sizing.conditions import F_LO, LIMITS  # noqa: F401
-
 
 # FLOW
 
