@@ -1,9 +1,8 @@
-* dp: systematic input offset of the diffpair test cell at the core's operating point
-* The gates sit at the voltage of the core's own diode (m_ref at the core's ibias), and each
-* drain is fed through an equal ideal load from a source that puts it at node a's or b's
-* voltage at the core's pair current (both from the core's op at tt, written by make netlists).
-* The sources reach vss through the cell's own extracted sheet. The offset is the differential
-* input that zeroes the differential output, found on a DC sweep.
+* dp: systematic input offset of the diffpair test cell at the core's LO crossover
+* The gates sit at the voltage of the core's own diode (m_ref at the core's ibias). Each drain is
+* fed through an equal ideal load from a source that puts it at node a's or b's voltage at the
+* core's pair current, both from the crossover state at tt that make netlists writes. The
+* sources reach vss through the cell's own extracted sheet.
 .include $ROOT/build/benches/dp_core.spice
 .param r_load=500
 vdd vdd 0 {vdd}

@@ -176,16 +176,23 @@ def core_mos(cell, spec, core):
     return sizes.pop(), nets
 
 
-def _terminal_ma(op, core, name, net):
+def _terminal_ma(state, core, name, net):
     key = core_key(core, name)
-    if key not in op["terminals"]:
-        raise SizesError(f"the core's operating point has no currents of {name}")
-    return op["terminals"][key].get(net, 0.0) * 1e3
+    if key not in state["terminals"]:
+        raise SizesError(f"the core's operating state has no currents of {name}")
+    return state["terminals"][key].get(net, 0.0) * 1e3
+
+
+def port_ma(op, core, names, net):
+    """The current (mA) that the named devices carry together into a net of the core, the larger of
+    the LO crossover and the cycle mean."""
+    return max(abs(sum(_terminal_ma(op["states"][state], core, name, net) for name in names))
+               for state in coreop.STATES)
 
 
 def resolve(table, core=None, op=None):
     """Every cell's spec with the core's sizes filled in (model, w_um, l_um, fingers) and, given
-    the core's operating point, each current-carrying port's DC current in mA (i_ma)."""
+    the core's operating state, each current-carrying port's DC current in mA (i_ma)."""
     out = {}
     for cell, spec in table.items():
         spec = dict(spec)
@@ -196,13 +203,12 @@ def resolve(table, core=None, op=None):
             check_mos(spec["w_um"], spec["l_um"], spec["fingers"])
             if op is not None:
                 roles = PRIMITIVES[spec["primitive"]]["devices"]
-                spec["i_ma"] = {port: abs(sum(_terminal_ma(op, core, name, nets[port])
-                                              for name, role in zip(spec["from_core"], roles) if port in role[1:]))
+                spec["i_ma"] = {port: port_ma(op, core, [name for name, role in zip(spec["from_core"], roles)
+                                                         if port in role[1:]], nets[port])
                                 for port in PRIMITIVES[spec["primitive"]]["currents"]}
         elif spec["primitive"] == "rload" and op is not None:
             design = passive_design(cell, spec, core)
-            spec["i_ma"] = {net: abs(sum(_terminal_ma(op, core, name, net) for name in spec["from_core"]))
-                            for net in design["ports"][:3]}
+            spec["i_ma"] = {net: port_ma(op, core, spec["from_core"], net) for net in design["ports"][:3]}
         out[cell] = spec
     for cell, spec in out.items():
         if spec["primitive"] in PRIMITIVES and "current_of" in spec and op is not None:
@@ -325,7 +331,7 @@ def main(argv=None):
     ap.add_argument("--core", default=CORE_NETLIST, help="the core's netlist, for the cells that name its instances")
     ap.add_argument("--list", action="store_true", help="print the cell names and write nothing")
     ap.add_argument("--ringed", action="store_true", help="print the names of the cells that declare a ring")
-    ap.add_argument("--op", default=CORE_OP, help="the core's operating point, for --currents")
+    ap.add_argument("--op", default=CORE_OP, help="the core's operating state, for --currents")
     ap.add_argument("--currents", action="store_true", help="print each cell's port currents (mA) and write nothing")
     ap.add_argument("cells", nargs="*")
     args = ap.parse_args(argv)

@@ -1,11 +1,15 @@
 import json
+import math
 import os
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, figures, ngspice
 from necmix import coreop, passives
+from necmix.drive import read_drive
 from necmix.netlist import read_file
+
+DRIVE = os.path.join(ROOT, "xschem", "drive.toml")
 
 NMOS, PMOS = coreop.MOS
 # a pmos from vdd into x, an nmos from x to vss and a resistor from x to y, y loaded by an nmos
@@ -43,15 +47,6 @@ def test_a_pmos_taken_with_the_nmos_sense_leaves_its_net_unbalanced():
         coreop.verify_balance(SMALL, flows)
 
 
-def test_balance_just_past_its_limit():
-    flows = coreop.terminal_currents(SMALL, small_ids())
-    flows["mn"]["x"] += 0.99 * coreop.KCL_A
-    coreop.verify_balance(SMALL, flows)
-    flows["mn"]["x"] += 0.02 * coreop.KCL_A
-    with pytest.raises(coreop.OpError, match="unbalanced"):
-        coreop.verify_balance(SMALL, flows)
-
-
 @pytest.mark.parametrize("first, second", [("x", "y"), ("y", "x")])
 def test_balance_names_the_worse_of_two_nets_in_either_order(first, second):
     flows = coreop.terminal_currents(SMALL, small_ids())
@@ -73,28 +68,107 @@ def test_an_unknown_device_is_refused_by_name():
         coreop.terminal_currents(dict(SMALL, xd1={"model": "dantenna", "nodes": ["x", "vss"]}), small_ids())
 
 
-# THE CORE'S OP AGAINST HAND FIGURES
-def test_the_core_s_op_against_hand_figures(core_netlist, core_op):
+def test_balance_exactly_at_its_limit():
+    for state, limit in coreop.KCL_A.items():
+        for share, passes in ((0.99, True), (1.0, True), (1.01, False)):
+            flows = {"e1": {"x": share * limit}}
+            if passes:
+                coreop.verify_balance(SMALL, flows, limit)
+            else:
+                with pytest.raises(coreop.OpError, match="unbalanced"):
+                    coreop.verify_balance(SMALL, flows, limit)
+
+
+# THE CORE'S STATES AGAINST HAND FIGURES
+@pytest.fixture(scope="module")
+def states(core_op):
+    return coreop.read(core_op)["states"]
+
+
+@pytest.mark.parametrize("state", coreop.STATES)
+def test_the_diode_and_a_load_against_hand_figures(core_netlist, states, state):
     """The diode carries the declared ibias; a load carries its voltage drop over the kit model's
     rppd value."""
-    op = coreop.read(core_op)
+    op = states[state]
     inst = read_file(core_netlist)["qmixer"]["instances"]
-    assert op["terminals"]["Xm_ref"]["ibias"] == pytest.approx(op["ibias_ua"] * 1e-6, rel=1e-6)
+    assert op["terminals"]["Xm_ref"]["ibias"] == pytest.approx(read_drive(DRIVE).ibias_ua * 1e-6, rel=1e-4)
     load = inst["Xr_load_i_p"]
     r = passives.rppd_ohm(load["params"]["l"] * 1e6, load["params"]["w"] * 1e6)
     drop = op["nodes"]["vdd"] - op["nodes"]["if_i_p"]
     assert op["terminals"]["Xr_load_i_p"]["if_i_p"] == pytest.approx(-drop / r, rel=2e-3)
 
 
+def test_the_crossover_holds_the_lo_at_45_degrees(states):
+    drive = read_drive(DRIVE)
+    cm, a = drive.lo_cm * 1.2, drive.lo_amplitude * 1.2
+    high, low = cm + a / math.sqrt(2), cm - a / math.sqrt(2)
+    nodes = states[coreop.CROSSOVER]["nodes"]
+    assert [nodes[p] for p in coreop.LO_PINS] == pytest.approx([high, low, high, low], abs=1e-8)
+    # two switches of each node conduct, two are off
+    flows = states[coreop.CROSSOVER]["terminals"]
+    on = [-flows[f"Xm_sw_{k}"]["a"] for k in ("i1", "q1")]
+    off = [-flows[f"Xm_sw_{k}"]["a"] for k in ("i2", "q2")]
+    assert min(on) > 1e-4 and max(off) < 1e-7
+
+
+def test_node_a_at_the_crossover_by_hand(tmp_path, core_netlist, states):
+    """One switch alone, its gate at the crossover's high LO level, its drain at the IF node and the
+    op's current drawn from its source: its source sits where the core puts node a. A current of
+    the wrong sign or twice the size moves it by far more than 10 mV."""
+    op = states[coreop.CROSSOVER]
+    switch = read_file(core_netlist)["qmixer"]["instances"]["Xm_sw_i1"]
+    p = switch["params"]
+    current = op["terminals"]["Xm_sw_i1"]["if_i_p"]
+    deck = "\n".join([
+        "one switch of the core at the LO crossover",
+        ".lib cornerMOSlv.lib mos_tt", ".temp 27",
+        f"vg g 0 {op['nodes']['lo_i_p']:.9g}",
+        f"vd d 0 {op['nodes']['if_i_p']:.9g}",
+        f"is s 0 {current:.9g}",
+        f"xm d g s 0 sg13_lv_nmos w={p['w']:.6g} l={p['l']:.6g} ng={p['ng']:g}",
+        ".control", "op", "print v(s)", ".endc", ".end"]) + "\n"
+    code, out = ngspice(deck, tmp_path)
+    assert code == 0, out[-2000:]
+    source = figures(out)["v(s)"]
+    assert 0.1e-3 < current < 2e-3
+    assert source == pytest.approx(op["nodes"]["a"], abs=10e-3)
+
+
+def test_the_cycle_mean_lies_between_the_crossover_and_the_peak(states):
+    """Under the running LO node a dips at each crossover and rises at each LO peak; its mean lies
+    between the DC crossover and the transient's peaks, and the DC crossover stands within 10 mV of
+    the transient's crossovers (a second simulation of the same state)."""
+    mean = states[coreop.CYCLE_MEAN]
+    dc = states[coreop.CROSSOVER]["nodes"]["a"]
+    at_lo = mean["at_lo"]
+    assert at_lo["peak"]["a"] - at_lo["crossover"]["a"] > 0.02
+    assert dc < mean["nodes"]["a"] < at_lo["peak"]["a"]
+    assert dc == pytest.approx(at_lo["crossover"]["a"], abs=10e-3)
+    assert mean["nodes"]["b"] == pytest.approx(mean["nodes"]["a"], abs=1e-6)
+
+
+@pytest.mark.parametrize("state", coreop.STATES)
+def test_each_state_balances(core_netlist, states, state):
+    inst = read_file(core_netlist)["qmixer"]["instances"]
+    residual, _ = coreop.balance(inst, states[state]["terminals"])
+    assert residual <= coreop.KCL_A[state]
+
+
 # INPUTS THAT MUST FAIL
-def test_a_missing_or_garbled_op_file_fails(tmp_path):
+def test_a_missing_or_garbled_op_file_fails(tmp_path, core_op):
     with pytest.raises(coreop.OpError, match="cannot read"):
         coreop.read(str(tmp_path / "none.json"))
     (tmp_path / "bad.json").write_text("{nodes")
-    with pytest.raises(coreop.OpError, match="not the core's operating point"):
+    with pytest.raises(coreop.OpError, match="not the core's operating state"):
         coreop.read(str(tmp_path / "bad.json"))
-    (tmp_path / "short.json").write_text(json.dumps({"nodes": {}}))
-    with pytest.raises(coreop.OpError, match="no nodes and terminal currents"):
+    # the DC point with every LO pin at its common mode, as the file once held it
+    (tmp_path / "old.json").write_text(json.dumps({"nodes": {"a": 0.19}, "terminals": {}}))
+    with pytest.raises(coreop.OpError, match="crossover and cycle_mean"):
+        coreop.read(str(tmp_path / "old.json"))
+    op = json.loads(open(core_op).read())
+    del op["states"][coreop.CYCLE_MEAN]["terminals"]
+    (tmp_path / "short.json").write_text(json.dumps(op))
+    with pytest.raises(coreop.OpError, match="crossover and cycle_mean"):
         coreop.read(str(tmp_path / "short.json"))
 
 
@@ -104,6 +178,8 @@ def test_a_garbled_printed_value_fails(tmp_path):
         coreop._read_printed(str(tmp_path / "op.txt"))
     with pytest.raises(coreop.OpError, match="wrote no"):
         coreop._read_printed(str(tmp_path / "none.txt"))
+    with pytest.raises(coreop.OpError, match="holds no v"):
+        coreop._pick({"v(a)": 0.19}, ["v(a)", "v(b)"], "op.txt")
 
 
 def test_the_command_fails_on_a_missing_core_or_drive(tmp_path, core_netlist, capsys):

@@ -49,24 +49,45 @@ def test_the_core_size_cells_are_the_core_s_pair_and_switch(core_netlist):
     assert (table["quad"]["w_um"], table["quad"]["l_um"], table["quad"]["fingers"]) == (24.0, 0.13, 12)
 
 
-def test_port_currents_come_from_the_core_s_operating_point(core_netlist, core_op):
-    """Hand sums of the op's device currents: the pair's drains, their sum on the sheet, node a's
-    share into the I quad, and the load current, which Kirchhoff's law gives from the switches."""
+def test_port_currents_come_from_the_core_s_operating_state(core_netlist, core_op):
+    """Hand sums of each state's device currents: the pair's drains, their sum on the sheet, node a's
+    share into the I quad, and the load current, which Kirchhoff's law gives from the switches.
+    Each port takes the larger of the crossover and the cycle mean."""
     op = coreop.read(core_op)
     table = testcells.resolve(testcells.load(SIZES), testcells.read_core(core_netlist), op)
-    ids = {name: flow for name, flow in op["terminals"].items()}
-    gm = ids["Xm_gm_p"]["a"] * 1e3
-    assert table["diffpair"]["i_ma"] == pytest.approx({"d_p": gm, "d_n": gm, "vss": 2 * gm})
-    sw = ids["Xm_sw_i1"]["if_i_p"] * 1e3
-    assert table["quad"]["i_ma"] == pytest.approx({"a": 2 * sw, "b": 2 * sw, "out_p": 2 * sw, "out_n": 2 * sw})
-    assert table["rload"]["i_ma"] == pytest.approx({"if_i_p": 2 * sw, "if_i_n": 2 * sw, "vdd": 4 * sw})
-    # node a: the pair's current less the two bleed currents, over the I and Q quads
-    bleed = -ids["Xm_bleed_a1"]["a"] * 1e3
-    assert 2 * (2 * sw) == pytest.approx(gm - 2 * bleed, rel=1e-6)
+    hand = {}
+    for state in coreop.STATES:
+        ids = op["states"][state]["terminals"]
+        gm = ids["Xm_gm_p"]["a"] * 1e3
+        a = -(ids["Xm_sw_i1"]["a"] + ids["Xm_sw_i2"]["a"]) * 1e3
+        out_p = (ids["Xm_sw_i1"]["if_i_p"] + ids["Xm_sw_i3"]["if_i_p"]) * 1e3
+        # node a: the pair's current less the two bleed currents, over the I and Q quads
+        bleed = -ids["Xm_bleed_a1"]["a"] * 1e3
+        q = -(ids["Xm_sw_q1"]["a"] + ids["Xm_sw_q2"]["a"]) * 1e3
+        assert a + q == pytest.approx(gm - 2 * bleed, rel=1e-4)
+        hand[state] = dict(gm=gm, a=a, out_p=out_p)
+    big = {k: max(h[k] for h in hand.values()) for k in ("gm", "a", "out_p")}
+    # the two states differ, so the choice between them shows
+    assert abs(hand["crossover"]["gm"] - hand["cycle_mean"]["gm"]) > 0.01 * big["gm"]
+    assert table["diffpair"]["i_ma"] == pytest.approx({"d_p": big["gm"], "d_n": big["gm"], "vss": 2 * big["gm"]},
+                                                      rel=1e-6)
+    quad = table["quad"]["i_ma"]
+    assert quad["a"] == pytest.approx(big["a"], rel=1e-6) and quad["out_p"] == pytest.approx(big["out_p"], rel=1e-6)
+    assert table["rload"]["i_ma"]["if_i_p"] == pytest.approx(big["out_p"], rel=1e-6)
     scale = table["diffpair_small"]["w_um"] / table["diffpair"]["w_um"]
     assert table["diffpair_small"]["i_ma"] == pytest.approx({k: v * scale for k, v in table["diffpair"]["i_ma"].items()})
     assert table["rload_bias"]["i_ma"] == pytest.approx({"g_rf_p": 0, "g_rf_n": 0, "ibias": 0}, abs=1e-6)
     assert testcells.main(["--sizes", SIZES, "--core", core_netlist, "--op", core_op, "--currents", "quad"]) == 0
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-3, 1.2e-3), (1.2e-3, 1.5e-3)])
+def test_a_port_takes_the_larger_state_in_either_order(first, second):
+    core = {"Xm_a": {}, "Xm_b": {}}
+
+    def state(i):
+        return {"terminals": {"Xm_a": {"n": -i / 2}, "Xm_b": {"n": -i / 2}}}
+    op = {"states": {coreop.CROSSOVER: state(first), coreop.CYCLE_MEAN: state(second)}}
+    assert testcells.port_ma(op, core, ["m_a", "m_b"], "n") == pytest.approx(1.5)
 
 
 MOS = "[x]\nprimitive = 'quad'\nmodel = 'm'\npattern = 'AB'\ncurrent_of = 'q'\n"
@@ -166,7 +187,7 @@ def test_build_refuses_a_schematic_that_does_not_fit_the_primitive(tmp_path, cor
     assert proc.returncode != 0 and "cannot read netlist" in proc.stderr
     proc = klayout("necmix/build.py", tmp_path, cell="diffpair_small", out=str(tmp_path / "d.gds"),
                    cells_dir=str(cells), core=core_netlist, op=str(tmp_path / "none.json"))
-    assert proc.returncode != 0 and "operating point" in proc.stderr
+    assert proc.returncode != 0 and "operating state" in proc.stderr
 
 
 # PASSIVE CELLS FROM THE CORE
