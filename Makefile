@@ -1,10 +1,3 @@
-# necmix: layout primitives for IHP SG13G2 and the quadrature mixer built from them.
-#   make mixer   build every netlist and layout, then sign off what exists (the main job)
-#   make test    the project's tests, the own layout checks, then the whole sign-off
-#   make checks  the project's guard ring, LU.b and wide-metal checks on every built cell
-#   make sizing  the sizing study of the core, written to doc/sizing.md (outside CI)
-# Every step runs with the SG13G2 kit, whatever the machine's default kit is.
-
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: necmix needs the ihp-sg13g2 kit under it)
 endif
@@ -27,6 +20,8 @@ RINGED := $(shell $(PYTHON) -m necmix.testcells --ringed)
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: mixer test netlists layouts checks signoff sizing venv check-env clean
+# a recipe that fails leaves no file that a later make would take as built
+.DELETE_ON_ERROR:
 
 mixer: signoff
 
@@ -42,30 +37,46 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# the core as a subcircuit and its operating point at tt (the test cells' port currents and the
-# dp bench's bias), then each testbench through xschem and the substitution of its tokens
-netlists: check-env
-	@mkdir -p build/spice build/xschem build/benches
+# NETLISTS
+# Every view is a file with its sources as prerequisites, so that make checks, the sign-off and a
+# second make build nothing twice.
+CORE_NETLIST := build/spice/qmixer.spice
+CORE_OP := build/spice/qmixer_op.json
+DP_BIAS := build/benches/dp_core.spice
+DECKS := $(BENCHES:%=build/benches/%.spice)
+CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+netlists: $(CORE_NETLIST) $(CORE_OP) $(DP_BIAS) $(DECKS) $(CELL_NETLISTS)
+
+# the core as a subcircuit; xschem exits 0 on a missing symbol
+$(CORE_NETLIST): xschem/qmixer.sch xschem/qmixer.sym xschem/xschemrc | check-env
+	@mkdir -p build/spice
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/spice -N qmixer.spice xschem/qmixer.sch
-	@test -s build/spice/qmixer.spice && ! grep -H 'IS MISSING' build/spice/qmixer.spice   # xschem exits 0 on a missing symbol
-	$(PYTHON) -m necmix.coreop --core build/spice/qmixer.spice --drive xschem/drive.toml \
-	  --out build/spice/qmixer_op.json --dp build/benches/dp_core.spice --run build/op
-	for b in $(BENCHES); do \
-	  $(XSCHEM) -o build/xschem -N tb_$$b.spice xschem/tb_$$b.sch && \
-	  $(PYTHON) -m necmix.decks --form signoff --drive xschem/drive.toml build/xschem/tb_$$b.spice \
-	    build/benches/$$b.spice || exit 1; \
-	done
+	@test -s $@ && ! grep -H 'IS MISSING' $@
+
+# the core's operating state at tt under its LO (the crossover and the cycle mean), which gives
+# the test cells' port currents and the dp bench's bias
+$(CORE_OP) $(DP_BIAS) &: $(CORE_NETLIST) xschem/drive.toml necmix/coreop.py necmix/ngspice.py necmix/netlist.py necmix/drive.py | check-env
+	@mkdir -p build/spice build/benches
+	$(PYTHON) -m necmix.coreop --core $(CORE_NETLIST) --drive xschem/drive.toml --out $(CORE_OP) --dp $(DP_BIAS) \
+	  --run build/op
+
+# each testbench through xschem and the substitution of its tokens
+build/benches/%.spice: xschem/tb_%.sch xschem/drive.toml necmix/decks.py necmix/drive.py | check-env
+	@mkdir -p build/xschem build/benches
+	$(XSCHEM) -o build/xschem -N tb_$*.spice xschem/tb_$*.sch
+	$(PYTHON) -m necmix.decks --form signoff --drive xschem/drive.toml build/xschem/tb_$*.spice $@
+
+$(CELL_NETLISTS) &: cells/sizes.toml $(CORE_NETLIST) necmix/testcells.py necmix/netlist.py necmix/passives.py necmix/patterns.py necmix/pcells.py
 	$(PYTHON) -m necmix.testcells --out build/cells
 
 layouts: netlists $(CELLS:%=build/gds/%.gds)
 
 # Every KLayout run gets its own TMPDIR, because the kit's PCell library loads through one
 # fixed file in the temporary folder and runs that start together race on it.
-build/gds/%.gds: build/cells/%.spice cells/sizes.toml $(wildcard necmix/*.py necmix/primitives/*.py)
+build/gds/%.gds: build/cells/%.spice $(CORE_NETLIST) $(CORE_OP) cells/sizes.toml $(wildcard necmix/*.py necmix/primitives/*.py)
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r necmix/build.py -rd cell=$* -rd out=$@; \
 	 status=$$?; rm -rf "$$tmp"; exit $$status
-
-build/cells/%.spice: netlists ;
 
 # the test cells' schematics stay for signoff runs by hand
 .SECONDARY:
