@@ -113,7 +113,8 @@ C {code_shown.sym} 1400 -650 0 0 {name=CONTROL only_toplevel=true
 value=".control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+* steps beside an LO edge lie attoseconds apart, so time takes 15 digits
+option numdgt=15
 save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd) v(vdd) v(rf_p) v(rf_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(ibias) v(xdut.a) v(xdut.b) v(xdut.g_rf_p) v(xdut.g_rf_n) v(xdut.bleed)
 tran 10.4p 150n 0 10.4p
 wrdata CACE\{simpath\}/conv_CACE\{N\}.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd)

@@ -121,7 +121,8 @@ C {code_shown.sym} 1400 -650 0 0 {name=CONTROL only_toplevel=true
 value=".control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+* steps beside an LO edge lie attoseconds apart, so time takes 15 digits
+option numdgt=15
 save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vdd)
 tran 10.4p 550n 0 10.4p
 wrdata CACE\{simpath\}/twotone_CACE\{N\}.dat v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)

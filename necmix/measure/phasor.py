@@ -4,7 +4,7 @@ import numpy
 
 POINTS_PER_LO = 40
 COHERENCE = 1e-6  # of the window's period count
-STEP_SLACK = 1e-3  # wrdata writes time to nine digits
+STEP_SLACK = 1e-3  # of the longest step allowed
 
 
 class WaveformError(ValueError):
@@ -16,7 +16,7 @@ class WaveformError(ValueError):
 def read_waveforms(path, names, scale="time"):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by their header names,
     matched without regard to case; returns (scale, {name: values}). scale names the first
-    column (a DC sweep's is v-sweep); it must rise from row to row."""
+    column (a DC sweep's is v-sweep); it never falls, and rows that repeat a value are merged."""
     path = str(path)
     try:
         with open(path) as fh:
@@ -59,11 +59,17 @@ def read_waveforms(path, names, scale="time"):
     data = numpy.array(rows)
     t = data[:, 0]
     steps = numpy.diff(t)
-    if not numpy.all(steps > 0):
-        k = int(numpy.argmax(steps <= 0)) + 1
-        raise WaveformError(f"{path} line {numbered[k + 1][0]}: {scale} does not increase "
-                            f"({t[k - 1]:.9g} then {t[k]:.9g})")
-    return t, {name: data[:, k].copy() for name, k in zip(names, columns)}
+    if numpy.any(steps < 0):
+        k = int(numpy.argmax(steps < 0)) + 1
+        raise WaveformError(f"{path} line {numbered[k + 1][0]}: {scale} goes back "
+                            f"({float(t[k - 1])!r} then {float(t[k])!r})")
+    # Rows that print one time are steps closer than the printed digits; each run of them keeps its
+    # last row, the state the simulator went on from.
+    kept = numpy.append(steps > 0, True)
+    if kept.sum() < 2:
+        raise WaveformError(f"{path}: {scale} holds fewer than two distinct values")
+    data = data[kept]
+    return data[:, 0].copy(), {name: data[:, k].copy() for name, k in zip(names, columns)}
 
 
 # WINDOWS
