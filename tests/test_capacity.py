@@ -71,9 +71,10 @@ def two_device_cell(flip=False):
     return _mirror(cell, "x") if flip else cell
 
 
-def resistor_cell(contacts="bar", heads=2, dummy=False):
+def resistor_cell(contacts="bar", heads=2, dummy=False, poly_beside=None):
     """A 2 um wide poly resistor whose top head rises through six Via1 to a Metal2 pad labelled r;
-    its head contact is a bar of 1.86 um or three square contacts."""
+    its head contact is a bar of 1.86 um or three square contacts. poly_beside puts a loose
+    GatPoly piece right of the body, its left edge at that x."""
     shapes = [["PolyRes.drawing", 0, 0, 2.0, 6.0], ["GatPoly.drawing", 0, 6.0, 2.0, 6.43],
               ["Metal1.drawing", 0.02, 6.13, 1.98, 6.43], ["Metal2.drawing", 0.02, 6.13, 1.98, 7.33]]
     if heads == 2:
@@ -87,6 +88,8 @@ def resistor_cell(contacts="bar", heads=2, dummy=False):
     if dummy:   # the bottom head joined to the top one
         shapes += [["Metal1.drawing", 2.3, -0.43, 2.6, 6.43], ["Metal1.drawing", 1.98, -0.43, 2.3, -0.13],
                    ["Metal1.drawing", 1.98, 6.13, 2.3, 6.43]]
+    if poly_beside is not None:
+        shapes.append(["GatPoly.drawing", poly_beside, 2.0, 2.3, 4.0])
     return shapes, [["Metal2.pin", "r", 1.0, 7.0]]
 
 
@@ -95,6 +98,8 @@ CELLS = {
     "res_dots": resistor_cell(contacts="dots"),
     "res_one_head": resistor_cell(heads=1),
     "res_dummy": resistor_cell(dummy=True),
+    "res_poly_one_unit_off": resistor_cell(poly_beside=2.001),
+    "res_poly_touching": resistor_cell(poly_beside=2.0),
     "m2_500": drain_cell(),
     "m2_495": drain_cell(m2=((0.495, 0, 4.4),)),
     "m2_300": drain_cell(m2=((0.3, 0, 4.4),)),
@@ -191,6 +196,21 @@ def test_margin_matches_hand_calculation(cells):
     assert f"Metal2 line 0.300 um wide, box (0.730, 0.000) to (1.030, 4.400) um, {m2_line:.4f} mA" in proc.stdout
 
 
+def test_worst_cut_group_names_its_box(cells):
+    proc = check(cells, "via1_2", "d=1.0")
+    assert proc.returncode == 1, proc.stdout + proc.stderr
+    # both Via1 cuts, at y 0.66 and 1.02 around x 0.88
+    assert ("capacity_d_worst: Via1 group of 2 cuts, box (0.785, 0.565) to (0.975, 1.115) um, "
+            "1.0000 mA, capacity 0.8000 mA") in proc.stdout.splitlines(), proc.stdout
+
+
+def test_poly_one_unit_off_the_body_is_no_head(cells):
+    bar, beside = (check(cells, cell, "r=1.8") for cell in ("res_bar", "res_poly_one_unit_off"))
+    assert beside.returncode == 0, beside.stdout + beside.stderr
+    assert figures(beside.stdout)["capacity_r_margin"] == pytest.approx(1.0, abs=1e-6)
+    assert beside.stdout == bar.stdout
+
+
 # ERRORS
 @pytest.mark.parametrize("cell, currents, words", [
     ("missing", "d=1", "no GDS file"),
@@ -207,6 +227,7 @@ def test_margin_matches_hand_calculation(cells):
     ("m2_500", "d=nan", "positive"),
     ("m2_500", "d=1,d=2", "twice"),
     ("res_one_head", "r=1", "touches 1 GatPoly heads"),
+    ("res_poly_touching", "r=1", "touches 3 GatPoly heads"),
     ("res_dummy", "r=1", "no transistor finger and no resistor"),
 ])
 def test_error_is_never_a_verdict(cells, cell, currents, words):

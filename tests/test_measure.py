@@ -7,11 +7,12 @@ import numpy
 import pytest
 
 from conftest import ROOT, figures, kit_env, ngspice
+from necmix import drive
 from necmix.measure.conv import conv_figures
 from necmix.measure.current import core_current_ma
 from necmix.measure.iip3 import dbm, iip3_dbm, im3_margin_db, peak_volts
 from necmix.measure.irr import gain_mismatch_db, irr_db, phase_error_deg
-from necmix.measure.phasor import WaveformError, phasor, read_waveforms, window
+from necmix.measure.phasor import WaveformError, last_window, phasor, read_waveforms, resample, window
 from necmix.measure.twotone import twotone_figures
 
 F_LO = 2.4e9
@@ -94,8 +95,8 @@ GARBLED = [
     (GOOD.replace("-1.0e-03", "", 1), "fields for 6 columns"),
     (GOOD.replace("-1.0e-03", "nan", 1), "not finite"),
     (GOOD.replace("-1.0e-03", "-inf", 1), "not finite"),
-    (GOOD.replace("1.00000000e-10", "9.00000000e-11"), "time does not increase"),
-    (GOOD.replace("1.00000000e-10", "8.00000000e-11"), "time does not increase"),
+    (GOOD.replace("1.00000000e-10", "8.00000000e-11"), "time goes back"),
+    (GOOD.replace("1.00000000e-10", "8.99999999e-11"), "time goes back"),
     (GOOD.split("\n")[0] + "\n", "0 data rows"),
 ]
 
@@ -142,6 +143,28 @@ def test_window_interpolates_its_ends():
         window(t, t, 3.0, 3.5)
     with pytest.raises(WaveformError, match="not inside the data"):
         window(t, t, 3.5, 1.0)
+
+
+def test_window_may_start_at_the_first_sample():
+    t = numpy.arange(4, 13) / 8  # 0.5 to 1.5 s in steps of 1/8
+    tw, xw = window(t, 10 * t, 1.5, 1.0)
+    assert tw.tolist() == t.tolist() and xw.tolist() == (10 * t).tolist()
+    tw, _ = window(t, t, 1.0, 0.5)
+    assert tw.tolist() == [0.5, 0.625, 0.75, 0.875, 1.0]
+
+
+@pytest.mark.parametrize("settling", [0.0, 0.25])
+def test_last_window_may_start_at_the_settling_time(settling):
+    t = numpy.arange(4, 13) / 8
+    length = 1.0 - settling
+    assert last_window(t, length, settling) == (0.5 + settling, 1.5)
+
+
+def test_resample_over_a_window_from_the_first_sample():
+    t = numpy.arange(0, 129) / 64  # 0 to 2 s
+    tk, xk = resample(t, 3 * t + 1, 0.0, 1.0, 1.0, points_per_lo=32)
+    assert tk.tolist() == (numpy.arange(32) / 32).tolist()
+    assert xk.tolist() == (3 * tk + 1).tolist()
 
 
 @pytest.mark.parametrize("short, refused", [
@@ -301,6 +324,11 @@ def test_core_current_sign_and_weighting():
 
 # INTERCEPT
 
+def test_rf_peak_at_minus_30_dbm():
+    assert drive.V_RF == pytest.approx(14.1421356e-3, rel=1e-6)  # sqrt(2e-4) V
+    assert peak_volts(-30.0) == drive.V_RF
+
+
 def test_dbm_reference():
     assert dbm(V_RF) == pytest.approx(-30.0, abs=1e-12)
     assert peak_volts(-30.0) == pytest.approx(V_RF, rel=1e-12)
@@ -323,6 +351,13 @@ def test_iip3_refuses_zero_amplitudes():
     for amplitudes in [(0.0, 1.0, 1e-3, 1e-3), (1.0, 1.0, 0.0, 0.0), (1.0, float("nan"), 1e-3, 1e-3)]:
         with pytest.raises(WaveformError):
             iip3_dbm(-30.0, *amplitudes)
+
+
+@pytest.mark.parametrize("f_if1, f_if2", [(10e6, 10e6), (12e6, 10e6), (10e6, 20e6)])
+def test_twotone_refuses_tones_out_of_order(tmp_path, f_if1, f_if2):
+    with pytest.raises(WaveformError, match=re.escape("need 0 < f1 < f2 < 2 f1")) as refused:
+        twotone_figures(tmp_path / "none.dat", f_if1=f_if1, f_if2=f_if2)
+    assert "none.dat" not in str(refused.value)
 
 
 def test_twotone_against_a_cubic(tmp_path):

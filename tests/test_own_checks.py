@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -328,6 +329,32 @@ def test_commands_exit_codes(planted, tmp_path):
     assert "LU.b cell=lu_strip x=" in results[("latchup", "violation")][1]
     assert "value=38.000" in results[("latchup", "violation")][1]
     assert "255/0" in results[("wide_metal", "unknown layer")][1]
+
+
+def patched(tmp_path, fault, check, **rd):
+    """Run a check from a copy of necmix with a deliberate test bug of tests/faults applied."""
+    copy = tmp_path / "project"
+    shutil.copytree(os.path.join(ROOT, "necmix"), copy / "necmix", ignore=shutil.ignore_patterns("__pycache__"))
+    proc = subprocess.run(["patch", "-p1", "--batch", "-i", os.path.join(ROOT, "tests", "faults", fault)],
+                          cwd=copy, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    proc = klayout(str(copy / "necmix" / "checks" / f"{check}.py"), tmp_path, **rd)
+    return proc.returncode, proc.stdout + proc.stderr
+
+
+def test_a_bisection_that_does_not_close_is_an_error(planted, tmp_path):
+    # lu_at spans 22 x 2 um, so the distance search covers 22093 units: 15 halvings, a closing test and a spare
+    code, text = patched(tmp_path, "bisect_upper_end_kept.patch", "latchup", gds=planted["gds"], cell="lu_at")
+    assert code == 2, text
+    assert "latchup: ERROR the distance search did not close in 17 steps" in text, text
+
+
+def test_a_gap_search_that_does_not_close_is_an_error(planted, tmp_path):
+    # doubling from 1 to 5000 units tests at most 14 widths, and one spare
+    code, text = patched(tmp_path, "ring_gap_search_unbounded.patch", "guard_ring", gds=planted["gds"],
+                         cell="ring_device_outside")
+    assert code == 2, text
+    assert "guard_ring: ERROR the gap search did not close in 15 steps" in text, text
 
 
 def test_make_passes_a_failing_cell_only_where_pending_lists_it(planted, tmp_path):

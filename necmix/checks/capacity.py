@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 
 import klayout.db as db  # noqa: E402
 
-from necmix.checks.layout import Unreadable, open_cell  # noqa: E402
+from necmix.checks.layout import Unreadable, bisect, open_cell  # noqa: E402
 from necmix.tech import METALS, VIAS, tech, line_capacity_ma, cut_capacity_ma  # noqa: E402
 
 GRID_UM = 0.005    # widths are measured in steps of the drawing grid
@@ -217,16 +217,14 @@ class Extraction:
         def clean(k):
             return piece.region.width_check(k * step).is_empty()
 
-        lo, hi = 0, max(piece.bbox.width(), piece.bbox.height()) // step + 2
-        if clean(hi):
+        widest = max(piece.bbox.width(), piece.bbox.height()) // step + 2
+        if clean(widest):
             raise CheckError(f"cannot measure the width of the {piece.layer} piece at {self.um_box(piece.bbox)}")
-        while hi - lo > 1:
-            mid = (lo + hi) // 2
-            if clean(mid):
-                lo = mid
-            else:
-                hi = mid
-        return lo * step * self.dbu
+        try:
+            failing = bisect(lambda k: not clean(k), 0, widest, "width")
+        except Unreadable as e:
+            raise CheckError(str(e)) from None
+        return (failing - 1) * step * self.dbu
 
 
 # PORT

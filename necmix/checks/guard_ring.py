@@ -5,7 +5,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 
 import klayout.db as db  # noqa: E402
 
-from necmix.checks.layout import Finding, centre, dbu, farthest, largest, region, run, square  # noqa: E402
+from necmix.checks.layout import (Finding, Unreadable, bisect, centre, dbu, farthest, largest, region,  # noqa: E402
+                                  run, square, steps)
 
 CONTACT_REACH_UM = 1.0  # in x and y, from any part of a ring to a contact
 GAP_SEARCH_UM = 10.0    # the widest gap measured as a gap
@@ -46,14 +47,16 @@ def gap(layout, cell, ring, body):
 
     # doubling, because a closing wider than half the ring's hole fills the hole too
     hi, most = 1, dbu(layout, GAP_SEARCH_UM / 2)
-    while not holds(hi):
+    count = steps(most)
+    for _ in range(count):
+        if holds(hi):
+            break
         if hi >= most:
             return None
         hi = min(2 * hi, most)
-    lo = hi // 2
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        lo, hi = (lo, mid) if holds(mid) else (mid, hi)
+    else:
+        raise Unreadable(f"the gap search did not close in {count} steps")
+    hi = bisect(holds, hi // 2, hi, "gap")
     fill = largest(closed(ring, hi) - closed(ring, hi - 1) - ring)
     x, y = centre(layout, fill)
     pairs = ring.space_check(2 * hi + 1).interacting(db.Region(fill.bbox().enlarged(1, 1)))

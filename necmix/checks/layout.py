@@ -128,6 +128,26 @@ def reach(source, radius, shape=disc):
     return db.Region(parts).merged()
 
 
+def steps(span):
+    """The most tests a halving or doubling search over a range of span values needs, and one spare."""
+    return math.ceil(math.log2(max(span, 1))) + 2
+
+
+def bisect(holds, lo, hi, what):
+    """The least value in (lo, hi] at which holds is true, for a holds that is false at lo and
+    true from some value up to hi. A search that has not closed in steps(hi - lo) is an error."""
+    count = steps(hi - lo)
+    for _ in range(count):
+        if hi - lo <= 1:
+            return hi
+        mid = (lo + hi) // 2
+        if holds(mid):
+            hi = mid
+        else:
+            lo = mid
+    raise Unreadable(f"the {what} search did not close in {count} steps")
+
+
 def farthest(target, source, shape=disc):
     """The greatest distance (database units) from a point of target to the source, to one
     unit, and the part of target beyond one unit less; (None, None) when the source is empty."""
@@ -136,13 +156,8 @@ def farthest(target, source, shape=disc):
     if source.is_empty():
         return None, None
     box = target.bbox() + source.bbox()
-    lo, hi = -1, math.ceil(math.hypot(box.width(), box.height())) + 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if (target - reach(source, mid, shape)).is_empty():
-            hi = mid
-        else:
-            lo = mid
+    widest = math.ceil(math.hypot(box.width(), box.height())) + 1
+    hi = bisect(lambda d: (target - reach(source, d, shape)).is_empty(), -1, widest, "distance")
     return hi, target - reach(source, hi - 1, shape)
 
 

@@ -1,8 +1,7 @@
 import math
 
+from necmix.drive import R_REF, peak_of_dbm
 from necmix.measure.phasor import WaveformError
-
-R_REF = 100.0  # ohm, differential
 
 
 def dbm(v_peak):
@@ -17,7 +16,7 @@ def peak_volts(p_dbm):
     """Differential peak amplitude (V) of a power in dBm into 100 ohm."""
     if not math.isfinite(p_dbm):
         raise WaveformError(f"an input power of {p_dbm} dBm")
-    return math.sqrt(2 * R_REF * 1e-3 * 10 ** (p_dbm / 10))
+    return peak_of_dbm(p_dbm)
 
 
 def _levels(fund_low, fund_high, im3_low, im3_high):
