@@ -119,8 +119,10 @@ def report(study, run, seconds):
             "conv and twotone under the conditions of the block's benches, at 1.2 V. The predicted gain is "
             "(sqrt 2/pi) gm R_L with the pair's gm and gate capacitance from an op run at the corner, less "
             "the RF coupling divider and the IF pole. The rest of the gap is the sine LO's soft "
-            "commutation, which the first-order theory leaves out. The pair device's current is from the "
-            "same op run, with the LO pins at their common mode.", ""]
+            "commutation, which the first-order theory leaves out. The op run freezes the LO at its "
+            "crossover (lo_i_p and lo_q_p at V_cm + A/sqrt 2, the n pins as far below), where the four "
+            "loads share the current as they do under the running LO. The pair device's current is from "
+            "the same op run.", ""]
     body = []
     for c in CORNERS:
         f = res[(c, VDD)]

@@ -2,6 +2,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 
 from necmix import ngspice
+from necmix.coreop import CROSSOVER_DEG, lo_levels
 from necmix.drive import GENERATED, P_IN_DBM, V_RF
 from necmix.measure.conv import conv_figures
 from necmix.measure.twotone import twotone_figures
@@ -116,17 +117,19 @@ def run_design(design, out_dir, corners=CORNERS, supplies=(VDD,), twotone=True, 
 
 
 def operating_point(design, corner, run_dir):
-    """The pair's quiescent current, gm and cgg at a corner (an op run of the proposal)."""
+    """The pair's current, gm and cgg at a corner, from an op run of the proposal at the LO
+    crossover (the state the core passes through at each quarter period, where the four loads
+    share the current as under the running LO)."""
     core = netlist(design)
     drive = design.drive
     inner = "@n.xdut.xm_gm_p.nsg13_lv_nmos"
+    lo = lo_levels(drive, CROSSOVER_DEG, VDD)
     text = "\n".join([
-        f"op of the qmixer proposal '{design.name}' ({GENERATED})",
+        f"op of the qmixer proposal '{design.name}' at the LO crossover ({GENERATED})",
         f".lib cornerMOSlv.lib mos_{corner}", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
         f".param vdd={VDD}", core,
-        "vdd vdd 0 {vdd}", f"iref vdd ibias {drive.ibias_ua:g}u",
-        f"vlo_i_p lo_i_p 0 {drive.lo_cm * VDD}", f"vlo_i_n lo_i_n 0 {drive.lo_cm * VDD}",
-        f"vlo_q_p lo_q_p 0 {drive.lo_cm * VDD}", f"vlo_q_n lo_q_n 0 {drive.lo_cm * VDD}",
+        "vdd vdd 0 {vdd}", f"iref vdd ibias {drive.ibias_ua:g}u"]
+        + [f"v{pin} {pin} 0 {level:.9g}" for pin, level in lo.items()] + [
         f"vrf_p rf_p 0 {drive.rf_cm * VDD}", f"vrf_n rf_n 0 {drive.rf_cm * VDD}",
         "xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n ibias qmixer",
         ".control", "op",
