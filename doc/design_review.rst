@@ -88,13 +88,13 @@ only time or touches a stretch row.
        the core's netlist.
      - Partly built. Every test cell that stands for a part of the core names the core's
        instances and takes its sizes from its netlist and its port currents from its operating
-       point at tt (necmix/coreop.py). In tests/test_testcells.py,
+       state at tt under the LO (necmix/coreop.py, R6-2). In tests/test_testcells.py,
        test_a_switch_size_changed_in_a_copy_of_the_schematic_reaches_the_quad and
        test_a_passive_size_changed_in_the_core_reaches_the_test_cells resize a copy of
        xschem/qmixer.sch and find the new sizes in the drawn quad, rload and capmim cells;
-       test_port_currents_come_from_the_core_s_operating_point holds the currents to hand sums
-       of the op's device currents. The dp bench takes its bias from the same op (primitives
-       datasheet, run P7). Not built yet is the test that holds gilbert_pair to half the core's
+       test_port_currents_come_from_the_core_s_operating_state holds the currents to hand sums
+       of each state's device currents. The dp bench takes its bias from the crossover state
+       (primitives datasheet, run P10). Not built yet is the test that holds gilbert_pair to half the core's
        transconductor width and current (no open issue).
    * - DR-7 CACE and signoff read different deck dialects
      - signoff decks use {vdd} and get models, corner and cells from signoff, while CACE
@@ -359,6 +359,91 @@ only time or touches a stretch row.
      - It is reported as "over 90 dB", never with digits.
      - doc/qmixer.md: signoff's 98.5 dB at tt after 50 ns of settling, and 135.5 dB after 150 ns
        in a second simulation of the same deck run to 250 ns (plain ngspice, commit 28c5537).
+   * - R6-1 The hot crossings miss the gain row once layout loss is counted
+     - conv on the core's schematic gives 8.07 dB at ss, 125 C and 1.08 V, and 8.11 and
+       8.18 dB at tt and ff at 125 C and 1.08 V, against 10.09 dB at tt and 27 C. At a constant
+       ibias the pair's gm falls from 11.92 to 9.90 mS. With the 0.63 to 0.66 dB of layout loss
+       that the sizing predicts (more with hot metal) the block reaches about 7.4 dB. The plan
+       ran the crossings only after extraction, so the layout would have frozen sizes closed at
+       27 C.
+     - high
+     - The crossings run on the schematic first, and the sizing closes them with the predicted
+       layout loss taken off before the layout is drawn. A constant-gm reference inside the
+       block is one attempt beside a resize.
+     - Open: "The crossings: their configuration, the primitives and the core's schematic at
+       all six" and "A core that keeps its gain row at the hot, low-supply crossings". Pending
+       as necmix:crossings:qmixer.
+   * - R6-2 The core's DC operating point is a state it never runs in
+     - With every LO pin at its common mode the op puts node a at 0.190 V and the pair 8 mV
+       from triode at 0.889 mA. Under the LO node a sits at 0.389 V at the crossover and
+       0.409 V on average, and the pair carries 1.082 to 1.099 mA. The dp bench, the test cells'
+       port currents, the capacity check and the sizing script's op run all read the DC point.
+     - medium
+     - necmix/coreop.py writes two states: a DC solve at the LO crossover (lo_i_p and lo_q_p at
+       V_cm + A/sqrt 2) and the mean over 24 LO periods of a short sine-LO run after 120 periods
+       of settling. The dp bench reads the crossover, each test cell port takes the larger of
+       the two, and the sizing script's op run freezes the LO at the crossover. Nothing reads
+       the all-common-mode point.
+     - tests/test_coreop.py: test_node_a_at_the_crossover_by_hand (one switch at the crossover's
+       gate voltage and current puts its source within 10 mV of node a),
+       test_the_cycle_mean_lies_between_the_crossover_and_the_peak (the DC crossover within
+       10 mV of the transient's crossovers), test_each_state_balances and
+       test_balance_exactly_at_its_limit. tests/test_testcells.py,
+       test_port_currents_come_from_the_core_s_operating_state and
+       test_a_port_takes_the_larger_state_in_either_order. tests/test_dp_bench.py holds the
+       bench's dc gain to gm / (1/500 ohm + gds) of the crossover within 5 %. The offset
+       (1.33 to 1.40 uV at tt, ss and ff) and the capacities are in the primitives datasheet,
+       runs P10 and P11. The layouts did not change (P10).
+   * - R6-3 The square-LO runs stopped in the project's post script
+     - With pulse LO sources, ``python3 -m necmix.measure.conv`` stopped with "time does not
+       increase": 5,904 of 71,224 time stamps repeat at ``numdgt=9`` beside the pulse edges,
+       where ngspice's steps come down to a few attoseconds.
+     - medium
+     - The decks print time to 15 digits. The reader merges each run of rows that print one
+       time into its last row, and still refuses a time that goes back.
+     - tests/test_waveform_reader.py: test_a_square_lo_run_is_read_end_to_end (the conv deck
+       with a square LO of 10 ps edges, 50 % duty and Q a quarter period after I, run in ngspice
+       and read by the post script, with no stamp repeated),
+       test_nine_digits_repeat_stamps_and_the_merge_keeps_the_figures,
+       test_a_run_of_repeated_stamps_keeps_its_last_row and
+       test_a_time_that_goes_back_or_stands_still_is_refused.
+   * - R6-4 One bias option of the reference design halves its current
+     - The core's diode at half ibias biases a half-width pair 8:1, which gives 0.229 mA a
+       device and 0.99 mA at DC against the core's 1.92 mA.
+     - medium
+     - Only a diode of half the core's fingers at half ibias, and a test that holds the
+       simulated currents of each pair device and of the vdd source to the core's.
+     - Open: "The reference design gilbert_pair and the compare bench". Pending as the
+       gilbert_pair rows of qmixer.
+   * - R6-5 The square-LO difference is set by the LO's edge time and misses its row at 10 ps
+     - A schematic run gave core minus reference -1.29, -1.04, -0.66 and +0.13 dB for edges of
+       2, 10, 20 and 40 ps, and +2.32 dB under sine LO.
+     - low
+     - The 10 ps condition stays and the miss is printed. ``make datasheet`` sweeps the edge
+       time and the LO amplitude for both cells, and the study explains each difference to
+       0.3 dB.
+     - Open: "The reference design gilbert_pair and the compare bench". Pending as
+       necmix:spec:reference_gain_delta_square and necmix:spec:reference_gain_delta_sine.
+   * - R6-6 A mutant draw over the own checks and measurements left survivors
+     - 24 one-token mutants of 713 sites (seed 20261230): 18 killed, 1 equivalent on the 5 nm
+       grid and 5 survivors. The dBm-to-volts formula was typed out twice, the worst cut group's
+       box, equal two-tone frequencies, a window that starts at the first sample and the
+       balance exactly at its limit had no test. A broken bisection in the ring check ran
+       until a 300 s time-out.
+     - low
+     - One definition of the formula (necmix/drive.py), a short test for each case, and every
+       search of the own checks (distance, gap and width) runs a counted number of steps and
+       is an error when it does not close.
+     - tests/test_measure.py (test_rf_peak_at_minus_30_dbm,
+       test_twotone_refuses_tones_out_of_order, test_window_may_start_at_the_first_sample,
+       test_last_window_may_start_at_the_settling_time,
+       test_resample_over_a_window_from_the_first_sample); tests/test_capacity.py
+       (test_worst_cut_group_names_its_box, test_poly_one_unit_off_the_body_is_no_head);
+       tests/test_coreop.py, test_balance_exactly_at_its_limit; tests/test_own_checks.py,
+       test_a_bisection_that_does_not_close_is_an_error and
+       test_a_gap_search_that_does_not_close_is_an_error, each with a deliberate test bug of
+       tests/faults; tests/test_capacity.py, test_a_width_search_that_does_not_close_is_an_error,
+       with the same bug. Each case passes.
    * - S1 A tail mirror cannot stay in saturation under the pin and oxide rules
      - With the LO pins within 0 to vdd and the switch gates at most vdd (so the gate oxide stays
        under 1.32 V on a 1.32 V supply), the LO crossover sits near 1.04 V. The switches take

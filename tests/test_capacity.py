@@ -3,6 +3,7 @@ import json
 import pytest
 
 from conftest import figures, kit_env, klayout
+from test_own_checks import patched
 
 CHECK = "necmix/checks/capacity.py"
 ROWS = (0.30, 0.66, 1.02, 1.38, 1.74)  # contact rows over a drain, um
@@ -246,3 +247,11 @@ def test_top_cell_and_kit(cells, rd, env, status):
     proc = check(cells, "m2_500", "d=1", env=env, **rd)
     assert proc.returncode == status, proc.stdout + proc.stderr
     assert proc.stdout.splitlines()[-1].startswith("capacity: PASS" if status == 0 else "capacity: ERROR")
+
+
+def test_a_width_search_that_does_not_close_is_an_error(cells, tmp_path):
+    # the Metal2 line is 4.4 um long, 882 steps of 5 nm: 10 halvings, a closing test and a spare
+    code, text = patched(tmp_path, "bisect_upper_end_kept.patch", "capacity", gds=str(cells / "m2_500.gds"),
+                         currents="d=1.0")
+    assert code == 2, text
+    assert "capacity: ERROR the width search did not close in 12 steps" in text, text

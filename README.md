@@ -49,8 +49,8 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/passives.py` | the kit models' rppd and cap_cmim values, and the sizes that give a requested value |
 | `necmix/ngspice.py` | the kit's ngspice start-up file in each run folder, held to one thread |
 | `necmix/netlist.py` | reads SPICE subcircuits: instance -> model, w, l, ng |
-| `necmix/coreop.py` | the core's operating point at tt (`make netlists`): every net's voltage and each device's current, for the test cells' port currents and the dp bench's bias |
-| `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` and, for the cells that stand for a part of the core, the core's instances and operating point |
+| `necmix/coreop.py` | the core's operating state at tt under its LO (`make netlists`): a DC solve at the LO crossover and the mean over LO periods of a short run, each with every net's voltage and each device's current, for the test cells' port currents and the dp bench's bias |
+| `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` and, for the cells that stand for a part of the core, the core's instances and operating state |
 | `necmix/build.py` | `klayout -zz -r necmix/build.py -rd cell=NAME -rd out=PATH` |
 | `necmix/sizing/` | the gain theory in sympy (`theory.py`), the kit's device curves (`curves.py`) and the sizing script: `size.py` runs the steps of `proposal.py`, `runs.py` (benches and transients), `headroom.py` (headroom and oxide checks), `loss.py` (layout loss) and `report.py`, over `conditions.py` and `design.py` |
 | `necmix/measure/phasor.py` and its neighbours | post processing of the conv and twotone benches: phasors, image rejection, IIP3, core current |
@@ -66,7 +66,7 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/measure/network.py` | resistances and couplings of an extracted netlist, by nodal solve |
 | `necmix/measure/values.py` | post processing of the rload and cap benches: each value against the one asked for |
 | `cells/sizes.toml` | the primitive test cells: primitive, the core's instances or a size of their own, placement pattern |
-| `benches/` | ngspice decks that signoff runs (`dp`: the pair's offset at the core's operating point; `rload`, `cap`: the passives' values) |
+| `benches/` | ngspice decks that signoff runs (`dp`: the pair's offset at the core's LO crossover; `rload`, `cap`: the passives' values) |
 | `signoff/` | signoff configurations, the locked limits, and `pending` |
 | `doc/` | datasheets and the design review table (`doc/design_review.rst`) |
 | `tests/` | pytest, with inputs the project writes in `cases/`, inputs from elsewhere in `fixtures/` and deliberate test bugs in `faults/` |
@@ -79,10 +79,10 @@ The interdigitated pair and the commutating quad are drawn at the core's own siz
 test cells read from the core's netlist by instance name, and at one smaller size each; the
 core-size pair and quad are drawn once more side by side, sharing a ring side. The pair is the
 core's pseudo-differential pair, its sources on a sheet to vss. Each port carries the current
-of the core's operating point at tt within the process specification's limits. All five cells
-are clean in the kit's DRC and in LVS, extracted with wiring resistance, and the pair's offset
-at the core's operating point meets its row at tt, ss and ff. Figures and the runs that made
-them are in `doc/primitives.md`.
+that the core's state under its LO at tt gives it (the larger of the LO crossover and the cycle
+mean) within the process specification's limits. All five cells are clean in the kit's DRC and
+in LVS, extracted with wiring resistance, and the pair's offset at the core's LO crossover meets
+its row at tt, ss and ff. Figures and the runs that made them are in `doc/primitives.md`.
 
 `make sizing` proposes the core from the kit's device curves and checks the proposal in
 simulation at tt, ss and ff (`doc/sizing.md`). The core is a pseudo-differential pair, because a

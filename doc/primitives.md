@@ -4,9 +4,18 @@ These are the cells that `signoff run signoff/primitives.toml` signs off. necmix
 each one from its LVS schematic, which necmix/testcells.py writes. A cell that stands for a part
 of the core (diffpair, quad, rload, rload_bias, capmim, capmim_rf) names the core's instances in
 cells/sizes.toml and takes model and sizes from build/spice/qmixer.spice. Its port currents come
-from the core's operating point at tt, which `make netlists` writes to
-build/spice/qmixer_op.json (necmix/coreop.py). The *_small cells keep sizes of their own at the
-same current a micron of width. The figures come from these runs, all with signoff 1.6c:
+from the core's operating state at tt under its LO, which `make netlists` writes to
+build/spice/qmixer_op.json (necmix/coreop.py). Each port takes the larger of two states:
+
+- the LO crossover, a DC solve with lo_i_p and lo_q_p at V_cm + A/sqrt 2 and the n pins as far
+  below, where nodes a and b sit lowest and the four loads share the current equally;
+- the cycle mean, each node voltage and device current averaged over 24 LO periods of a sine-LO
+  run after 120 periods of settling (RF pins at their common mode, 0.5 pF on each IF pin).
+
+The DC point with every LO pin at its common mode is a state the core never runs in (node a at
+0.190 V against 0.389 V at the crossover), so nothing reads it. The *_small cells keep sizes of
+their own at the same current a micron of width. The figures come from these runs, all with
+signoff 1.6c:
 
 | run | what was run |
 |---|---|
@@ -20,6 +29,8 @@ same current a micron of width. The figures come from these runs, all with signo
 | P7 | `make mixer` (netlists, the core's op, layouts, `signoff run -v` of both configurations) at commit 28c5537, 2026-12-24 08:34 UTC |
 | P8 | `klayout -zz -r necmix/checks/capacity.py` on each GDS of P7 at the currents that `python3 -m necmix.testcells --currents` prints, and `python3 -m necmix.measure.network` on the diffpair and quad netlists of P7's pex, 2026-12-24 |
 | P9 | `make checks` on the GDS of P7, 2026-12-24 08:56 UTC |
+| P10 | `make mixer` at commit e1f475a, with the port currents and the dp bias from the crossover and cycle-mean states, 2026-12-24 15:08 UTC. Every GDS is the same as P7's (KLayout's LayoutDiff), so P9's own checks and P7's DRC and LVS stand |
+| P11 | `klayout -zz -r necmix/checks/capacity.py` on each GDS of P10 at the currents that `python3 -m necmix.testcells --currents` prints, 2026-12-24 |
 | T1 | layout trials of the capacitor array on scratch copies of capmim.py (not committed), `signoff run --only lvs,pex` with "c", 2026-12-24 |
 
 An extracted resistance (P0, P2) is the mean voltage at a device's finger terminals per ampere
@@ -56,19 +67,22 @@ which is the vss pin. The sheet reaches the ring's left side through a Metal3 st
 Via2 and Via1 column. It is tied on that side only, because a tie on both sides closes a loop
 through the ring that the capacity check cannot split between its paths.
 
-| cell | each device | placement | current at the core's op (tt) | area (P7) | wiring C, rc (P7) |
+| cell | each device | placement | current under the core's LO (tt) | area (P7) | wiring C, rc (P7) |
 |---|---|---|---|---|---|
-| diffpair | m_gm_p, m_gm_n: 64 um / 0.13 um, 32 fingers of 2 um | D + ABBABAAB x 4 + D | 0.889 mA a device, 1.779 mA on vss | 271.87 um2 | 86.12 fF |
-| diffpair_small | 16 um / 0.13 um, 8 fingers of 2 um | D + ABBABAAB + D | 0.222 mA a device, 0.445 mA on vss | 98.55 um2 | 22.87 fF |
+| diffpair | m_gm_p, m_gm_n: 64 um / 0.13 um, 32 fingers of 2 um | D + ABBABAAB x 4 + D | 1.099 mA a device, 2.198 mA on vss | 271.87 um2 | 86.12 fF |
+| diffpair_small | 16 um / 0.13 um, 8 fingers of 2 um | D + ABBABAAB + D | 0.275 mA a device, 0.550 mA on vss | 98.55 um2 | 22.87 fF |
+
+The pair carries 1.082 mA a device at the crossover and 1.099 mA in the cycle mean, so its ports
+take the mean.
 
 Each gate is contacted on one side only. g_p is contacted on a Metal1 line above the row and
 g_n on one below, so the two gate nets never run side by side.
 
-| port | metal | where | capacity, diffpair (P8) | tightest element |
+| port | metal | where | capacity, diffpair (P11) | tightest element |
 |---|---|---|---|---|
-| d_p | Metal3 | bus above the row | 2.24 mA, 2.52 times the current | the bus, 1.12 um |
-| d_n | Metal3 | bus below the row | 2.24 mA, 2.52 times | the bus, 1.12 um |
-| vss | Metal3 | sheet over the row, tied to the ring's left side | 4.0 mA, 2.25 times | the sheet, 2.0 um |
+| d_p | Metal3 | bus above the row | 2.24 mA, 2.04 times the current | the bus, 1.12 um |
+| d_n | Metal3 | bus below the row | 2.24 mA, 2.04 times | the bus, 1.12 um |
+| vss | Metal3 | sheet over the row, tied to the ring's left side | 4.0 mA, 1.82 times | the sheet, 2.0 um |
 | g_p | Metal2 | pad at the left end of g_p's line | no DC current | |
 | g_n | Metal2 | pad at the right end of g_n's line | no DC current | |
 
@@ -96,32 +110,38 @@ against a 100 ohm differential source, and in exchange the g_p to g_n coupling f
 12.0 fF to 0.87 fF.
 
 Offset row (diffpair_offset, at most 50 uV). The `dp` bench runs the extracted pair at the
-core's operating point at tt, which `make netlists` writes into build/benches/dp_core.spice:
+core's LO crossover at tt, which `make netlists` writes into build/benches/dp_core.spice:
 
 - The gates sit at the core's bias: a kit diode of m_ref's size (4 um / 0.13 um, 2 fingers) at
   the core's ibias of 77.5 uA, 0.592 V.
 - Each drain is fed through an equal 500 ohm ideal load from a source at node a's voltage plus
-  the drop of the core's pair current (0.1897 V at 0.889 mA).
+  the drop of the core's pair current (0.3892 V at 1.082 mA).
 - The sources reach vss through the cell's own extracted sheet.
 - A DC sweep of the differential input finds the input that zeroes the differential output.
 
-| corner (P7) | offset | dc gain (diagnostic) | drain voltage at zero input |
-|---|---|---|---|
-| tt | 1.173 uV | 3.094 | 0.192 V |
-| ss | 1.145 uV | 3.244 | 0.196 V |
-| ff | 1.210 uV | 3.013 | 0.183 V |
+| corner | offset (P10) | dc gain (P10) | drain voltage at zero input (P10) | offset at the all-common-mode point (P7) | dc gain (P7) |
+|---|---|---|---|---|---|
+| tt | 1.361 uV | 4.150 | 0.393 V | 1.173 uV | 3.094 |
+| ss | 1.325 uV | 4.260 | 0.402 V | 1.145 uV | 3.244 |
+| ff | 1.398 uV | 4.191 | 0.380 V | 1.210 uV | 3.013 |
 
-The row is met at all three corners with 40 times its figure to spare. The drains sit at the
-core's node voltage at tt only; at ss and ff the same bias moves them by a few mV.
+The row is met at all three corners with 35 times its figure to spare. At the crossover the pair
+sits 207 mV above its Vdsat instead of 8 mV, so its dc gain into 500 ohm rises by a third, as
+gm / (1/500 ohm + gds) of the crossover state predicts (tests/test_dp_bench.py holds the schematic
+pair to that hand figure within 5 %). The drains sit at the core's node voltage at tt only; at ss
+and ff the same bias moves them by about 10 mV.
 
 ## quad (commutating switch quad)
 
 The quad is one of the core's two quads: m_sw_i1 and m_sw_i2 on a, m_sw_i4 and m_sw_i3 on b.
 
-| cell | each switch | placement a row | current at the core's op (tt) | area (P7) | wiring C, rc (P7) |
+| cell | each switch | placement a row | current on a, b and each output under the core's LO (tt) | area (P7) | wiring C, rc (P7) |
 |---|---|---|---|---|---|
-| quad | 24 um / 0.13 um, 12 fingers of 2 um | D + ABAB x 3 + D | 0.376 mA a switch | 234.20 um2 (18.24 x 12.84 um) | 87.79 fF |
-| quad_small | 4 um / 0.13 um, 2 fingers of 2 um | D + AB + D | 0.063 mA a switch | 100.15 um2 | 21.27 fF |
+| quad | 24 um / 0.13 um, 12 fingers of 2 um | D + ABAB x 3 + D | 0.482 mA | 234.20 um2 (18.24 x 12.84 um) | 87.79 fF |
+| quad_small | 4 um / 0.13 um, 2 fingers of 2 um | D + AB + D | 0.080 mA | 100.15 um2 | 21.27 fF |
+
+At the crossover one switch of each node in this quad carries 0.474 mA and the other none. Over
+the cycle the quad's share of node a is 0.482 mA, which the ports take.
 
 Row a on top holds the two switches on a, which are out_p/lo_p (A) and out_n/lo_n (B). Row b is
 the mirror image of row a on b, with out_n/lo_p (A) and out_p/lo_n (B). Every finger is
@@ -136,20 +156,20 @@ contacted at both ends.
 - A Metal3 line on vss between the two facing buses shields each row's source from the other
   row's outputs. It is tied to the ring at both ends.
 
-| port | metal | where | capacity, quad (P8) | tightest element |
+| port | metal | where | capacity, quad (P11) | tightest element |
 |---|---|---|---|---|
-| a | Metal3 | sheet over row a | 4.0 mA, 10.6 times the current | the sheet, 2.0 um |
-| b | Metal3 | sheet over row b | 4.0 mA, 10.6 times | the sheet, 2.0 um |
-| out_p | Metal3 | row a's top bus and row b's upper bus | 2.24 mA, 5.95 times | a bus, 1.12 um |
-| out_n | Metal3 | row a's lower bus and row b's bottom bus | 2.24 mA, 5.95 times | a bus, 1.12 um |
+| a | Metal3 | sheet over row a | 4.0 mA, 8.30 times the current | the sheet, 2.0 um |
+| b | Metal3 | sheet over row b | 4.0 mA, 8.30 times | the sheet, 2.0 um |
+| out_p | Metal3 | row a's top bus and row b's upper bus | 2.24 mA, 4.65 times | a bus, 1.12 um |
+| out_n | Metal3 | row a's lower bus and row b's bottom bus | 2.24 mA, 4.65 times | a bus, 1.12 um |
 | lo_p | Metal2 | left connector, both rows | no DC current | |
 | lo_n | Metal2 | right connector, both rows | no DC current | |
 | vss | Metal1 | ring, bottom side | no DC current | |
 
-At the core's current the 1.12 um output buses are the tightest element (P8). A drain stub is
+At the core's current the 1.12 um output buses are the tightest element (P11). A drain stub is
 as wide as the PCell's 0.51 um stripe pitch allows beside a 0.21 um source stub, under the
 0.39 um at which Mn.e asks for more space, and carries two fingers, so it holds 0.76 mA. That
-is the tightest element of quad_small (12.1 times its 0.063 mA).
+is the tightest element of quad_small's outputs (9.46 times its 0.080 mA, P11).
 
 The four switches, extracted (ohm and fF). P0 and P2 are the earlier 8 um quad, P8 the core's
 24 um switch:
@@ -251,9 +271,9 @@ Ports of rload (rload_bias has the same, on g_rf_p, g_rf_n and ibias):
 | vss | Metal1 | ring, bottom side | no DC current | | |
 
 A contact bar counts as the contacts that fit along it (six on a 2 um head, one on a 0.5 um
-head), as the kit's PCell counts it for its own current limit, at 0.3 mA a contact. At the
-core's operating point each load carries 0.376 mA and the common end 0.753 mA, which leaves
-4.78 and 2.39 times the current (P8). The bias pair carries no DC current, so it declares none.
+head), as the kit's PCell counts it for its own current limit, at 0.3 mA a contact. Under the
+core's LO each load carries 0.482 mA and the common end 0.964 mA, which leaves 3.74 and 1.87
+times the current (P11). The bias pair carries no DC current, so it declares none.
 
 Row rload_value_error (at most 2 %). The `rload` bench holds both cells and sets each
 resistor's own end to 0.1 V with the common end and the substrate at 0 V. necmix/measure/values.py
