@@ -28,8 +28,8 @@ only time or touches a stretch row.
      - tests/test_size.py refuses a declared LO one step past either rail at each of 1.08, 1.2
        and 1.32 V (test_drive_one_step_past_a_rail_is_refused) and reports a chain that fails
        at ss (test_pair_margin_at_ss, test_tail_at_ss_every_supply). doc/sizing.md shows the
-       chain at every corner and supply from the sizing run of 2026-12-24 03:04 UTC at commit
-       8e99618. A tail mirror stayed in triode in every design that kept the pins legal, so
+       chain at every corner and supply from the sizing run of 2026-12-24 15:16 UTC at commit
+       1027a40. A tail mirror stayed in triode in every design that kept the pins legal, so
        the core became pseudo-differential (S1 below).
    * - DR-2 core_current counted the bias reference twice, and its sign was open
      - The reference source hung from the one vdd source and the figure added I(ibias) to
@@ -171,13 +171,16 @@ only time or touches a stretch row.
      - The pair keeps 100 mV above its Vdsat at ss, size.py sizes for 8 dB plus the measured
        loss plus 1 dB, and the via arrays follow the kit's current table (necmix
        architecture, "qmixer, the core block", layout loss).
-     - doc/sizing.md (sizing run of 2026-12-24 03:04 UTC at commit 8e99618): the pair and
-       quad test cells lose 0.63 dB at tt and 0.66 dB at ss to their wiring, so the proposal
-       is sized for 9.66 dB at every corner and reaches 10.09 dB at its least. The pair keeps
-       181 mV over its Vdsat at ss and 1.2 V.
-       tests/test_size.py holds the prediction within 2 dB of a simulation at tt
-       (test_predicted_against_simulated_gain). The block's own loss on the schematic and on
-       the "rc" netlist comes with "The core laid out whole", part 6.
+     - doc/sizing.md (sizing run of 2026-12-24 15:16 UTC at commit 1027a40): the core-size
+       pair and quad test cells lose 0.56 dB at tt and 0.58 dB at ss to their wiring, so the
+       proposal is sized for 9.58 dB at every corner and reaches 10.09 dB at its least. The
+       pair keeps 181 mV over its Vdsat at ss and 1.2 V. The earlier run (commit 8e99618)
+       took the loss of three 8 um quad cells in parallel, 0.63 and 0.66 dB.
+       tests/test_size.py, test_predicted_against_simulated_gain, holds the first-order gain
+       within 2 dB of a simulation at tt. With the pair's gm at the LO crossover (R6-2) it is
+       2.42 dB apart, so the test stays in as a listed miss (necmix:tests:predicted_gain). The
+       block's own loss on the schematic and on the "rc" netlist comes with "The core laid out
+       whole", part 6.
    * - R4-3 Crossings at 1.08 V drive the LO above the rail
      - A fixed 0.7 +- 0.5 V LO peaks at 1.20 V on a 1.08 V supply.
      - high
@@ -456,7 +459,7 @@ only time or touches a stretch row.
        pair's current and the pair is the mirror's output. PMOS bleeding sources keep the
        switches' drain-source voltage at ff. Later parts draw this topology: the core's
        schematic, the mirror at the pair's 1:16 and the block recipe.
-     - doc/sizing.md, Alternatives (sizing run of 2026-12-24 03:04 UTC at commit 8e99618).
+     - doc/sizing.md, Alternatives (sizing run of 2026-12-24 15:16 UTC at commit 1027a40).
        The core's schematic draws this topology (doc/qmixer.md).
        tests/test_size.py checks the proposal's netlist (kit devices only, no m=, no ideal
        source) and its sizes against the test cells.

@@ -106,8 +106,8 @@ Q stay under 0.17 dB and 0.15 degrees.
 ## Agreement with the sizing study
 
 The conv bench and the sizing script's own conv deck are written apart. At tt they agree to
-the digits that the sizing report prints (sizing run of 2026-12-24 03:04 UTC at commit
-8e99618: 10.09 and 10.08 dB, 2.344 mA, against 10.085 dB and 2.344 mA here).
+the digits that the sizing report prints (sizing run of 2026-12-24 15:16 UTC at commit
+1027a40: 10.09 and 10.08 dB, 2.344 mA, against 10.085 dB and 2.344 mA here).
 tests/test_decks.py holds the gain within 0.02 dB of the sizing report.
 
 ## Run times
