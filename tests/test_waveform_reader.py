@@ -53,7 +53,10 @@ def _cli(path):
 
 
 # A SQUARE-LO RUN END TO END
-def test_a_square_lo_run_is_read_end_to_end(square_run):
+def test_a_square_lo_run_is_read_end_to_end(square_run, tmp_path):
+    """The run's own file, and the same run printed to nine digits, as the decks once wrote it:
+    that repeats thousands of stamps beside the edges, and merged it gives the same figures. One
+    test, so that the run is simulated once."""
     t, _ = read_waveforms(square_run, NAMES)
     assert numpy.all(numpy.diff(t) > 0)  # the deck's digits keep every step apart
     proc = _cli(square_run)
@@ -63,19 +66,15 @@ def test_a_square_lo_run_is_read_end_to_end(square_run):
     assert f["irr_db"] > 30  # Q leads I: the sidebands are not swapped
     assert 1 < f["core_current_ma"] < 3
 
-
-def test_nine_digits_repeat_stamps_and_the_merge_keeps_the_figures(square_run, tmp_path):
-    """The same run printed to nine digits, as the decks once wrote it, repeats thousands of stamps
-    beside the edges; merged, it gives the figures of the full file."""
     lines = square_run.read_text().splitlines()
     short = [lines[0]] + [" ".join([f"{float(x.split()[0]):.8e}"] + x.split()[1:]) for x in lines[1:]]
     coarse = tmp_path / "conv_0.dat"
     coarse.write_text("\n".join(short) + "\n")
     stamps = numpy.array([float(x.split()[0]) for x in short[1:]])
     assert numpy.sum(numpy.diff(stamps) == 0) > 1000
-    full, merged = conv_figures(square_run), conv_figures(coarse)
+    merged = conv_figures(coarse)
     for name in ("gain_i_db", "gain_q_db", "irr_db", "core_current_ma"):
-        assert merged[name] == pytest.approx(full[name], rel=1e-3), name
+        assert merged[name] == pytest.approx(f[name], rel=1e-3), name
 
 
 # REPEATED AND FALLING STAMPS
