@@ -54,7 +54,8 @@ only time or touches a stretch row.
        is measured on the first extracted core before more rows are added.
      - Partly built. The whole ``.ci/run`` time on two cores (``taskset -c 0,1``) and on all
        eight, each sign-off's wall time and core-minutes, and the per-check times from
-       signoff's log stand in "DR-3 times" below. At schematic level one conv run takes 5.6 s
+       signoff's log stand in "DR-3 times" below, with the times before and after each view
+       was built once. At schematic level one conv run takes 5.6 s
        and one twotone run 19.2 s on one core with KLU (doc/qmixer.md, Run times). The
        extracted per-run times come with "The core laid out whole", part 7.
    * - DR-4 The noise bench could not work as a plain deck, nor give a steady figure
@@ -525,6 +526,48 @@ and everything it waited for, as ``make signoff`` prints them.
      - 30 s / 6 s
      - 282 s / 19 s
      - (none)
+
+Each view built once. Until commit 5d34bea the GDS rule depended on the phony ``netlists``
+target, so ``make checks`` and then ``make mixer`` each wrote every netlist, ran the core's op
+and drew every layout (18 KLayout builds in one CI run). Now every view is a file with its
+sources as prerequisites, and one CI run draws each of the 9 cells once and runs the core's
+operating state once. Measured by ``.ci/run`` on clean clones with an empty HOME on
+2026-12-24: the all-core runs one after the other, the two-core runs side by side on two
+separate pairs of cores, so that both saw the same load on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 870b09d (before)
+     - after
+   * - whole ``.ci/run``, all 8 cores
+     - 242 s
+     - 199 s (ed872e3)
+   * - pytest, all 8 cores
+     - 108 s (720 tests)
+     - 114 s (747 tests and one listed miss, ed872e3)
+   * - signoff qmixer, all 8 cores, wall and core-minutes
+     - 57 s, 6.1 core-minutes
+     - 45 s, 4.9 core-minutes (ed872e3)
+   * - whole ``.ci/run``, two cores (before on cores 2 and 3, after on 0 and 1, side by side)
+     - 758 s
+     - 777 s (e6b0cd1)
+   * - pytest, two cores
+     - 420 s
+     - 471 s
+   * - builds and own checks (the rest of the run), two cores
+     - 121 s
+     - 91 s
+   * - signoff primitives / qmixer, two cores, wall
+     - 20 s / 197 s (6.3 core-minutes)
+     - 20 s / 195 s (6.3 core-minutes)
+
+Building each view once saves about 30 s on two cores and about 40 s on eight. The new tests
+(the core's operating state, the square-LO run and the planted search bugs) add about 50 s
+on two cores. Two-core times on this machine vary by a third between runs: pytest at 870b09d
+took 306 s, 420 s and 458 s in three runs of the same day, and 458 s against 451 s at e6b0cd1
+when the two ran one after the other (845 and 825 s of user time).
 
 Checks of one configuration run in parallel, so their times overlap and do not add up to the
 configuration's wall time. On two cores pytest now takes just over half of a CI run. The necmix
