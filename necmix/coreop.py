@@ -64,13 +64,14 @@ def _dut():
     return "xdut " + " ".join("0" if p == "vss" else p for p in PINS) + f" {CORE}"
 
 
-def dc_deck(core_text, instances, drive, phase_deg, corner="tt", vdd=VDD):
-    """A DC solve of the core with its LO frozen at one phase and the RF pins at their common mode;
-    returns the deck and the printed names of its voltages, currents and small-signal parameters."""
+def dc_deck(core_text, instances, drive, corner="tt", vdd=VDD):
+    """A DC solve of the core with its LO frozen at the crossover and the RF pins at their common
+    mode; returns the deck and the printed names of its voltages, currents and small-signal
+    parameters."""
     voltages, currents = _probes(instances)
     small = {c.replace("[ids]", f"[{p}]"): (name, p) for c, name in currents.items() for p in SMALL_SIGNAL}
-    lines = _head(f"core frozen at LO phase {phase_deg:g} degrees", core_text, drive, corner, vdd)
-    lines += [f"v{p} {p} 0 {v:.9g}" for p, v in lo_levels(drive, phase_deg, vdd).items()]
+    lines = _head("core at the LO crossover", core_text, drive, corner, vdd)
+    lines += [f"v{p} {p} 0 {v:.9g}" for p, v in lo_levels(drive, CROSSOVER_DEG, vdd).items()]
     lines += [f"v{p} {p} 0 {drive.rf_cm * vdd:.9g}" for p in ("rf_p", "rf_n")]
     lines += [_dut(), ".control", "op", "option numdgt=12"]
     # ngspice's print takes a limited line, so one vector a line
@@ -220,13 +221,13 @@ def _simulate(text, run_dir):
         raise OpError(str(e)) from e
 
 
-def frozen(core_path, drive, run_dir, phase_deg, corner="tt", vdd=VDD):
-    """The core's DC state with the LO frozen at one phase: every net's voltage, each device's
-    terminal currents and each MOS device's gm and gds. Only the crossover is a state the core
-    runs in: there the four loads share the current equally, as their IF capacitors hold them under
-    the LO, where at any other frozen phase some load would carry a node's whole current."""
+def crossover(core_path, drive, run_dir, corner="tt", vdd=VDD):
+    """The core's DC state with the LO frozen at its crossover: every net's voltage, each device's
+    terminal currents and each MOS device's gm and gds. Of the frozen phases only the crossover is
+    a state the core runs in, because there the four loads share the current equally, as their IF
+    capacitors hold them under the running LO."""
     instances, core_text = _core(core_path)
-    text, voltages, currents, small = dc_deck(core_text, instances, drive, phase_deg, corner, vdd)
+    text, voltages, currents, small = dc_deck(core_text, instances, drive, corner, vdd)
     _simulate(text, run_dir)
     path = os.path.join(run_dir, "op.txt")
     printed = _read_printed(path)
@@ -264,7 +265,7 @@ def cycle_mean(core_path, drive, run_dir, corner="tt", vdd=VDD):
 
 def run(core_path, drive_path, run_dir, corner="tt"):
     drive = read_drive(drive_path)
-    states = {CROSSOVER: frozen(core_path, drive, os.path.join(run_dir, CROSSOVER), CROSSOVER_DEG, corner),
+    states = {CROSSOVER: crossover(core_path, drive, os.path.join(run_dir, CROSSOVER), corner),
               CYCLE_MEAN: cycle_mean(core_path, drive, os.path.join(run_dir, CYCLE_MEAN), corner)}
     return {"generated": GENERATED, "core": core_path, "drive": drive_path, "corner": corner, "vdd": VDD,
             "ibias_ua": drive.ibias_ua, "states": states}

@@ -1,14 +1,13 @@
 import re
-import subprocess
-import sys
 
 import numpy
 import pytest
 
-from conftest import ROOT, figures, kit_env, ngspice, xschem
+from conftest import figures, ngspice, xschem
 from necmix.measure.conv import conv_figures
 from necmix.measure.phasor import WaveformError, read_waveforms
 from test_decks import RUN_SETS, drive, make
+from test_measure import _cli
 
 T_LO = 1 / 2.4e9
 EDGE = 10e-12
@@ -47,11 +46,6 @@ def square_run(tmp_path_factory):
     return folder / "conv" / "conv_0.dat"
 
 
-def _cli(path):
-    return subprocess.run([sys.executable, "-m", "necmix.measure.conv", str(path)], cwd=ROOT, env=kit_env(),
-                          capture_output=True, text=True, timeout=60)
-
-
 # A SQUARE-LO RUN END TO END
 def test_a_square_lo_run_is_read_end_to_end(square_run, tmp_path):
     """The run's own file, and the same run printed to nine digits, as the decks once wrote it:
@@ -59,7 +53,7 @@ def test_a_square_lo_run_is_read_end_to_end(square_run, tmp_path):
     test, so that the run is simulated once."""
     t, _ = read_waveforms(square_run, NAMES)
     assert numpy.all(numpy.diff(t) > 0)  # the deck's digits keep every step apart
-    proc = _cli(square_run)
+    proc = _cli("conv", str(square_run))
     assert proc.returncode == 0, proc.stderr
     f = figures(proc.stdout)
     assert 5 < f["gain_i_db"] < 15 and abs(f["gain_i_db"] - f["gain_q_db"]) < 0.1
