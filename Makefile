@@ -19,7 +19,7 @@ RINGED := $(shell $(PYTHON) -m necmix.testcells --ringed)
 # nproc alone would read the OMP_NUM_THREADS=1 exported above
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: mixer test netlists layouts checks signoff sizing venv check-env clean
+.PHONY: mixer test netlists layouts checks signoff sizing crossings venv check-env clean
 # a recipe that fails leaves no file that a later make would take as built
 .DELETE_ON_ERROR:
 
@@ -45,8 +45,9 @@ CORE_OP := build/spice/qmixer_op.json
 DP_BIAS := build/benches/dp_core.spice
 DECKS := $(BENCHES:%=build/benches/%.spice)
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+PASSIVE_UNITS := build/benches/passive_units.spice
 
-netlists: $(CORE_NETLIST) $(CORE_OP) $(DP_BIAS) $(DECKS) $(CELL_NETLISTS)
+netlists: $(CORE_NETLIST) $(CORE_OP) $(DP_BIAS) $(DECKS) $(CELL_NETLISTS) $(PASSIVE_UNITS)
 
 # the core as a subcircuit; xschem exits 0 on a missing symbol
 $(CORE_NETLIST): xschem/qmixer.sch xschem/qmixer.sym xschem/xschemrc | check-env
@@ -67,8 +68,10 @@ build/benches/%.spice: xschem/tb_%.sch xschem/drive.toml necmix/decks.py necmix/
 	$(XSCHEM) -o build/xschem -N tb_$*.spice xschem/tb_$*.sch
 	$(PYTHON) -m necmix.decks --form signoff --drive xschem/drive.toml build/xschem/tb_$*.spice $@
 
-$(CELL_NETLISTS) &: cells/sizes.toml $(CORE_NETLIST) necmix/testcells.py necmix/netlist.py necmix/passives.py necmix/patterns.py necmix/pcells.py
-	$(PYTHON) -m necmix.testcells --out build/cells
+# the passive cells' schematics again under other names: the rload and cap benches take each value
+# against them too
+$(CELL_NETLISTS) $(PASSIVE_UNITS) &: cells/sizes.toml $(CORE_NETLIST) necmix/testcells.py necmix/netlist.py necmix/passives.py necmix/patterns.py necmix/pcells.py
+	$(PYTHON) -m necmix.testcells --out build/cells --units $(PASSIVE_UNITS)
 
 layouts: netlists $(CELLS:%=build/gds/%.gds)
 
@@ -129,6 +132,14 @@ sizing: venv check-env build/gds/diffpair.gds build/gds/quad.gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp signoff extract signoff/primitives.toml diffpair quad; \
 	 status=$$?; rm -rf "$$tmp"; exit $$status
 	$(VENV)/bin/python -m necmix.sizing.size all --out build/sizing --jobs $(SIZING_JOBS)
+
+# CROSSINGS
+# The block's schematic and the primitive test cells at the six crossings of signoff/crossings.toml,
+# never run by CI. It reads the layout loss that make sizing predicts at each crossing from
+# doc/sizing_loss.csv, and a miss prints as a miss.
+crossings: venv layouts
+	@export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; tmp=$$(mktemp -d); \
+	 TMPDIR=$$tmp $(VENV)/bin/python -m necmix.crossings -j $(JOBS); status=$$?; rm -rf "$$tmp"; exit $$status
 
 test: venv check-env
 	$(VENV)/bin/pytest -q -n $(JOBS) tests

@@ -22,7 +22,7 @@ CROSSOVER = "crossover"
 CYCLE_MEAN = "cycle_mean"
 STATES = (CROSSOVER, CYCLE_MEAN)
 CROSSOVER_DEG = 45.0  # lo_i_p and lo_q_p equal and highest: nodes a and b at their lowest
-SMALL_SIGNAL = ("gm", "gds")
+SMALL_SIGNAL = ("gm", "gds", "vdss")
 F_LO = 2.4e9
 STEP = "10.4p"  # T_LO / 40
 SETTLING_PERIODS = 120
@@ -53,10 +53,10 @@ def _probes(instances):
     return voltages, currents
 
 
-def _head(title, core_text, drive, corner, vdd):
+def _head(title, core_text, drive, corner, vdd, temp=27.0, res="typ", cap="typ"):
     return [f"{title} ({GENERATED})",
-            f".lib cornerMOSlv.lib mos_{corner}", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
-            ".temp 27", core_text,
+            f".lib cornerMOSlv.lib mos_{corner}", f".lib cornerRES.lib res_{res}", f".lib cornerCAP.lib cap_{cap}",
+            f".temp {temp:g}", core_text,
             f"vdd vdd 0 {vdd}", f"iref vdd ibias {drive.ibias_ua:g}u"]
 
 
@@ -64,13 +64,13 @@ def _dut():
     return "xdut " + " ".join("0" if p == "vss" else p for p in PINS) + f" {CORE}"
 
 
-def dc_deck(core_text, instances, drive, corner="tt", vdd=VDD):
+def dc_deck(core_text, instances, drive, corner="tt", vdd=VDD, **passives):
     """A DC solve of the core with its LO frozen at the crossover and the RF pins at their common
     mode; returns the deck and the printed names of its voltages, currents and small-signal
     parameters."""
     voltages, currents = _probes(instances)
     small = {c.replace("[ids]", f"[{p}]"): (name, p) for c, name in currents.items() for p in SMALL_SIGNAL}
-    lines = _head("core at the LO crossover", core_text, drive, corner, vdd)
+    lines = _head("core at the LO crossover", core_text, drive, corner, vdd, **passives)
     lines += [f"v{p} {p} 0 {v:.9g}" for p, v in lo_levels(drive, CROSSOVER_DEG, vdd).items()]
     lines += [f"v{p} {p} 0 {drive.rf_cm * vdd:.9g}" for p in ("rf_p", "rf_n")]
     lines += [_dut(), ".control", "op", "option numdgt=12"]
@@ -221,13 +221,14 @@ def _simulate(text, run_dir):
         raise OpError(str(e)) from e
 
 
-def crossover(core_path, drive, run_dir, corner="tt", vdd=VDD):
+def crossover(core_path, drive, run_dir, corner="tt", vdd=VDD, temp=27.0, res="typ", cap="typ"):
     """The core's DC state with the LO frozen at its crossover: every net's voltage, each device's
     terminal currents and each MOS device's gm and gds. Of the frozen phases only the crossover is
     a state the core runs in, because there the four loads share the current equally, as their IF
     capacitors hold them under the running LO."""
     instances, core_text = _core(core_path)
-    text, voltages, currents, small = dc_deck(core_text, instances, drive, corner, vdd)
+    text, voltages, currents, small = dc_deck(core_text, instances, drive, corner, vdd, temp=temp, res=res,
+                                              cap=cap)
     _simulate(text, run_dir)
     path = os.path.join(run_dir, "op.txt")
     printed = _read_printed(path)

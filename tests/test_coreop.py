@@ -147,6 +147,30 @@ def test_the_cycle_mean_lies_between_the_crossover_and_the_peak(states):
     assert mean["nodes"]["b"] == pytest.approx(mean["nodes"]["a"], abs=1e-6)
 
 
+def test_the_pair_s_vdsat_against_the_device_curves(states):
+    """The sizing study's device curves (mos_tt, L 0.13 um, Vds 0.3 V) give Vdsat 0.197 V at gm/Id 10
+    and 0.157 V at gm/Id 14; the pair at its own gm/Id sits between them."""
+    op = states[coreop.CROSSOVER]
+    gm, vdss = op["gm"]["Xm_gm_p"], op["vdss"]["Xm_gm_p"]
+    gm_id = gm / op["terminals"]["Xm_gm_p"]["a"]
+    assert 10 < gm_id < 14
+    assert vdss == pytest.approx(0.197 + (gm_id - 10) / 4 * (0.157 - 0.197), abs=0.015)
+    assert set(op["vdss"]) == {name for name, flows in op["terminals"].items() if name.lower().startswith("xm_")}
+
+
+def test_a_crossing_s_conditions_reach_the_deck(core_netlist):
+    instances, text = coreop._core(core_netlist)
+    drive = read_drive(DRIVE)
+    deck, *_ = coreop.dc_deck(text, instances, drive, "ss", 1.08, temp=125.0, res="bcs", cap="wcs")
+    lines = deck.splitlines()
+    for line in (".lib cornerMOSlv.lib mos_ss", ".lib cornerRES.lib res_bcs", ".lib cornerCAP.lib cap_wcs",
+                 ".temp 125", "vdd vdd 0 1.08"):
+        assert line in lines
+    high = (drive.lo_cm + drive.lo_amplitude / math.sqrt(2)) * 1.08
+    assert f"vlo_i_p lo_i_p 0 {high:.9g}" in lines
+    assert not any(line.startswith(".temp 27") for line in lines)
+
+
 @pytest.mark.parametrize("state", coreop.STATES)
 def test_each_state_balances(core_netlist, states, state):
     inst = read_file(core_netlist)["qmixer"]["instances"]

@@ -58,6 +58,23 @@ def made_up_loss(design, out_dir, corners=("tt", "ss"), jobs=2):
                      0.3 - 0.1 * CORNER_SHIFT[corner]) for corner in corners}
 
 
+def made_up_crossings(design, out_dir, jobs=2):
+    """run_crossings' figures made up from the design alone: (results, losses)."""
+    results, losses = {}, {}
+    for k, c in enumerate(size.CROSSINGS):
+        gain = 20 * math.log10(design.r_load_ohm / 260.0) - 0.4 * k
+        loss_db = 0.6 + 0.02 * k
+        results[c.name] = dict(gain_i_db=gain, gain_q_db=gain - 0.011, irr_db=95.0, core_current_ma=2.2 + 0.05 * k,
+                               oxide_v=(design.drive.lo_cm + design.drive.lo_amplitude) * c.vdd,
+                               oxide_at="xm_sw_i1 Vgb", loss_db=loss_db,
+                               margins={"pair": (0.16 - 0.02 * k, "xm_gm_p"), "switch": (0.3 - 0.05 * k, "xm_sw_i1"),
+                                        "bleed": (0.4, "xm_bleed_a1")})
+        losses[c.name] = dict(schematic=gain + 0.1, rc=gain + 0.1 - loss_db, loss=loss_db)
+        if c.temp != 27:
+            losses[c.name].update(rc_metal_27=gain + 0.1 - loss_db + 0.01, loss_metal_27=loss_db - 0.01)
+    return results, losses
+
+
 def cell_texts(design):
     """Test cells of the design's pair and of a quarter of its switches, as make netlists writes them."""
     w, l, ng = f"{design.pair_w_um:g}u", f"{design.pair_l_um:g}u", design.pair_fingers
@@ -186,14 +203,16 @@ def short_run(out_dir):
         return studies[-1]
 
     doc, drive = os.path.join(out, "sizing.md"), os.path.join(out, "drive.toml")
+    loss_file = os.path.join(out, "sizing_loss.csv")
     code, stdout, stderr = in_process(
-        ["all", "--out", out, "--jobs", "1", "--doc", doc, "--drive", drive],
-        run_design=made_up_runs, layout_loss=made_up_loss, quad_copies=lambda d: real_copies(d, quad),
+        ["all", "--out", out, "--jobs", "1", "--doc", doc, "--drive", drive, "--loss-file", loss_file],
+        run_design=made_up_runs, layout_loss=made_up_loss, run_crossings=made_up_crossings,
+        quad_copies=lambda d: real_copies(d, quad),
         run_label=lambda: LABEL, size_all=flow)
     figures["all/code"] = code
     texts["all/stdout"] = re.sub(r" in \d+ s$", " in N s", stdout.replace(out, "OUT"), flags=re.M)
     texts["all/stderr"] = stderr
-    for name, path in (("all/doc", doc), ("all/drive", drive),
+    for name, path in (("all/doc", doc), ("all/drive", drive), ("all/loss_file", loss_file),
                        ("all/proposal", os.path.join(out, "qmixer_proposal.spice"))):
         with open(path) as fh:
             texts[name] = fh.read()

@@ -9,6 +9,9 @@ from necmix.measure.conv import default_file, report
 
 # bench -> (primitive, prefix of the deck's names, unit, scale from the deck's SI value)
 BENCHES = {"rload": ("rload", "r", "ohm", 1.0), "cap": ("capmim", "c", "ff", 1e15)}
+# the deck's name of a value's unit copy (the kit devices at the cell's sizes) ends in this
+UNIT = "_unit"
+AGAINST = ("asked", "model")
 _LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 
 
@@ -56,9 +59,33 @@ def asked_values(bench, table, core):
     return asked
 
 
+def split_units(measured):
+    """(the cells' values, the unit copies' values), each under the cell's deck name."""
+    cells = {name: value for name, value in measured.items() if not name.endswith(UNIT)}
+    units = {name[:-len(UNIT)]: value for name, value in measured.items() if name.endswith(UNIT)}
+    return cells, units
+
+
+def unit_values(units, asked, scale=1.0):
+    """Each unit copy's value in the bench's unit, under its cell's deck name; a missing, extra or
+    non-positive one is refused."""
+    missing = sorted(f"{name}{UNIT}" for name in set(asked) - set(units))
+    extra = sorted(f"{name}{UNIT}" for name in set(units) - set(asked))
+    if missing or extra:
+        raise ValuesError(f"the run gives no unit copy's value for {missing}" if missing else
+                          f"the run gives unit copies' values that no test cell asks for: {extra}")
+    out = {}
+    for name in asked:
+        value = units[name] * scale
+        if not value > 0:
+            raise ValuesError(f"{name}{UNIT} is {value:g}: a value must be positive")
+        out[name] = value
+    return out
+
+
 def errors_pct(measured, asked, scale=1.0):
-    """Each value's error against the value asked for, in percent; a missing, extra or
-    non-positive value is refused."""
+    """Each value's error against the value asked for (or against its unit copy's), in percent;
+    a missing, extra or non-positive value is refused."""
     missing = sorted(set(asked) - set(measured))
     extra = sorted(set(measured) - set(asked))
     if missing or extra:
@@ -80,31 +107,46 @@ def worst(errors):
     return max(sorted(errors.items()), key=lambda item: abs(item[1]))
 
 
-def figures(bench, path, sizes=os.path.join("cells", "sizes.toml"), core=testcells.CORE_NETLIST):
+def figures(bench, path, sizes=os.path.join("cells", "sizes.toml"), core=testcells.CORE_NETLIST, against="asked"):
+    """Every value, the value asked for, the unit copy's value and both errors; value_error_abs_pct is
+    the worse error against the values asked for, or against the unit copies with against="model"."""
+    if against not in AGAINST:
+        raise ValuesError(f"against is one of {AGAINST}, not {against!r}")
     _, _, unit, scale = BENCHES[bench]
     asked = asked_values(bench, testcells.load(sizes), testcells.read_core(core))
-    measured = read_values(path)
+    measured, units = split_units(read_values(path))
     errors = errors_pct(measured, asked, scale)
+    model = unit_values(units, asked, scale)
+    model_errors = errors_pct(measured, model, scale)
     out = {}
     for name in asked:
         out[f"{name}_{unit}"] = measured[name] * scale
         out[f"{name}_asked_{unit}"] = asked[name]
         out[f"{name}_error_pct"] = errors[name]
-    out["value_error_abs_pct"] = abs(worst(errors)[1])
+        out[f"{name}{UNIT}_{unit}"] = model[name]
+        out[f"{name}_model_error_pct"] = model_errors[name]
+    model_worst = abs(worst(model_errors)[1])
+    out["value_error_abs_pct"] = model_worst if against == "model" else abs(worst(errors)[1])
+    out["model_error_abs_pct"] = model_worst
     return out
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m necmix.measure.values",
-                                 description="Each passive's value from the rload or cap bench against the value asked for.")
+                                 description="Each passive's value from the rload or cap bench against the value "
+                                             "asked for and against its unit copy, the kit model's own value in the "
+                                             "same run.")
     ap.add_argument("bench", choices=sorted(BENCHES))
     ap.add_argument("file", nargs="?", help="the deck's values (default $SIGNOFF_DIR/BENCH.txt)")
     ap.add_argument("--sizes", default=os.path.join("cells", "sizes.toml"))
     ap.add_argument("--core", default=testcells.CORE_NETLIST)
+    ap.add_argument("--against", choices=AGAINST, default="asked",
+                    help="what value_error_abs_pct is taken against (default: the values asked for)")
     args = ap.parse_args(argv)
 
     def run():
-        return figures(args.bench, args.file or default_file(f"{args.bench}.txt"), args.sizes, args.core)
+        return figures(args.bench, args.file or default_file(f"{args.bench}.txt"), args.sizes, args.core,
+                       args.against)
 
     return report("values", run, errors=(ValueError,))
 

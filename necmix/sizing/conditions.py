@@ -1,5 +1,6 @@
 import os
 import tomllib
+from dataclasses import dataclass
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 LIMITS = os.path.join(ROOT, "signoff", "qmixer.limits.toml")
@@ -40,6 +41,7 @@ TWOTONE_WINDOW_NS = 500.0
 VDD = 1.2
 OXIDE_V = 1.32
 CORNERS = ("tt", "ss", "ff")
+T_NOM = 27.0
 RUN_TIMEOUT_S = 1800  # a guard only; the runs are step counts
 
 # SIZING RULES
@@ -61,3 +63,45 @@ R_LOAD_STEP_OHM = 25
 LOAD_W_UM = 2.0
 BLEED_W_UM, BLEED_L_UM, BLEED_FINGERS = 4.0, 0.5, 2
 CORRECTIONS = 3  # simulate-and-rescale passes of R_L
+GAIN_ROW_DB = 8.0  # conversion_gain_i and _q
+METAL_TC_PER_K = 0.003  # wiring, vias and contacts alike
+
+
+# CROSSINGS
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str = "typ"
+    cap: str = "typ"
+    title: str = ""
+
+    @property
+    def libs(self):
+        return [f".lib cornerMOSlv.lib mos_{self.process}", f".lib cornerRES.lib res_{self.res}",
+                f".lib cornerCAP.lib cap_{self.cap}"]
+
+
+CROSSINGS = (
+    Crossing("ss_cold", "ss", -40.0, 1.08, title="slow and cold"),
+    Crossing("ss_hot", "ss", 125.0, 1.08, title="slow and hot"),
+    Crossing("ff_hot", "ff", 125.0, 1.08, title="fast and hot at low supply"),
+    Crossing("ff_cold", "ff", -40.0, 1.32, title="fast and cold at high supply"),
+    Crossing("ss_bcs", "ss", 27.0, 1.2, "bcs", "bcs", title="passives, low against slow"),
+    Crossing("ff_wcs", "ff", 27.0, 1.2, "wcs", "wcs", title="passives, high against fast"),
+)
+
+
+def crossing(name):
+    for c in CROSSINGS:
+        if c.name == name:
+            return c
+    raise SizingError(f"no crossing {name!r}; the crossings are {', '.join(c.name for c in CROSSINGS)}")
+
+
+def nominal(process):
+    """A bench corner at 27 C and 1.2 V with typical passives, as a crossing."""
+    return Crossing(process, process, T_NOM, VDD)

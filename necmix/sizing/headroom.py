@@ -5,8 +5,8 @@ import numpy as np
 
 from necmix.measure.oxide import largest as largest_device_v
 from necmix.measure.phasor import read_waveforms
-from necmix.sizing.conditions import (CONV_WINDOW_NS, F_LO, OXIDE_V, PAIR_MARGIN_V, SETTLING_NS, VDD,
-                                      SizingError)
+from necmix.sizing.conditions import (CONV_WINDOW_NS, CROSSINGS, F_LO, GAIN_ALLOWANCE_DB, GAIN_ROW_DB, OXIDE_V,
+                                      PAIR_MARGIN_V, SETTLING_NS, VDD, SizingError)
 from necmix.sizing.design import PINS, devices, gate_node, netlist, probes
 
 
@@ -115,3 +115,78 @@ def headroom_checks(results):
                         c["bleed_vsd"] >= c["bleed_vdsat"]))
         out.append((f"oxide and Vds <= {OXIDE_V:g} V", corner, vdd, fig["oxide_v"], fig["oxide_v"] <= OXIDE_V))
     return out
+
+
+# CROSSINGS
+
+def _role(name):
+    """'pair', 'switch' or 'bleed' for a core instance by its name, else None."""
+    bare = name.lower().removeprefix("x")
+    if bare.startswith("m_gm_"):
+        return "pair"
+    if bare.startswith("m_sw_"):
+        return "switch"
+    if bare.startswith(("m_bleed_a", "m_bleed_b")):
+        return "bleed"
+    return None
+
+
+def crossover_margins(state, instances):
+    """Each pair device's and switch's Vds over its Vdsat and each bleed device's Vsd over its Vdsat
+    (V) in coreop's crossover state: {role: (least margin, device)}."""
+    nodes = dict(state.get("nodes", {}), vss=0.0)
+    vdss = state.get("vdss", {})
+    worst = {}
+    for name, inst in instances.items():
+        role = _role(name)
+        if role is None:
+            continue
+        d, _, s = inst["nodes"][:3]
+        if name not in vdss or d not in nodes or s not in nodes:
+            raise SizingError(f"the crossover state gives no drain, source or Vdsat of {name}")
+        vds = nodes[d] - nodes[s] if role != "bleed" else nodes[s] - nodes[d]
+        margin = vds - abs(vdss[name])
+        if role not in worst or margin < worst[role][0]:
+            worst[role] = (margin, name)
+    for role in ("pair", "switch", "bleed"):
+        if role not in worst:
+            raise SizingError(f"the core has no {role} device by name")
+    return worst
+
+
+def crossing_checks(results, allowance_db=GAIN_ALLOWANCE_DB):
+    """Each check at each crossing, in the crossings' order: (check, crossing, value, limit,
+    margin, ok, where). results maps a crossing's name to its gain_i_db, gain_q_db, loss_db,
+    oxide_v, oxide_at and margins (from crossover_margins)."""
+    out = []
+    for c in CROSSINGS:
+        if c.name not in results:
+            raise SizingError(f"no figures at the crossing {c.name}")
+        f = results[c.name]
+        try:
+            target = GAIN_ROW_DB + f["loss_db"] + allowance_db
+            items = [(f"gain I >= 8 dB + loss + {allowance_db:g} dB", f["gain_i_db"], target, "min", "I"),
+                     (f"gain Q >= 8 dB + loss + {allowance_db:g} dB", f["gain_q_db"], target, "min", "Q")]
+            for role, check, limit in (("pair", f"pair Vds - Vdsat >= {PAIR_MARGIN_V:g} V", PAIR_MARGIN_V),
+                                       ("switch", "switch Vds - Vdsat >= 0", 0.0),
+                                       ("bleed", "bleed Vsd - Vdsat >= 0", 0.0)):
+                margin, device = f["margins"][role]
+                items.append((check, margin, limit, "min", device))
+            items.append((f"largest device voltage <= {OXIDE_V:g} V", f["oxide_v"], OXIDE_V, "max", f["oxide_at"]))
+        except (KeyError, TypeError, ValueError) as e:
+            raise SizingError(f"the figures at {c.name} lack {e}") from e
+        for check, value, limit, sense, where in items:
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizingError(f"{check} at {c.name} is not a number: {value!r}")
+            margin = value - limit if sense == "min" else limit - value
+            out.append((check, c.name, value, limit, margin, margin >= 0, where))
+    return out
+
+
+def worst_crossings(checks):
+    """{check: its row of least margin}; of equal margins the first crossing's."""
+    worst = {}
+    for row in checks:
+        if row[0] not in worst or row[4] < worst[row[0]][4]:
+            worst[row[0]] = row
+    return worst

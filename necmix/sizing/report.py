@@ -4,9 +4,10 @@ import subprocess
 from necmix.netlist import read as read_netlist
 from necmix.passives import cmim_pf, rppd_ohm
 from necmix.sizing import curves as device_curves, theory
-from necmix.sizing.conditions import (BLEED_L_UM, BLEED_W_UM, CORNERS, GAIN_ALLOWANCE_DB, OXIDE_V,
-                                      PAIR_MARGIN_V, REF_FINGERS, ROOT, SWITCH_VDS_V, VDD)
+from necmix.sizing.conditions import (BLEED_L_UM, BLEED_W_UM, CORNERS, CROSSINGS, GAIN_ALLOWANCE_DB, GAIN_ROW_DB,
+                                      METAL_TC_PER_K, OXIDE_V, PAIR_MARGIN_V, REF_FINGERS, ROOT, SWITCH_VDS_V, VDD)
 from necmix.sizing.design import netlist
+from necmix.sizing.headroom import worst_crossings
 from necmix.sizing.proposal import predicted_db
 
 
@@ -155,6 +156,8 @@ def report(study, run, seconds):
     out.append(_table(("check", "corner", "vdd", "value (V)", "met"),
                       [(k, c, f"{v:g}", _f(x, 3), "yes" if ok else "NO") for k, c, v, x, ok in study["headroom"]]))
 
+    out += crossings_section(study)
+
     out += ["", "## Alternatives", "",
             "Each alternative of the necmix architecture (3.1) as a whole design, at 1.2 V. The tail designs "
             "use the architecture's first cut (pair 64/0.13 um, switches 8 um, a 1:40 tail mirror of L 0.3 um "
@@ -176,7 +179,53 @@ def report(study, run, seconds):
     return "\n".join(out)
 
 
-def run_label():
+def crossings_section(study):
+    results, losses, checks = study["crossings"], study["crossing_loss"], study["crossing_checks"]
+    out = ["", "## Crossings", "",
+           "We run the design at the six crossings of the supply, temperature and passive ranges. Each "
+           "crossing has a conv run of the design, coreop's DC state at the LO crossover, and the layout loss "
+           "predicted there. The loss is the conv gain of the diffpair and quad test cells' LVS schematics "
+           "less that of their \"rc\" extraction, both at the crossing, with every extracted wiring "
+           f"resistor at R (1 + {METAL_TC_PER_K:g} (T - 27 C)).", ""]
+    out.append(_table(("crossing", "process", "temp (C)", "vdd (V)", "res, cap"),
+                      [(c.name, f"mos_{c.process}", f"{c.temp:g}", f"{c.vdd:g}", f"res_{c.res}, cap_{c.cap}")
+                       for c in CROSSINGS]))
+    out += ["", "Figures at each crossing (margins at the LO crossover, the device that sets each):", ""]
+    body = []
+    for c in CROSSINGS:
+        f = results[c.name]
+        m = f["margins"]
+        body.append((c.name, _f(f["gain_i_db"]), _f(f["gain_q_db"]), _f(f["loss_db"], 3),
+                     _f(f["core_current_ma"], 3), f"{_f(m['pair'][0], 3)} ({m['pair'][1]})",
+                     f"{_f(m['switch'][0], 3)} ({m['switch'][1]})", f"{_f(m['bleed'][0], 3)} ({m['bleed'][1]})",
+                     _f(f["oxide_v"], 3)))
+    out.append(_table(("crossing", "gain I (dB)", "gain Q (dB)", "predicted loss (dB)", "core current (mA)",
+                       "pair Vds - Vdsat (V)", "switch Vds - Vdsat (V)", "bleed Vsd - Vdsat (V)",
+                       "largest device V"), body))
+    out += ["", f"The gain target at a crossing is {GAIN_ROW_DB:g} dB plus the loss predicted there plus "
+            f"{GAIN_ALLOWANCE_DB:g} dB, the study's allowance. Each check at each crossing:", ""]
+    out.append(_table(("check", "crossing", "value", "limit", "margin", "met"),
+                      [(k, c, _f(v, 3), _f(lim, 3), _f(m, 3), "yes" if ok else "NO")
+                       for k, c, v, lim, m, ok, _ in checks]))
+    out += ["", "The least margin of each check over the crossings:", ""]
+    out.append(_table(("check", "crossing", "margin", "where", "met"),
+                      [(k, c, _f(m, 3), w, "yes" if ok else "NO")
+                       for k, c, _, _, m, ok, w in worst_crossings(checks).values()]))
+    out += ["", "The loss runs (mean of I and Q). The wiring's own share shows where the wiring resistance "
+            "is left at a millionth of its value:", ""]
+    body = []
+    for c in CROSSINGS:
+        f = losses[c.name]
+        body.append((c.name, _f(f["schematic"], 3), _f(f["rc"], 3), _f(f["loss"], 3), _f(f.get("loss_metal_27"), 3),
+                     _f(f.get("loss_no_wiring"), 3)))
+    out.append(_table(("crossing", "schematic (dB)", "rc (dB)", "loss (dB)", "loss, wiring at 27 C (dB)",
+                       "loss without wiring resistance (dB)"), body))
+    out += ["", "The same losses are in doc/sizing_loss.csv, which make crossings reads for the schematic's "
+            "gain target."]
+    return out
+
+
+def run_label(what="the sizing run"):
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
@@ -185,4 +234,4 @@ def run_label():
     except (OSError, subprocess.CalledProcessError):
         head, dirty = "unknown", ""
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"the sizing run of {when} at commit {head}" + (" with uncommitted changes" if dirty else "")
+    return f"{what} of {when} at commit {head}" + (" with uncommitted changes" if dirty else "")

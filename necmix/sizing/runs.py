@@ -1,4 +1,5 @@
 import os
+from dataclasses import replace
 from concurrent.futures import ThreadPoolExecutor
 
 from necmix import ngspice
@@ -7,28 +8,27 @@ from necmix.drive import GENERATED, P_IN_DBM, V_RF
 from necmix.measure.conv import conv_figures
 from necmix.measure.twotone import twotone_figures
 from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, F_IF, F_IF2, F_LO, IF_LOAD_PF, RUN_TIMEOUT_S,
-                                      SETTLING_NS, STEP, TWOTONE_WINDOW_NS, VDD, SizingError)
+                                      SETTLING_NS, STEP, TWOTONE_WINDOW_NS, VDD, SizingError, nominal)
 from necmix.sizing.design import netlist, probes
 from necmix.sizing.headroom import chain, oxide
 
 
 # BENCHES
 
-def bench(design, corner, kind, vdd=VDD, core=None):
+def bench(design, corner, kind, vdd=VDD, core=None, crossing=None):
     """A conv or twotone deck on the proposal (or a given core text), the conditions of the
-    benches: one ideal vdd source also feeding ibias, quadrature sine LO, 0.5 pF IF loads."""
+    benches: one ideal vdd source also feeding ibias, quadrature sine LO, 0.5 pF IF loads. A
+    crossing sets the process, temperature, supply and passives in place of corner and vdd."""
     if kind not in ("conv", "twotone"):
         raise SizingError(f"unknown bench {kind!r}")
+    crossing = crossing or replace(nominal(corner), vdd=vdd)
     drive = design.drive
     core = core if core is not None else netlist(design)
     stop_ns = SETTLING_NS + (CONV_WINDOW_NS if kind == "conv" else TWOTONE_WINDOW_NS)
     half = V_RF / 2
-    lines = [f"{kind} bench on the qmixer proposal '{design.name}' ({GENERATED})",
-             f".lib cornerMOSlv.lib mos_{corner}",
-             ".lib cornerRES.lib res_typ",
-             ".lib cornerCAP.lib cap_typ",
-             ".temp 27",
-             f".param vdd={vdd}",
+    lines = [f"{kind} bench on the qmixer proposal '{design.name}' ({GENERATED})", *crossing.libs,
+             f".temp {crossing.temp:g}",
+             f".param vdd={crossing.vdd:g}",
              f".param v_lo_cm={{{drive.lo_cm}*vdd}} v_lo={{{drive.lo_amplitude}*vdd}} "
              f"v_rf_cm={{{drive.rf_cm}*vdd}}",
              core,

@@ -14,6 +14,7 @@ On a fresh machine with the tools below, from a clone:
     make test     # the project's tests (pytest in .venv), the own layout checks, then the whole sign-off
     make checks   # the project's guard ring, LU.b and wide-metal checks on every built cell
     make sizing   # the sizing study of the core, written to doc/sizing.md (not part of CI)
+    make crossings  # the core's schematic and the test cells at the six crossings (not part of CI)
 
 The Makefile sets up the environment, so nothing else needs setting. It sets
 `PDK=ihp-sg13g2` (the machine's default kit may be another) and `KLAYOUT_PATH` to the kit's
@@ -52,7 +53,8 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/coreop.py` | the core's operating state at tt under its LO (`make netlists`): a DC solve at the LO crossover and the mean over LO periods of a short run, each with every net's voltage and each device's current, for the test cells' port currents and the dp bench's bias |
 | `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` and, for the cells that stand for a part of the core, the core's instances and operating state |
 | `necmix/build.py` | `klayout -zz -r necmix/build.py -rd cell=NAME -rd out=PATH` |
-| `necmix/sizing/` | the gain theory in sympy (`theory.py`), the kit's device curves (`curves.py`) and the sizing script: `size.py` runs the steps of `proposal.py`, `runs.py` (benches and transients), `headroom.py` (headroom and oxide checks), `loss.py` (layout loss) and `report.py`, over `conditions.py` and `design.py` |
+| `necmix/sizing/` | the gain theory in sympy (`theory.py`), the kit's device curves (`curves.py`) and the sizing script: `size.py` runs the steps of `proposal.py`, `runs.py` (benches and transients), `headroom.py` (headroom, oxide and crossing checks), `loss.py` (layout loss, also with the wiring at a crossing's temperature) and `report.py`, over `conditions.py` (the bench conditions and the six crossings) and `design.py` |
+| `necmix/crossings.py` | `make crossings`: `signoff sim signoff/crossings.toml` at the six crossings, one table of every figure against its row in build/crossings/table.md |
 | `necmix/measure/phasor.py` and its neighbours | post processing of the conv and twotone benches: phasors, image rejection, IIP3, core current |
 | `xschem/qmixer.sch`, `xschem/qmixer.sym` | the core's schematic, drawn from the sizing proposal: the one source of its topology and device sizes |
 | `xschem/tb_conv.sch`, `xschem/tb_twotone.sch` | the conv and twotone testbenches, written once with CACE tokens; the symbol is a primitive, so a testbench takes the core from `CACE{DUT_path}` |
@@ -64,11 +66,11 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/checks/guard_ring.py`, `latchup.py`, `wide_metal.py` | the project's own layout checks: the ring closed around every device, LU.b over every part of each N+ area, and the kit's wide-line space rules (`klayout -zz -r necmix/checks/NAME.py -rd gds=PATH [-rd cell=NAME]`) |
 | `necmix/checks/capacity.py` | each port's current capacity along its path in a drawn cell, against the process specification's table |
 | `necmix/measure/network.py` | resistances and couplings of an extracted netlist, by nodal solve |
-| `necmix/measure/values.py` | post processing of the rload and cap benches: each value against the one asked for |
+| `necmix/measure/values.py` | post processing of the rload and cap benches: each value against the one asked for and against its unit copy, the kit devices at the cell's sizes in the same run |
 | `cells/sizes.toml` | the primitive test cells: primitive, the core's instances or a size of their own, placement pattern |
 | `benches/` | ngspice decks that signoff runs (`dp`: the pair's offset at the core's LO crossover; `rload`, `cap`: the passives' values) |
-| `signoff/` | signoff configurations, the locked limits, and `pending` |
-| `doc/` | datasheets and the design review table (`doc/design_review.rst`) |
+| `signoff/` | signoff configurations (`crossings.toml` is run by `make crossings` alone), the locked limits, and `pending` |
+| `doc/` | datasheets, the sizing report and its predicted layout loss at each crossing (`sizing_loss.csv`, read by `make crossings`), and the design review table (`doc/design_review.rst`) |
 | `tests/` | pytest, with inputs the project writes in `cases/`, inputs from elsewhere in `fixtures/` and deliberate test bugs in `faults/` |
 
 Built files go to `build/` and are never committed.
