@@ -15,12 +15,16 @@ CONFIG = os.path.join("signoff", "crossings.toml")
 PENDING = os.path.join("signoff", "pending")
 LOSS_FILE = os.path.join("doc", "sizing_loss.csv")
 OUT = os.path.join("build", "crossings")
-# each run of signoff sim: its folder, its benches and whether it takes the schematics
-RUNS = (("qmixer", ("conv",), True), ("primitives", ("dp", "rload", "cap"), False))
+BLOCK_BENCHES = ("conv",)
+CELL_BENCHES = ("dp",)
+# signoff refuses a supply corner for a deck that never uses {vdd}, and the locked rows cannot say
+# why, so the passives run at a supply crossing's process and temperature at the nominal supply
+PASSIVE_BENCHES = ("rload", "cap")
 BLOCK = "qmixer"
 GAIN_ROWS = ("conversion_gain_i", "conversion_gain_q")
-_FIGURES = re.compile(r"^([a-z]\w*) ([a-z]\w*): (.+)$")
+_FIGURES = re.compile(r"^([a-z]\w*) ([a-z]\w*(?: temp=\S+)?): (.+)$")
 _PAIR = re.compile(r"^([a-z]\w*)=(\S+)$")
+_NAMED = re.compile(r"^([a-z]\w*)\s*=\s*(\S+)$")
 # the other lines that signoff sim prints
 _KNOWN = (re.compile(r"^row \w+, "), re.compile(r"^Not a sign-off\. "))
 
@@ -94,8 +98,10 @@ def rows(config, root="."):
 # SIGNOFF'S OUTPUT
 
 def parse(text, benches, corners):
-    """{(bench, corner): {figure: value}} from signoff sim's output; every bench must print at every
-    corner, and a line of no known form is refused."""
+    """{(bench, crossing): {figure: value}} from signoff sim's output, where corners maps each printed
+    corner (a name, or a name and 'temp=T') to its crossing; every bench must print at every corner,
+    and a line of no known form is refused."""
+    corners = corners if isinstance(corners, dict) else {c: c for c in corners}
     found = {}
     for count, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -105,7 +111,9 @@ def parse(text, benches, corners):
         if not m or m.group(1) not in benches or m.group(2) not in corners:
             raise CrossingsError(f"line {count} of signoff's output is not a figure line of a crossing: '{line}'")
         figures = {}
-        for pair in m.group(3).split(", "):
+        # signoff shortens a long line to its first figures
+        pairs = re.sub(r" and \d+ more$", "", m.group(3)).split(", ")
+        for pair in pairs:
             p = _PAIR.match(pair)
             try:
                 value = float(p.group(2)) if p else math.nan
@@ -114,13 +122,58 @@ def parse(text, benches, corners):
             if not math.isfinite(value):
                 raise CrossingsError(f"line {count}: cannot read '{pair}'")
             figures[p.group(1)] = value
-        key = (m.group(1), m.group(2))
+        key = (m.group(1), corners[m.group(2)])
         if key in found:
             raise CrossingsError(f"line {count}: {key[0]} at {key[1]} is printed twice")
         found[key] = figures
-    missing = [f"{b} at {c}" for b in benches for c in corners if (b, c) not in found]
+    missing = [f"{b} at {c}" for b in benches for c in corners.values() if (b, c) not in found]
     if missing:
         raise CrossingsError(f"signoff printed no figures for {', '.join(missing)}")
+    return found
+
+
+def folder_of(where):
+    """The run folder that signoff sim names after a printed corner."""
+    return where.replace(" temp=", "_temp_")
+
+
+def run_figures(folder):
+    """Every figure of one run: its post script's 'name = number' lines, every one of which must read,
+    or else the 'name = number' lines of the deck's own log."""
+    post, log = os.path.join(folder, "post.log"), os.path.join(folder, "run.log")
+    path = post if os.path.isfile(post) else log
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as e:
+        raise CrossingsError(f"cannot read the run's figures {path}: {e.strerror}") from e
+    figures = {}
+    for count, line in enumerate(lines, 1):
+        m = _NAMED.match(line.strip())
+        try:
+            value = float(m.group(2)) if m else math.nan
+        except ValueError:
+            value = math.nan
+        if path == post and line.strip() and not math.isfinite(value):
+            raise CrossingsError(f"{path} line {count}: not a 'name = number' line: '{line.strip()}'")
+        if m and math.isfinite(value):
+            figures[m.group(1)] = value
+    if not figures:
+        raise CrossingsError(f"{path} holds no figure")
+    return figures
+
+
+def collect(printed, out_dir, names):
+    """Each run's figures from its folder, each held to what signoff printed for it (5 digits)."""
+    where = {crossing: printed_corner for printed_corner, crossing in names.items()}
+    found = {}
+    for (bench, crossing), shown in printed.items():
+        figures = run_figures(os.path.join(out_dir, "spec", bench, folder_of(where[crossing])))
+        for name, value in shown.items():
+            if name not in figures or not math.isclose(figures[name], value, rel_tol=1e-4, abs_tol=1e-12):
+                raise CrossingsError(f"{bench} at {crossing}: signoff printed {name}={value:g}, its run folder "
+                                     f"holds {figures.get(name)}")
+        found[(bench, crossing)] = figures
     return found
 
 
@@ -165,10 +218,12 @@ def limit_text(row):
 def table(figures, row_index, loss, schematic_cells):
     """One line a figure: (crossing, cell, figure, value, row, limit, verdict). On the block's
     schematic each gain row is also held to 8 dB plus the layout loss predicted there."""
-    cells = {r["figure"].split(".")[0]: r["cell"] for rs in row_index.values() for r in rs}
+    cells = {r["figure"].split(".")[0]: r["cell"] for rs in row_index.values() for r in rs if "cell" in r}
     lines = []
     for crossing in [c.name for c in CROSSINGS]:
-        for (bench, corner), printed in sorted(figures.items()):
+        order = BLOCK_BENCHES + CELL_BENCHES + PASSIVE_BENCHES
+        for (bench, corner), printed in sorted(figures.items(), key=lambda item: (
+                order.index(item[0][0]) if item[0][0] in order else len(order), item[0][0])):
             if corner != crossing:
                 continue
             for name, value in printed.items():
@@ -177,10 +232,11 @@ def table(figures, row_index, loss, schematic_cells):
                     lines.append((crossing, cells.get(bench, bench), name, value, "", "", ""))
                 for row in row_list:
                     verdict = "met" if judge(value, row) else "MISS"
-                    lines.append((crossing, row["cell"], name, value, row["name"], limit_text(row), verdict))
-                    if row["name"] in GAIN_ROWS and row["cell"] in schematic_cells:
+                    cell = row.get("cell", cells.get(bench, bench))
+                    lines.append((crossing, cell, name, value, row["name"], limit_text(row), verdict))
+                    if row["name"] in GAIN_ROWS and cell in schematic_cells:
                         target = GAIN_ROW_DB + loss[crossing]
-                        lines.append((crossing, row["cell"], name, value, f"{row['name']} on the schematic",
+                        lines.append((crossing, cell, name, value, f"{row['name']} on the schematic",
                                       f">= {target:.2f} (8 dB + predicted loss {loss[crossing]:.2f} dB)",
                                       "met" if value >= target else "MISS"))
     return lines
@@ -198,8 +254,12 @@ def listed(cell, crossing, keys):
     return f"necmix:crossings:{cell}:{crossing}" in keys or f"necmix:crossings:{cell}" in keys
 
 
+NOTE = ("The rload and cap benches have no supply, so at a supply crossing they run at its process and "
+        "temperature at the nominal 1.2 V.")
+
+
 def markdown(lines, keys, runs):
-    out = [f"From {runs} (make crossings).", "",
+    out = [f"From {runs} (make crossings). {NOTE}", "",
            "| crossing | cell | figure | value | row | limit | verdict |", "|---|---|---|---|---|---|---|"]
     for crossing, cell, name, value, row, limit, verdict in lines:
         if verdict == "MISS":
@@ -210,10 +270,31 @@ def markdown(lines, keys, runs):
 
 # RUN
 
-def simulate(name, benches, schematic, jobs, out_dir, config=CONFIG):
-    corners = ",".join(c.name for c in CROSSINGS)
+def runs():
+    """Each signoff sim of make crossings: (folder, benches, corners, --at, schematic, {printed corner:
+    crossing})."""
+    every = [c.name for c in CROSSINGS]
+    supply = [c for c in CROSSINGS if c.res == "typ" and c.cap == "typ"]
+    processes = sorted({c.process for c in supply})
+    temps = sorted({c.temp for c in supply})
+    swept = {f"{p} temp={float(t)}": None for p in processes for t in temps}
+    for c in supply:
+        swept[f"{c.process} temp={float(c.temp)}"] = c.name
+    if None in swept.values():
+        raise CrossingsError("the supply crossings' processes and temperatures make combinations that are no crossing")
+    passive = [c.name for c in CROSSINGS if c not in supply]
+    return [("qmixer", BLOCK_BENCHES, every, None, True, {n: n for n in every}),
+            ("cells", CELL_BENCHES, every, None, False, {n: n for n in every}),
+            ("passives_at_temperature", PASSIVE_BENCHES, processes, "temp=" + ",".join(f"{t:g}" for t in temps),
+             False, swept),
+            ("passives", PASSIVE_BENCHES, passive, None, False, {n: n for n in passive})]
+
+
+def simulate(name, benches, corners, at, schematic, names, jobs, out_dir, config=CONFIG):
     command = ["signoff", "sim", "-j", str(jobs), "--out", os.path.join(out_dir, name), config, *benches,
-               "--corner", corners]
+               "--corner", ",".join(corners)]
+    if at:
+        command += ["--at", at]
     if schematic:
         command += ["--schematic", "--samples", "0"]
     try:
@@ -221,11 +302,11 @@ def simulate(name, benches, schematic, jobs, out_dir, config=CONFIG):
     except FileNotFoundError as e:
         raise CrossingsError("signoff is not on the PATH") from e
     with open(os.path.join(out_dir, f"{name}.log"), "w") as fh:
-        fh.write(proc.stdout + proc.stderr)
+        fh.write(" ".join(command) + "\n" + proc.stdout + proc.stderr)
     if proc.returncode != 0:
         tail = (proc.stdout + proc.stderr).strip().splitlines()[-5:]
         raise CrossingsError(f"signoff sim of {' '.join(benches)} exited {proc.returncode}: " + " | ".join(tail))
-    return parse(proc.stdout, benches, [c.name for c in CROSSINGS])
+    return collect(parse(proc.stdout, benches, names), os.path.join(out_dir, name), names)
 
 
 def main(argv=None):
@@ -245,8 +326,8 @@ def main(argv=None):
         keys = pending_keys()
         os.makedirs(args.out, exist_ok=True)
         figures = {}
-        for name, benches, schematic in RUNS:
-            figures.update(simulate(name, benches, schematic, args.jobs, args.out))
+        for run in runs():
+            figures.update(simulate(*run, args.jobs, args.out))
     except CrossingsError as e:
         print(f"crossings: {e}", file=sys.stderr)
         return 1

@@ -107,6 +107,29 @@ def test_garbled_or_missing_output_is_refused(text, words):
         crossings.parse(text, ["conv"], ["ss_hot", "ff_wcs"])
 
 
+def test_the_passives_run_each_supply_crossing_s_process_and_temperature():
+    found = {name: (benches, corners, at, schematic, names)
+             for name, benches, corners, at, schematic, names in crossings.runs()}
+    assert found["qmixer"][:4] == (("conv",), NAMES, None, True)
+    assert found["cells"][:4] == (("dp",), NAMES, None, False)
+    benches, corners, at, schematic, names = found["passives_at_temperature"]
+    assert (benches, corners, at) == (("rload", "cap"), ["ff", "ss"], "temp=-40,125")
+    assert names == {"ss temp=-40.0": "ss_cold", "ss temp=125.0": "ss_hot", "ff temp=125.0": "ff_hot",
+                     "ff temp=-40.0": "ff_cold"}
+    assert found["passives"][1] == ["ss_bcs", "ff_wcs"]
+    covered = set(found["passives"][4].values()) | set(names.values())
+    assert covered == set(NAMES)
+
+
+def test_a_line_of_a_corner_at_a_temperature_is_read_under_its_crossing():
+    text = "rload ss temp=125.0: value_error_abs_pct=0\nrload ss temp=-40.0: value_error_abs_pct=0.5\n"
+    found = crossings.parse(text, ["rload"], {"ss temp=125.0": "ss_hot", "ss temp=-40.0": "ss_cold"})
+    assert found == {("rload", "ss_hot"): {"value_error_abs_pct": 0.0},
+                     ("rload", "ss_cold"): {"value_error_abs_pct": 0.5}}
+    with pytest.raises(CrossingsError, match="line 1"):
+        crossings.parse("rload ss temp=27.0: value_error_abs_pct=0\n", ["rload"], {"ss temp=125.0": "ss_hot"})
+
+
 def loss_file(path, values, head="# generated\ncrossing,loss_db\n"):
     path.write_text(head + "".join(f"{name},{value}\n" for name, value in values.items()))
     return str(path)
