@@ -149,9 +149,12 @@ only time or touches a stretch row.
      - The review table is this document. tests/test_own_checks.py holds necmix/checks/
        latchup.py and wide_metal.py to planted shapes at and one 5 nm step past each number
        (test_latchup_at_and_past_the_distance, test_wide_metal_at_and_past_each_number), and
-       ``make checks`` runs both on every built cell (primitives datasheet, run P6). Not built
-       yet are the crossings' figures in each block's datasheet with their runs (no open issue
-       runs the crossings). tests/test_qmixer_schematic.py holds the core's schematic to kit devices
+       ``make checks`` runs both on every built cell (primitives datasheet, run P6). The
+       crossings' figures are in the primitives datasheet (run P12) and in doc/qmixer.md
+       (crossings run of 2026-12-24 18:03 UTC at commit 3da4d2b), both from ``make crossings``.
+       tests/test_crossings.py holds signoff/crossings.toml to the six crossings
+       (test_the_configuration_names_exactly_the_six_crossings,
+       test_a_wrong_crossing_is_refused_by_name). tests/test_qmixer_schematic.py holds the core's schematic to kit devices
        with no multiplier but m=1 (test_only_kit_devices_and_no_multiplier_but_one).
    * - R4-1 Budget under "rc"
      - A 150 ns conv-like run of the extracted pair and two quads took 104 s, against 25 s in
@@ -181,7 +184,12 @@ only time or touches a stretch row.
        within 2 dB of a simulation at tt. With the pair's gm at the LO crossover (R6-2) it is
        2.42 dB apart, so the test stays in as a listed miss (necmix:tests:predicted_gain). The
        block's own loss on the schematic and on the "rc" netlist comes with "The core laid out
-       whole", part 6.
+       whole", part 6. The sizing run of 2026-12-24 17:31 UTC at commit ff63bd5 splits the
+       predicted loss at ss, 125 C, 1.08 V: 0.64 of its 0.73 dB (wiring at 27 C) stays with
+       every wiring resistor at a millionth of its value, so most of it is the wiring's
+       capacitance, and the wiring at 125 C adds 0.027 dB. tests/test_size_crossings.py,
+       test_the_hot_loss_by_hand_from_the_wiring_s_share_and_its_coefficient, holds that step to
+       the resistive share times 0.003 a kelvin over 98 K (0.026 dB).
    * - R4-3 Crossings at 1.08 V drive the LO above the rail
      - A fixed 0.7 +- 0.5 V LO peaks at 1.20 V on a 1.08 V supply.
      - high
@@ -189,8 +197,9 @@ only time or touches a stretch row.
        (necmix architecture, "Conditions shared by every block bench").
      - size.py refuses a drive whose LO or RF pins leave 0 to vdd at 1.08, 1.2 or 1.32 V
        (tests/test_size.py, the test_drive tests), and doc/sizing.md prints the pin levels at
-       each supply. The datasheet's LO levels at each crossing come with the crossing runs,
-       which no open issue brings.
+       each supply. The crossing runs drive the conv bench at those levels (doc/qmixer.md,
+       Crossings, from the crossings run of 2026-12-24 18:03 UTC at commit 3da4d2b), and no
+       device sees more than 1.287 V at ff, -40 C and 1.32 V.
    * - R4-4 Passive crossings cannot run as written
      - ``signoff sim --corner`` takes only corners of the configuration. At res_bcs the rload
        error reads about 10 % against the 2 % row, so the value rows miss there by
@@ -198,7 +207,15 @@ only time or touches a stretch row.
      - medium
      - signoff/crossings.toml, run only by ``signoff sim``. A value error is taken against the
        kit model at that corner (necmix architecture, "Crossings").
-     - Not built yet, and no open issue brings signoff/crossings.toml.
+     - signoff/crossings.toml includes both locked limits files, so its rows are the locked
+       ones, and ``make crossings`` runs it. The rload and cap benches simulate a unit copy of
+       each passive cell (its LVS schematic under another name) in the same run, and
+       ``python3 -m necmix.measure.values --against model`` takes each value against it. signoff
+       refuses a supply corner for a deck that never uses {vdd}, and the locked rows cannot say
+       why, so the two benches run at a supply crossing's process and temperature at 1.2 V.
+       tests/test_values.py, test_at_res_bcs_the_unit_moves_with_the_model_and_a_schematic_copy_reads_no_error
+       and test_against_picks_the_reference_of_the_row_figure. At the crossings (primitives
+       datasheet, run P12) the rload error reads 0 and the cap error 1.70 to 2.08 %.
    * - R4-5 Own checks differ from the kit
      - M1.f (0.6 um beside Metal1 wider than 10 um) was missing. Planted spaces of 0.219 and
        0.221 um are off the 5 nm grid, so a check written with <= passes both and still flags
@@ -374,9 +391,17 @@ only time or touches a stretch row.
      - The crossings run on the schematic first, and the sizing closes them with the predicted
        layout loss taken off before the layout is drawn. A constant-gm reference inside the
        block is one attempt beside a resize.
-     - Open: "The crossings: their configuration, the primitives and the core's schematic at
-       all six" and "A core that keeps its gain row at the hot, low-supply crossings". Pending
-       as necmix:crossings:qmixer.
+     - ``make crossings`` on the schematic (crossings run of 2026-12-24 18:03 UTC at commit
+       3da4d2b) gives 8.07 dB at ss, 125 C, 1.08 V and 8.18 dB at ff, 125 C, 1.08 V, against
+       targets of 8.75 and 8.73 dB: 8 dB plus the layout loss that the sizing run of
+       2026-12-24 17:31 UTC at commit ff63bd5 predicts there with the wiring at 125 C. The
+       sizing script's crossing checks (doc/sizing.md, Crossings) add the study's 1 dB and miss
+       at ss_hot, ff_hot and ss_bcs, and find the pair's 100 mV rule missed at the LO crossover
+       at ss_cold (75 mV) and ss_hot (91 mV). tests/test_size_crossings.py holds each check
+       at and just past its limit. Open: "A core that keeps its gain row at the hot, low-supply
+       crossings". Pending as necmix:crossings:qmixer:ss_hot and :ff_hot,
+       necmix:sizing:crossings, and necmix:crossings:qmixer until the extracted block runs
+       them.
    * - R6-2 The core's DC operating point is a state it never runs in
      - With every LO pin at its common mode the op puts node a at 0.190 V and the pair 8 mV
        from triode at 0.889 mA. Under the LO node a sits at 0.389 V at the crossover and

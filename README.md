@@ -100,6 +100,13 @@ The core's load and bias resistor pairs and its two capacitor arrays are drawn a
 All four cells are clean in DRC and LVS, and their values after extraction meet their rows
 (`doc/primitives.md`).
 
+`make crossings` runs the core's schematic and the primitive test cells at the six crossings of
+the supply, temperature and passive ranges (`signoff/crossings.toml`, never run by CI). Every test
+cell meets its row at all six, and the schematic meets every row. At 125 C and 1.08 V the
+schematic keeps too little gain for the layout loss that `make sizing` predicts there. The sizing
+script's crossing checks, which add the study's 1 dB and the pair's 100 mV rule, miss at four of
+the six (`doc/sizing.md`). Both stand in `signoff/pending` (`doc/qmixer.md`, Crossings).
+
 `make checks` runs the project's own guard ring, LU.b and wide-metal checks on every built
 cell, and all nine pass (`doc/primitives.md`, own layout checks).
 

@@ -31,6 +31,7 @@ signoff 1.6c:
 | P9 | `make checks` on the GDS of P7, 2026-12-24 08:56 UTC |
 | P10 | `make mixer` at commit e1f475a, with the port currents and the dp bias from the crossover and cycle-mean states, 2026-12-24 15:08 UTC. Every GDS is the same as P7's (KLayout's LayoutDiff), so P9's own checks and P7's DRC and LVS stand |
 | P11 | `klayout -zz -r necmix/checks/capacity.py` on each GDS of P10 at the currents that `python3 -m necmix.testcells --currents` prints, 2026-12-24 |
+| P12 | `make crossings` at commit 3da4d2b (the test cells of P10's sizes at the six crossings, `signoff sim signoff/crossings.toml dp rload cap`), 2026-12-24 18:03 UTC |
 | T1 | layout trials of the capacitor array on scratch copies of capmim.py (not committed), `signoff run --only lvs,pex` with "c", 2026-12-24 |
 
 An extracted resistance (P0, P2) is the mean voltage at a device's finger terminals per ampere
@@ -286,8 +287,8 @@ takes each resistor against the value asked for (P4):
 
 With "c" extraction the figure holds the generator's length and Magic's reading of the drawn
 device, not wiring resistance, which the passives' cells leave out. Resistors and capacitors stay
-typical at every corner of the rows, so the three corners agree. The res_bcs and res_wcs
-crossings are not run yet (necmix:crossings:rload).
+typical at every corner of the rows, so the three corners agree. At the crossings each value is
+taken against a unit copy (see Crossings).
 
 ## capmim (cap_cmim array)
 
@@ -351,8 +352,40 @@ How the track was chosen (T1, top plate's extracted wiring a capacitor, c_if):
 
 The TopMetal2 design met the row at 2.9 %, but the same parasitics over the 10 % lower kit
 capacitance of cap_bcs, which that crossing takes the value against, come to 3.3 %. For the
-design as drawn the same estimate gives 2.1 %. Both are estimates. The crossing itself is not
-run yet (necmix:crossings:capmim).
+design as drawn the same estimate gives 2.1 %. Both were estimates. The crossing run gives
+2.08 % (P12, see Crossings).
+
+## Crossings
+
+`make crossings` runs each test cell's bench at the six crossings of the supply, temperature and
+passive ranges (P12). The rows stay those of the sign-off. At a crossing the rload and cap benches
+take each value against a unit copy, the kit devices of the cell's own LVS schematic simulated in
+the same run, so that the row holds what the layout adds and not the process spread. The two
+benches have no supply, so at the four supply crossings they run at the crossing's process and
+temperature at 1.2 V. The dp bench keeps the core's bias at tt (its gate diode, ibias and the
+drain voltages at the LO crossover) and takes the crossing's process, temperature and supply.
+
+| crossing | process, temp, vdd, res and cap | dp offset (uV) | dp dc gain | rload unit A (ohm) | rload error | capmim unit A (fF) | capmim_rf unit A (fF) | cap error |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, -40 C, 1.08 V, typ | 1.308 | 4.63 | 844.17 | 0 % | 1370.1 | 899.56 | 1.874 % |
+| ss_hot | ss, 125 C, 1.08 V, typ | 1.371 | 3.65 | 863.21 | 0 % | 1371.0 | 900.10 | 1.872 % |
+| ff_hot | ff, 125 C, 1.08 V, typ | 1.459 | 3.61 | 863.21 | 0 % | 1371.0 | 900.10 | 1.872 % |
+| ff_cold | ff, -40 C, 1.32 V, typ | 1.371 | 4.54 | 844.17 | 0 % | 1370.1 | 899.56 | 1.874 % |
+| ss_bcs | ss, 27 C, 1.2 V, res_bcs, cap_bcs | 1.325 | 4.26 | 768.29 | 0 % | 1234.1 | 810.34 | 2.080 % |
+| ff_wcs | ff, 27 C, 1.2 V, res_wcs, cap_wcs | 1.398 | 4.19 | 931.24 | 0 % | 1506.8 | 989.19 | 1.704 % |
+
+Every cell meets its row at every crossing: diffpair_offset (at most 50 uV), rload_value_error
+(at most 2 %) and cap_value_error (at most 3 %). A load resistor reads 849.76 ohm at tt (P4), and
+its unit copy 9.6 % less at res_bcs and 9.6 % more at res_wcs (P12). That is the process spread
+which the unit copy takes out.
+
+- The rload error is 0 at every crossing because the passive cells are extracted with "c": the
+  extracted resistor is the kit device at the drawn size, so the figure only catches a wrong size
+  or a device that Magic reads otherwise.
+- The capacitor error grows at cap_bcs (2.08 %) and shrinks at cap_wcs (1.70 %), because the
+  wiring's own capacitance stays while the MIM capacitance moves by about 10 %.
+- The dp dc gain falls at 125 C with the pair's gm, while the offset stays between 1.31 and
+  1.46 uV.
 
 ## DRC and LVS
 

@@ -103,6 +103,34 @@ The worst sample of 300 keeps 10.2 dB over the row. The mismatch of the 1:16 mir
 core current by 0.13 mA (1 sigma) and the gain with it. The gain and phase errors between I and
 Q stay under 0.17 dB and 0.15 degrees.
 
+## Crossings
+
+The rows are signed off at 27 C and 1.2 V. We also run the conv bench on the schematic at the six
+crossings of the supply, temperature and passive ranges, outside CI, with `make crossings`
+(`signoff sim signoff/crossings.toml conv --schematic --samples 0` at each). The LO and RF levels
+follow the supply. The figures below come from the crossings run of 2026-12-24 18:03 UTC at
+commit 3da4d2b. On the schematic each gain is also held to 8 dB plus the layout loss that the
+sizing run of 2026-12-24 17:31 UTC at commit ff63bd5 predicts at that crossing (doc/sizing.md,
+Crossings), because the layout will cost that much.
+
+| crossing | process | temp (C) | vdd (V) | res, cap | gain I (dB) | gain Q (dB) | target on the schematic (dB) | image rejection | core current (mA) | largest device voltage (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | mos_ss | -40 | 1.08 | typ | 10.009 | 10.009 | 8.60 | over 90 dB | 2.043 | 1.053 |
+| ss_hot | mos_ss | 125 | 1.08 | typ | 8.075 | 8.075 | 8.75 (missed) | over 90 dB | 2.135 | 1.053 |
+| ff_hot | mos_ff | 125 | 1.08 | typ | 8.185 | 8.184 | 8.73 (missed) | over 90 dB | 2.436 | 1.053 |
+| ff_cold | mos_ff | -40 | 1.32 | typ | 11.364 | 11.364 | 8.59 | over 90 dB | 2.570 | 1.287 |
+| ss_bcs | mos_ss | 27 | 1.2 | bcs | 9.213 | 9.212 | 8.66 | over 90 dB | 2.229 | 1.170 |
+| ff_wcs | mos_ff | 27 | 1.2 | wcs | 10.950 | 10.950 | 8.67 | over 90 dB | 2.486 | 1.170 |
+
+Every row (gain at least 8 dB, image rejection at least 30 dB, current at most 3 mA) is met at
+every crossing, and no device sees more than 1.287 V. The two hot crossings at 1.08 V miss the
+schematic's target by 0.68 and 0.55 dB, so the block would fall under 8 dB there once its layout
+costs what the sizing predicts. Design review R6 traces this to the pair's gm, which falls by about
+17 % from 27 C to 125 C at a constant ibias. These misses stand in signoff/pending (necmix:crossings:qmixer:ss_hot and :ff_hot).
+The sizing script's own checks at the crossings, with the study's 1 dB allowance and the pair's
+100 mV rule, are in doc/sizing.md. The crossings on the extracted block follow its layout
+(necmix:crossings:qmixer).
+
 ## Agreement with the sizing study
 
 The conv bench and the sizing script's own conv deck are written apart. At tt they agree to
@@ -125,5 +153,6 @@ uses KLU because the extracted netlists gain the most from it.
 ## Not yet done
 
 - The layout, and every row after "rc" extraction: the figures above carry no wiring.
-- The crossings of supply and temperature (1.08 to 1.32 V, -40 to 125 C).
+- The crossings on the extracted block, and a design that keeps 8 dB plus the layout loss at the
+  two hot crossings.
 - The CACE datasheet and its long forms (input power sweep, more samples).
