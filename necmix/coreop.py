@@ -223,7 +223,7 @@ def _simulate(text, run_dir):
 
 def crossover(core_path, drive, run_dir, corner="tt", vdd=VDD, temp=27.0, res="typ", cap="typ"):
     """The core's DC state with the LO frozen at its crossover: every net's voltage, each device's
-    terminal currents and each MOS device's gm and gds. Of the frozen phases only the crossover is
+    terminal currents and each MOS device's gm, gds and Vdsat. Of the frozen phases only the crossover is
     a state the core runs in, because there the four loads share the current equally, as their IF
     capacitors hold them under the running LO."""
     instances, core_text = _core(core_path)

@@ -165,8 +165,8 @@ def crossing_checks(results, allowance_db=GAIN_ALLOWANCE_DB):
         f = results[c.name]
         try:
             target = GAIN_ROW_DB + f["loss_db"] + allowance_db
-            items = [(f"gain I >= 8 dB + loss + {allowance_db:g} dB", f["gain_i_db"], target, "min", "I"),
-                     (f"gain Q >= 8 dB + loss + {allowance_db:g} dB", f["gain_q_db"], target, "min", "Q")]
+            items = [(f"gain {side} >= {GAIN_ROW_DB:g} dB + loss + {allowance_db:g} dB", f[f"gain_{side.lower()}_db"],
+                      target, "min", side) for side in ("I", "Q")]
             for role, check, limit in (("pair", f"pair Vds - Vdsat >= {PAIR_MARGIN_V:g} V", PAIR_MARGIN_V),
                                        ("switch", "switch Vds - Vdsat >= 0", 0.0),
                                        ("bleed", "bleed Vsd - Vdsat >= 0", 0.0)):

@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from necmix import coreop
 from necmix.drive import P_IN_DBM, SUPPLIES, DriveError, write_drive
 from necmix.measure.conv import conv_figures
-from necmix.netlist import read as read_netlist
 from necmix.measure.phasor import WaveformError
+from necmix.netlist import read as read_netlist
 from necmix.passives import PassiveError
 from necmix.sizing import curves as device_curves
 from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, CORRECTIONS, CROSSINGS, F_IF, F_LO, GAIN_AIM_DB,
@@ -120,10 +120,10 @@ def size_all(out_dir=OUT, jobs=2, log=print):
     study["headroom"] = headroom_checks(results)
     log("final: " + ", ".join(f"{c} {results[(c, VDD)]['gain_i_db']:.2f} dB" for c in CORNERS))
 
-    results, losses = run_crossings(design, out_dir, jobs)
-    study["crossings"], study["crossing_loss"] = results, losses
-    study["crossing_checks"] = crossing_checks(results)
-    log("crossings: " + ", ".join(f"{c} {f['gain_i_db']:.2f} dB" for c, f in results.items()))
+    at_crossings, losses = run_crossings(design, out_dir, jobs)
+    study["crossings"], study["crossing_loss"] = at_crossings, losses
+    study["crossing_checks"] = crossing_checks(at_crossings)
+    log("crossings: " + ", ".join(f"{c} {f['gain_i_db']:.2f} dB" for c, f in at_crossings.items()))
 
     study["alternatives"] = []
     for alt in alternatives(design):
