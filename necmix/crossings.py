@@ -8,6 +8,7 @@ import sys
 import time
 import tomllib
 
+from necmix.measure.values import ValuesError, read_values
 from necmix.sizing.conditions import CROSSINGS, GAIN_ROW_DB
 from necmix.sizing.report import run_label
 
@@ -139,27 +140,29 @@ def folder_of(where):
 
 def run_figures(folder):
     """Every figure of one run: its post script's 'name = number' lines, every one of which must read,
-    or else the 'name = number' lines of the deck's own log."""
+    or else the 'name = number' lines among ngspice's own in the deck's log."""
     post, log = os.path.join(folder, "post.log"), os.path.join(folder, "run.log")
-    path = post if os.path.isfile(post) else log
+    if os.path.isfile(post):
+        try:
+            return read_values(post)
+        except ValuesError as e:
+            raise CrossingsError(str(e)) from e
     try:
-        with open(path) as fh:
+        with open(log) as fh:
             lines = fh.read().splitlines()
     except OSError as e:
-        raise CrossingsError(f"cannot read the run's figures {path}: {e.strerror}") from e
+        raise CrossingsError(f"cannot read the run's figures {log}: {e.strerror}") from e
     figures = {}
-    for count, line in enumerate(lines, 1):
+    for line in lines:
         m = _NAMED.match(line.strip())
         try:
             value = float(m.group(2)) if m else math.nan
         except ValueError:
             value = math.nan
-        if path == post and line.strip() and not math.isfinite(value):
-            raise CrossingsError(f"{path} line {count}: not a 'name = number' line: '{line.strip()}'")
-        if m and math.isfinite(value):
+        if math.isfinite(value):
             figures[m.group(1)] = value
     if not figures:
-        raise CrossingsError(f"{path} holds no figure")
+        raise CrossingsError(f"{log} holds no figure")
     return figures
 
 

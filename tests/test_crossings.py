@@ -130,6 +130,47 @@ def test_a_line_of_a_corner_at_a_temperature_is_read_under_its_crossing():
         crossings.parse("rload ss temp=27.0: value_error_abs_pct=0\n", ["rload"], {"ss temp=125.0": "ss_hot"})
 
 
+def run_folder(tmp_path, post=None, log=None):
+    folder = tmp_path / "spec" / "dp" / "ss_temp_125.0"
+    folder.mkdir(parents=True)
+    if post is not None:
+        (folder / "post.log").write_text(post)
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    return folder
+
+
+def test_a_run_s_figures_come_from_its_post_script_or_its_log(tmp_path):
+    assert crossings.run_figures(run_folder(tmp_path / "a", post="gain_i_db = 8.07\nirr_db = 103.7\n")) == {
+        "gain_i_db": 8.07, "irr_db": 103.7}
+    log = "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\noffset_v            =  1.37e-06\n" \
+          "No. of Data Rows : 501\noffset_abs_uv = 1.37\n"
+    assert crossings.run_figures(run_folder(tmp_path / "b", log=log)) == {"offset_v": 1.37e-06, "offset_abs_uv": 1.37}
+
+
+@pytest.mark.parametrize("post, log, words", [
+    ("gain_i_db = 8.07\nTraceback (most recent call last):\n", None, "line 2"),
+    ("gain_i_db = 8.07\ngain_i_db = 8.08\n", None, "twice"),
+    ("gain_i_db = nan\n", None, "line 1"),
+    (None, "Note: Simulation executed from .control section\n", "holds no figure"),
+    (None, None, "cannot read"),
+], ids=["garbled post", "twice", "nan", "log without figures", "no files"])
+def test_a_run_folder_without_its_figures_is_refused(tmp_path, post, log, words):
+    with pytest.raises(CrossingsError, match=words):
+        crossings.run_figures(run_folder(tmp_path, post, log))
+
+
+def test_a_folder_that_disagrees_with_signoff_s_line_is_refused(tmp_path):
+    run_folder(tmp_path, post="offset_abs_uv = 1.3705\n")
+    names = {"ss temp=125.0": "ss_hot"}
+    assert crossings.collect({("dp", "ss_hot"): {"offset_abs_uv": 1.3705}}, str(tmp_path), names) == {
+        ("dp", "ss_hot"): {"offset_abs_uv": 1.3705}}
+    with pytest.raises(CrossingsError, match="signoff printed offset_abs_uv=1.37"):
+        crossings.collect({("dp", "ss_hot"): {"offset_abs_uv": 1.37}}, str(tmp_path), names)
+    with pytest.raises(CrossingsError, match="holds None"):
+        crossings.collect({("dp", "ss_hot"): {"dc_gain": 4.2}}, str(tmp_path), names)
+
+
 def loss_file(path, values, head="# generated\ncrossing,loss_db\n"):
     path.write_text(head + "".join(f"{name},{value}\n" for name, value in values.items()))
     return str(path)
