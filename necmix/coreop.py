@@ -23,6 +23,9 @@ CYCLE_MEAN = "cycle_mean"
 STATES = (CROSSOVER, CYCLE_MEAN)
 CROSSOVER_DEG = 45.0  # lo_i_p and lo_q_p equal and highest: nodes a and b at their lowest
 SMALL_SIGNAL = ("gm", "gds", "vdss")
+# junction and gate currents (PSP: idb drain to bulk, isb source to bulk, igX gate to X); at 125 C they
+# reach nanoamperes on the core's nets
+LEAKAGE = ("idb", "isb", "igd", "igs", "igb")
 F_LO = 2.4e9
 STEP = "10.4p"  # T_LO / 40
 SETTLING_PERIODS = 120
@@ -70,10 +73,12 @@ def dc_deck(core_text, instances, drive, corner="tt", vdd=VDD, **passives):
     parameters."""
     voltages, currents = _probes(instances)
     small = {c.replace("[ids]", f"[{p}]"): (name, p) for c, name in currents.items() for p in SMALL_SIGNAL}
+    small.update({c.replace("[ids]", f"[{p}]"): (name, p) for c, name in currents.items() for p in LEAKAGE})
     lines = _head("core at the LO crossover", core_text, drive, corner, vdd, **passives)
     lines += [f"v{p} {p} 0 {v:.9g}" for p, v in lo_levels(drive, CROSSOVER_DEG, vdd).items()]
     lines += [f"v{p} {p} 0 {drive.rf_cm * vdd:.9g}" for p in ("rf_p", "rf_n")]
-    lines += [_dut(), ".control", "op", "option numdgt=12"]
+    # the KCL check below needs the solve tighter than the default reltol of 1e-3
+    lines += [_dut(), ".control", "option reltol=1e-6 abstol=1e-15", "op", "option numdgt=12"]
     # ngspice's print takes a limited line, so one vector a line
     lines += [f"print {p} >> op.txt" for p in list(voltages) + list(currents) + list(small)]
     lines += ["quit", ".endc", ".end"]
@@ -141,19 +146,27 @@ def _pick(printed, names, path):
 
 
 # CURRENTS
-def terminal_currents(instances, ids):
-    """Each device's DC current into each of its nets (A): MOS from ids, capacitors none,
-    resistors by Kirchhoff's current law at a net where every other current is known."""
+def terminal_currents(instances, ids, leakage=None):
+    """Each device's DC current into each of its nets (A): MOS from ids and, where given, its junction
+    and gate currents ({name: {idb, isb, igd, igs, igb}}), capacitors none, resistors by Kirchhoff's
+    current law at a net where every other current is known."""
     known, open_ = {}, []
     for name, inst in instances.items():
         model, nodes = inst["model"], inst["nodes"]
         if model in MOS:
             # PSP's ids runs from drain to source in an nmos and from source to drain in a pmos
-            i = ids[name.lower()] * (1 if model == MOS[0] else -1)
-            d, _, s = nodes[:3]
+            sign = 1 if model == MOS[0] else -1
+            i = ids[name.lower()] * sign
+            d, g, s, b = nodes[:4]
             flow = {}
             flow[d] = flow.get(d, 0.0) + i
             flow[s] = flow.get(s, 0.0) - i
+            leak = (leakage or {}).get(name.lower())
+            if leak:
+                into = ((d, leak["idb"] - leak["igd"]), (s, leak["isb"] - leak["igs"]),
+                        (g, leak["igd"] + leak["igs"] + leak["igb"]), (b, -leak["idb"] - leak["isb"] - leak["igb"]))
+                for net, x in into:
+                    flow[net] = flow.get(net, 0.0) + sign * x
             known[name] = flow
         elif model.startswith("cap_"):
             known[name] = {}
@@ -207,9 +220,9 @@ def _core(core_path):
         return cells[CORE]["instances"], fh.read()
 
 
-def _state(instances, nodes, currents, limit):
+def _state(instances, nodes, currents, limit, leakage=None):
     nodes = dict(nodes, vss=0.0)
-    terminals = terminal_currents(instances, {name.lower(): i for name, i in currents.items()})
+    terminals = terminal_currents(instances, {name.lower(): i for name, i in currents.items()}, leakage)
     verify_balance(instances, terminals, limit)
     return {"nodes": nodes, "terminals": terminals}
 
@@ -234,11 +247,15 @@ def crossover(core_path, drive, run_dir, corner="tt", vdd=VDD, temp=27.0, res="t
     printed = _read_printed(path)
     v = _pick(printed, voltages, path)
     i = _pick(printed, currents, path)
-    state = _state(instances, {voltages[p]: x for p, x in v.items()}, {currents[p]: x for p, x in i.items()},
-                   KCL_A[CROSSOVER])
+    found = {}
     for p, x in _pick(printed, small, path).items():
         name, parameter = small[p]
-        state.setdefault(parameter, {})[name] = x
+        found.setdefault(parameter, {})[name] = x
+    leakage = {name.lower(): {q: found[q][name] for q in LEAKAGE} for name in found["gm"]}
+    state = _state(instances, {voltages[p]: x for p, x in v.items()}, {currents[p]: x for p, x in i.items()},
+                   KCL_A[CROSSOVER], leakage)
+    for parameter in SMALL_SIGNAL:
+        state[parameter] = found[parameter]
     return state
 
 

@@ -38,6 +38,19 @@ def test_terminal_currents_by_hand():
     assert coreop.balance(SMALL, flows)[0] == pytest.approx(0.0, abs=1e-15)
 
 
+def test_junction_and_gate_currents_by_hand():
+    leak = {"mn": dict(idb=4e-9, isb=0.0, igd=1e-9, igs=2e-9, igb=0.5e-9)}
+    flows = coreop.terminal_currents(SMALL, small_ids(), leak)
+    # drain: channel plus drain-bulk junction, less what the gate sends out through the drain
+    assert flows["mn"] == pytest.approx({"x": 1e-3 + 3e-9, "vss": -1e-3 - 6.5e-9, "g": 3.5e-9}, rel=1e-12, abs=1e-18)
+    # every leakage current leaves the device by another terminal
+    assert sum(flows["mn"].values()) == pytest.approx(0.0, abs=1e-18)
+    # the resistor takes the nmos' extra drain current at x
+    assert flows["r1"]["x"] == pytest.approx(2e-3 - 3e-9, rel=1e-12)
+    pmos = coreop.terminal_currents(SMALL, small_ids(), {"mp": dict(idb=4e-9, isb=0.0, igd=0.0, igs=0.0, igb=0.0)})
+    assert pmos["mp"]["x"] == pytest.approx(-3e-3 - 4e-9, rel=1e-12)
+
+
 def test_a_pmos_taken_with_the_nmos_sense_leaves_its_net_unbalanced():
     flows = coreop.terminal_currents(SMALL, small_ids())
     flows["mp"] = {net: -i for net, i in flows["mp"].items()}

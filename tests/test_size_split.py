@@ -22,12 +22,15 @@ CORNER_SHIFT = {"tt": 0.0, "ss": -1.0, "ff": 0.6}  # made-up gain in dB, against
 
 # STAND-INS FOR THE TRANSIENTS
 
-def made_up_runs(design, out_dir, corners=size.CORNERS, supplies=(size.VDD,), twotone=True, jobs=2):
+def made_up_runs(design, out_dir, corners=size.CORNERS, supplies=(size.VDD,), twotone=True, jobs=2, crossings=(),
+                 twotone_at=()):
     """run_design's figures made up from the design alone, so that the flow runs in seconds."""
     results = {}
-    for corner in corners:
-        shift = CORNER_SHIFT[corner]
-        for vdd in supplies:
+    conditions = [(corner, CORNER_SHIFT[corner], supplies, twotone) for corner in corners]
+    conditions += [(c.name, -0.3 * k - 1.2, (c.vdd,), c in twotone_at) for k, c in enumerate(crossings)]
+    conditions += [(c.name, -0.3 * k - 1.2, (), True) for k, c in enumerate(twotone_at) if c not in crossings]
+    for corner, shift, vdds, two in conditions:
+        for vdd in vdds:
             gain = 20 * math.log10(design.r_load_ohm / 260.0) + shift + 4 * (vdd - size.VDD)
             v_a = 0.33 + 0.05 * shift + 0.4 * (vdd - size.VDD)
             v_if = vdd - 0.25 - 0.02 * design.bleed_units
@@ -47,10 +50,25 @@ def made_up_runs(design, out_dir, corners=size.CORNERS, supplies=(size.VDD,), tw
                 core_current_ma=2.1 + 0.05 * design.bleed_units + 0.2 * shift, chain=row,
                 oxide_v=(design.drive.lo_cm + design.drive.lo_amplitude) * vdd + 0.01 * shift,
                 oxide_at="xm_sw_i1 Vgb")
-        if twotone:
-            results.setdefault((corner, size.VDD), {}).update(iip3_i_dbm=-2.5 + 2 * shift,
-                                                               iip3_q_dbm=-2.6 + 2 * shift)
+        if two:
+            at = size.VDD if corner in size.CORNERS else next(c.vdd for c in size.CROSSINGS if c.name == corner)
+            results.setdefault((corner, at), {}).update(iip3_i_dbm=-2.5 + 2 * shift, iip3_q_dbm=-2.6 + 2 * shift)
     return results
+
+
+def made_up_attempts(proposal_design, out_dir, jobs=2, log=print):
+    """run_attempts with made-up runs and samples."""
+    from necmix.sizing import attempts
+    out = []
+    for k, (key, what, design) in enumerate(attempts.designs(proposal_design)):
+        runs_ = made_up_runs(design, out_dir, crossings=size.CROSSINGS)
+        worst = [c for c in size.CROSSINGS if c.name in attempts.worst_two(runs_)]
+        for key_, f in made_up_runs(design, out_dir, corners=(), twotone=False, twotone_at=worst).items():
+            runs_[key_].update(f)
+        out.append((key, what, design, {"runs": runs_, "worst": [c.name for c in worst],
+                                        "irr_samples": 40.5 + k, "samples": 40}))
+        log(f"attempt '{key}' done")
+    return out
 
 
 def made_up_loss(design, out_dir, corners=("tt", "ss"), jobs=2):
@@ -207,6 +225,7 @@ def short_run(out_dir):
     code, stdout, stderr = in_process(
         ["all", "--out", out, "--jobs", "1", "--doc", doc, "--drive", drive, "--loss-file", loss_file],
         run_design=made_up_runs, layout_loss=made_up_loss, run_crossings=made_up_crossings,
+        run_attempts=made_up_attempts,
         quad_copies=lambda d: real_copies(d, quad),
         run_label=lambda: LABEL, size_all=flow)
     figures["all/code"] = code

@@ -167,8 +167,8 @@ MOS_MISFITS = [
      "differ in size"),
     ("Xm_sw_i4 if_i_n lo_i_p b", "Xm_sw_i4 if_i_n lo_i_n b", "not wired as the quad"),
     ("Xm_gm_n b g_rf_n vss vss sg13_lv_nmos", "Xm_gm_n b g_rf_n vss vss sg13_lv_pmos", "draws sg13_lv_nmos"),
-    ("Xm_gm_n b g_rf_n vss vss sg13_lv_nmos w=64u l=0.13u ng=32 m=1",
-     "Xm_gm_n b g_rf_n vss vss sg13_lv_nmos w=64u l=0.13u ng=32 m=2", "single devices"),
+    ("Xm_gm_n b g_rf_n vss vss sg13_lv_nmos w=128u l=0.13u ng=64 m=1",
+     "Xm_gm_n b g_rf_n vss vss sg13_lv_nmos w=128u l=0.13u ng=64 m=2", "single devices"),
 ]
 
 

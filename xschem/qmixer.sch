@@ -86,22 +86,6 @@ N 3180 -530 3180 -550 {lab=bleed}
 N 3180 -470 3180 -450 {lab=vss}
 N 3140 -500 3120 -500 {lab=ibias}
 N 3180 -500 3260 -500 {lab=vss}
-N 3460 -700 3460 -720 {lab=vdd}
-N 3460 -640 3460 -620 {lab=a}
-N 3420 -670 3400 -670 {lab=bleed}
-N 3460 -670 3540 -670 {lab=vdd}
-N 3740 -700 3740 -720 {lab=vdd}
-N 3740 -640 3740 -620 {lab=a}
-N 3700 -670 3680 -670 {lab=bleed}
-N 3740 -670 3820 -670 {lab=vdd}
-N 4020 -700 4020 -720 {lab=vdd}
-N 4020 -640 4020 -620 {lab=b}
-N 3980 -670 3960 -670 {lab=bleed}
-N 4020 -670 4100 -670 {lab=vdd}
-N 4300 -700 4300 -720 {lab=vdd}
-N 4300 -640 4300 -620 {lab=b}
-N 4260 -670 4240 -670 {lab=bleed}
-N 4300 -670 4380 -670 {lab=vdd}
 C {iopin.sym} -440 -900 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -440 -860 0 0 {name=p2 lab=vss}
 C {ipin.sym} -440 -820 0 0 {name=p3 lab=rf_p}
@@ -117,8 +101,8 @@ C {opin.sym} -440 -460 0 0 {name=p12 lab=if_q_n}
 C {iopin.sym} -440 -420 0 0 {name=p13 lab=ibias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -160 0 0 {name=m_gm_p
 l=0.13u
-w=64u
-ng=32
+w=128u
+ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -129,8 +113,8 @@ C {lab_pin.sym} 1260 -160 0 0 {name=l3 sig_type=std_logic lab=g_rf_p}
 C {lab_pin.sym} 1400 -160 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -160 0 0 {name=m_gm_n
 l=0.13u
-w=64u
-ng=32
+w=128u
+ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -141,8 +125,8 @@ C {lab_pin.sym} 1940 -160 0 0 {name=l7 sig_type=std_logic lab=g_rf_n}
 C {lab_pin.sym} 2080 -160 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 120 -560 0 0 {name=c_rf_p
 model=cap_cmim
-w=24.440u
-l=24.440u
+w=31.57u
+l=31.57u
 m=1
 spiceprefix=X
 }
@@ -161,8 +145,8 @@ C {lab_pin.sym} 300 -610 1 0 {name=l11 sig_type=std_logic lab=g_rf_p}
 C {lab_pin.sym} 300 -510 3 0 {name=l12 sig_type=std_logic lab=ibias}
 C {sg13g2_pr/cap_cmim.sym} 120 -300 0 0 {name=c_rf_n
 model=cap_cmim
-w=24.440u
-l=24.440u
+w=31.57u
+l=31.57u
 m=1
 spiceprefix=X
 }
@@ -181,8 +165,8 @@ C {lab_pin.sym} 300 -350 1 0 {name=l15 sig_type=std_logic lab=g_rf_n}
 C {lab_pin.sym} 300 -250 3 0 {name=l16 sig_type=std_logic lab=ibias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -40 0 0 {name=m_ref
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -289,7 +273,7 @@ C {lab_pin.sym} 2640 -500 0 0 {name=l51 sig_type=std_logic lab=lo_q_p}
 C {lab_pin.sym} 2780 -500 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 640 -840 0 0 {name=r_load_i_p
 w=2u
-l=6.305u
+l=7.08u
 model=rppd
 body=vss
 spiceprefix=X
@@ -300,8 +284,8 @@ C {lab_pin.sym} 640 -890 1 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 -790 3 0 {name=l54 sig_type=std_logic lab=if_i_p}
 C {sg13g2_pr/cap_cmim.sym} 800 -840 0 0 {name=c_if_i_p
 model=cap_cmim
-w=30.170u
-l=30.170u
+w=27.995u
+l=27.995u
 m=1
 spiceprefix=X
 }
@@ -309,7 +293,7 @@ C {lab_pin.sym} 800 -890 1 0 {name=l55 sig_type=std_logic lab=if_i_p}
 C {lab_pin.sym} 800 -790 3 0 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 1200 -840 0 0 {name=r_load_i_n
 w=2u
-l=6.305u
+l=7.08u
 model=rppd
 body=vss
 spiceprefix=X
@@ -320,8 +304,8 @@ C {lab_pin.sym} 1200 -890 1 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 -790 3 0 {name=l58 sig_type=std_logic lab=if_i_n}
 C {sg13g2_pr/cap_cmim.sym} 1360 -840 0 0 {name=c_if_i_n
 model=cap_cmim
-w=30.170u
-l=30.170u
+w=27.995u
+l=27.995u
 m=1
 spiceprefix=X
 }
@@ -329,7 +313,7 @@ C {lab_pin.sym} 1360 -890 1 0 {name=l59 sig_type=std_logic lab=if_i_n}
 C {lab_pin.sym} 1360 -790 3 0 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 2000 -840 0 0 {name=r_load_q_p
 w=2u
-l=6.305u
+l=7.08u
 model=rppd
 body=vss
 spiceprefix=X
@@ -340,8 +324,8 @@ C {lab_pin.sym} 2000 -890 1 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 -790 3 0 {name=l62 sig_type=std_logic lab=if_q_p}
 C {sg13g2_pr/cap_cmim.sym} 2160 -840 0 0 {name=c_if_q_p
 model=cap_cmim
-w=30.170u
-l=30.170u
+w=27.995u
+l=27.995u
 m=1
 spiceprefix=X
 }
@@ -349,7 +333,7 @@ C {lab_pin.sym} 2160 -890 1 0 {name=l63 sig_type=std_logic lab=if_q_p}
 C {lab_pin.sym} 2160 -790 3 0 {name=l64 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 2560 -840 0 0 {name=r_load_q_n
 w=2u
-l=6.305u
+l=7.08u
 model=rppd
 body=vss
 spiceprefix=X
@@ -360,8 +344,8 @@ C {lab_pin.sym} 2560 -890 1 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2560 -790 3 0 {name=l66 sig_type=std_logic lab=if_q_n}
 C {sg13g2_pr/cap_cmim.sym} 2720 -840 0 0 {name=c_if_q_n
 model=cap_cmim
-w=30.170u
-l=30.170u
+w=27.995u
+l=27.995u
 m=1
 spiceprefix=X
 }
@@ -381,8 +365,8 @@ C {lab_pin.sym} 3120 -840 0 0 {name=l71 sig_type=std_logic lab=bleed}
 C {lab_pin.sym} 3260 -840 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3160 -500 0 0 {name=m_bleed_sink
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -391,6 +375,10 @@ C {lab_pin.sym} 3180 -550 1 0 {name=l73 sig_type=std_logic lab=bleed}
 C {lab_pin.sym} 3180 -450 3 0 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 -500 0 0 {name=l75 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 3260 -500 0 1 {name=l76 sig_type=std_logic lab=vss}
+N 3460 -700 3460 -720 {lab=vdd}
+N 3460 -640 3460 -620 {lab=a}
+N 3420 -670 3400 -670 {lab=bleed}
+N 3460 -670 3540 -670 {lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3440 -670 0 0 {name=m_bleed_a1
 l=0.5u
 w=4u
@@ -399,10 +387,14 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3460 -720 1 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3460 -620 3 0 {name=l78 sig_type=std_logic lab=a}
-C {lab_pin.sym} 3400 -670 0 0 {name=l79 sig_type=std_logic lab=bleed}
-C {lab_pin.sym} 3540 -670 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3460 -720 1 0 {name=lb_a1_1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3460 -620 3 0 {name=lb_a1_2 sig_type=std_logic lab=a}
+C {lab_pin.sym} 3400 -670 0 0 {name=lb_a1_3 sig_type=std_logic lab=bleed}
+C {lab_pin.sym} 3540 -670 0 1 {name=lb_a1_4 sig_type=std_logic lab=vdd}
+N 3740 -700 3740 -720 {lab=vdd}
+N 3740 -640 3740 -620 {lab=a}
+N 3700 -670 3680 -670 {lab=bleed}
+N 3740 -670 3820 -670 {lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -670 0 0 {name=m_bleed_a2
 l=0.5u
 w=4u
@@ -411,11 +403,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3740 -720 1 0 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3740 -620 3 0 {name=l82 sig_type=std_logic lab=a}
-C {lab_pin.sym} 3680 -670 0 0 {name=l83 sig_type=std_logic lab=bleed}
-C {lab_pin.sym} 3820 -670 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -670 0 0 {name=m_bleed_b1
+C {lab_pin.sym} 3740 -720 1 0 {name=lb_a2_1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3740 -620 3 0 {name=lb_a2_2 sig_type=std_logic lab=a}
+C {lab_pin.sym} 3680 -670 0 0 {name=lb_a2_3 sig_type=std_logic lab=bleed}
+C {lab_pin.sym} 3820 -670 0 1 {name=lb_a2_4 sig_type=std_logic lab=vdd}
+N 4020 -700 4020 -720 {lab=vdd}
+N 4020 -640 4020 -620 {lab=a}
+N 3980 -670 3960 -670 {lab=bleed}
+N 4020 -670 4100 -670 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -670 0 0 {name=m_bleed_a3
 l=0.5u
 w=4u
 ng=2
@@ -423,11 +419,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4020 -720 1 0 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4020 -620 3 0 {name=l86 sig_type=std_logic lab=b}
-C {lab_pin.sym} 3960 -670 0 0 {name=l87 sig_type=std_logic lab=bleed}
-C {lab_pin.sym} 4100 -670 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4280 -670 0 0 {name=m_bleed_b2
+C {lab_pin.sym} 4020 -720 1 0 {name=lb_a3_1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 -620 3 0 {name=lb_a3_2 sig_type=std_logic lab=a}
+C {lab_pin.sym} 3960 -670 0 0 {name=lb_a3_3 sig_type=std_logic lab=bleed}
+C {lab_pin.sym} 4100 -670 0 1 {name=lb_a3_4 sig_type=std_logic lab=vdd}
+N 4300 -700 4300 -720 {lab=vdd}
+N 4300 -640 4300 -620 {lab=a}
+N 4260 -670 4240 -670 {lab=bleed}
+N 4300 -670 4380 -670 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4280 -670 0 0 {name=m_bleed_a4
 l=0.5u
 w=4u
 ng=2
@@ -435,7 +435,103 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4300 -720 1 0 {name=l89 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4300 -620 3 0 {name=l90 sig_type=std_logic lab=b}
-C {lab_pin.sym} 4240 -670 0 0 {name=l91 sig_type=std_logic lab=bleed}
-C {lab_pin.sym} 4380 -670 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4300 -720 1 0 {name=lb_a4_1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4300 -620 3 0 {name=lb_a4_2 sig_type=std_logic lab=a}
+C {lab_pin.sym} 4240 -670 0 0 {name=lb_a4_3 sig_type=std_logic lab=bleed}
+C {lab_pin.sym} 4380 -670 0 1 {name=lb_a4_4 sig_type=std_logic lab=vdd}
+N 4580 -700 4580 -720 {lab=vdd}
+N 4580 -640 4580 -620 {lab=a}
+N 4540 -670 4520 -670 {lab=bleed}
+N 4580 -670 4660 -670 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4560 -670 0 0 {name=m_bleed_a5
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4580 -720 1 0 {name=lb_a5_1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4580 -620 3 0 {name=lb_a5_2 sig_type=std_logic lab=a}
+C {lab_pin.sym} 4520 -670 0 0 {name=lb_a5_3 sig_type=std_logic lab=bleed}
+C {lab_pin.sym} 4660 -670 0 1 {name=lb_a5_4 sig_type=std_logic lab=vdd}
+N 3460 -360 3460 -380 {lab=vdd}
+N 3460 -300 3460 -280 {lab=b}
+N 3420 -330 3400 -330 {lab=bleed}
+N 3460 -330 3540 -330 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3440 -330 0 0 {name=m_bleed_b1
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3460 -380 1 0 {name=lb_b1_1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3460 -280 3 0 {name=lb_b1_2 sig_type=std_logic lab=b}
+C {lab_pin.sym} 3400 -330 0 0 {name=lb_b1_3 sig_type=std_logic lab=bleed}
+C {lab_pin.sym} 3540 -330 0 1 {name=lb_b1_4 sig_type=std_logic lab=vdd}
+N 3740 -360 3740 -380 {lab=vdd}
+N 3740 -300 3740 -280 {lab=b}
+N 3700 -330 3680 -330 {lab=bleed}
+N 3740 -330 3820 -330 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -330 0 0 {name=m_bleed_b2
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3740 -380 1 0 {name=lb_b2_1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3740 -280 3 0 {name=lb_b2_2 sig_type=std_logic lab=b}
+C {lab_pin.sym} 3680 -330 0 0 {name=lb_b2_3 sig_type=std_logic lab=bleed}
+C {lab_pin.sym} 3820 -330 0 1 {name=lb_b2_4 sig_type=std_logic lab=vdd}
+N 4020 -360 4020 -380 {lab=vdd}
+N 4020 -300 4020 -280 {lab=b}
+N 3980 -330 3960 -330 {lab=bleed}
+N 4020 -330 4100 -330 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -330 0 0 {name=m_bleed_b3
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 -380 1 0 {name=lb_b3_1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 -280 3 0 {name=lb_b3_2 sig_type=std_logic lab=b}
+C {lab_pin.sym} 3960 -330 0 0 {name=lb_b3_3 sig_type=std_logic lab=bleed}
+C {lab_pin.sym} 4100 -330 0 1 {name=lb_b3_4 sig_type=std_logic lab=vdd}
+N 4300 -360 4300 -380 {lab=vdd}
+N 4300 -300 4300 -280 {lab=b}
+N 4260 -330 4240 -330 {lab=bleed}
+N 4300 -330 4380 -330 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4280 -330 0 0 {name=m_bleed_b4
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4300 -380 1 0 {name=lb_b4_1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4300 -280 3 0 {name=lb_b4_2 sig_type=std_logic lab=b}
+C {lab_pin.sym} 4240 -330 0 0 {name=lb_b4_3 sig_type=std_logic lab=bleed}
+C {lab_pin.sym} 4380 -330 0 1 {name=lb_b4_4 sig_type=std_logic lab=vdd}
+N 4580 -360 4580 -380 {lab=vdd}
+N 4580 -300 4580 -280 {lab=b}
+N 4540 -330 4520 -330 {lab=bleed}
+N 4580 -330 4660 -330 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4560 -330 0 0 {name=m_bleed_b5
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4580 -380 1 0 {name=lb_b5_1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4580 -280 3 0 {name=lb_b5_2 sig_type=std_logic lab=b}
+C {lab_pin.sym} 4520 -330 0 0 {name=lb_b5_3 sig_type=std_logic lab=bleed}
+C {lab_pin.sym} 4660 -330 0 1 {name=lb_b5_4 sig_type=std_logic lab=vdd}

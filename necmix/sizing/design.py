@@ -25,14 +25,20 @@ class Design:
     ref_fingers: int = REF_FINGERS
     tail_units: int = 0
     tail_unit: tuple = (4.0, 0.3, 2)  # w_um, l_um, fingers
-    lo_coupling: str = "dc"  # or "ac"
+    lo_coupling: str = "dc"  # "ac" from a divider, "replica" from a copy of a switch
     lo_bias: float = 0.0  # fraction of vdd, ac only
+    rep_fingers: int = 2  # the replica's fingers of the switch's finger width
+    r_rep_ohm: float = 1000.0  # under the replica's source
     c_lo_pf: float = 0.5
     r_lo_bias_ohm: float = 10e3
     r_divider_ohm: float = 20e3
     c_rf_pf: float = 2.0
     r_rf_bias_ohm: float = R_RF_BIAS_OHM
     bleed_units: int = 0
+    reference: str = "pin"  # or "cgm": a constant-gm reference inside, ibias only a test point
+    cgm_unit: tuple = (8.0, 0.5, 4)  # the reference's NMOS unit: w_um, l_um, fingers
+    cgm_k: int = 4  # the source-degenerated device's units
+    cgm_r_ohm: float = 2000.0
     notes: tuple = field(default=(), compare=False)
 
     @property
@@ -44,8 +50,12 @@ class Design:
     def check(self):
         if self.topology not in ("pseudo", "tail"):
             raise SizingError(f"{self.name}: unknown topology {self.topology!r}")
-        if self.lo_coupling not in ("dc", "ac"):
+        if self.lo_coupling not in ("dc", "ac", "replica"):
             raise SizingError(f"{self.name}: unknown LO coupling {self.lo_coupling!r}")
+        if self.reference not in ("pin", "cgm"):
+            raise SizingError(f"{self.name}: unknown reference {self.reference!r}")
+        if self.lo_coupling == "replica" and not self.bleed_units:
+            raise SizingError(f"{self.name}: the replica takes its current from the bleeding mirror")
         if self.topology == "tail" and self.tail_units < 1:
             raise SizingError(f"{self.name}: a tail design needs tail units")
         for name in ("pair_w_um", "switch_w_um", "r_load_ohm", "c_if_pf", "c_rf_pf"):
@@ -73,6 +83,7 @@ def netlist(design):
              "ibias"]
     add = lines.append
     nmos = "sg13_lv_nmos"
+    ref = "ibias" if design.reference == "pin" else "ref"
     pair = _mos(nmos, design.pair_w_um, design.pair_l_um, design.pair_fingers)
 
     # transconductor
@@ -83,10 +94,10 @@ def netlist(design):
         add(f"xm_gm_n b g_rf_n vss vss {pair}")
         for s in ("p", "n"):
             add(f"xc_rf_{s} g_rf_{s} rf_{s} cap_cmim w={on_grid(side)} l={on_grid(side)}")
-            add(f"xr_rf_{s} g_rf_{s} ibias vss rppd w=0.5u l={on_grid(r_len)} b=0")
+            add(f"xr_rf_{s} g_rf_{s} {ref} vss rppd w=0.5u l={on_grid(r_len)} b=0")
         unit_w = design.pair_w_um / design.pair_fingers * design.ref_fingers
         reference = _mos(nmos, unit_w, design.pair_l_um, design.ref_fingers)
-        add(f"xm_ref ibias ibias vss vss {reference}")
+        add(f"xm_ref {ref} {ref} vss vss {reference}")
     else:
         add(f"xm_gm_p a rf_p tail vss {pair}")
         add(f"xm_gm_n b rf_n tail vss {pair}")
@@ -94,6 +105,24 @@ def netlist(design):
         add(f"xm_ref ibias ibias vss vss {reference}")
         for k in range(1, design.tail_units + 1):
             add(f"xm_tail{k} tail ibias vss vss {reference}")
+
+    # constant-gm reference
+    if design.reference == "cgm":
+        w, l, f = design.cgm_unit
+        k = design.cgm_k
+        pmos = _mos("sg13_lv_pmos", BLEED_W_UM, BLEED_L_UM, BLEED_FINGERS)
+        add(f"xm_cg_n1 cg_n cg_n vss vss {_mos(nmos, w, l, f)}")
+        add(f"xm_cg_n2 cg_p cg_n cg_s vss {_mos(nmos, w * k, l, f * k)}")
+        add(f"xr_cg cg_s vss vss rppd w=0.5u l={on_grid(rppd_length_um(design.cgm_r_ohm, 0.5))} b=0")
+        add(f"xm_cg_p1 cg_n cg_p vdd vdd {pmos}")
+        add(f"xm_cg_p2 cg_p cg_p vdd vdd {pmos}")
+        add(f"xm_cg_out {ref} cg_p vdd vdd {pmos}")
+        # start-up: su high while cg_n is low pulls cg_p down
+        add("xm_su_pu su vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1")
+        add("xm_su_off su cg_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1")
+        add("xm_su_inj cg_p su cg_n vss sg13_lv_nmos w=1u l=0.13u ng=1")
+        # the pin stays so that the benches run unchanged; it sinks their ibias
+        add(f"xr_ibias_pin ibias vss vss rppd w=0.5u l={on_grid(rppd_length_um(5000.0, 0.5))} b=0")
 
     # quads
     switch = _mos(nmos, design.switch_w_um, design.switch_l_um, design.switch_fingers)
@@ -105,13 +134,21 @@ def netlist(design):
         add(f"xm_sw_{q}4 if_{q}_n {g[q + '_p']} b vss {switch}")
 
     # LO coupling
-    if design.lo_coupling == "ac":
+    if design.lo_coupling in ("ac", "replica"):
         gates = [(g[s], f"lo_{s}") for s in ("i_p", "i_n", "q_p", "q_n")]
         side = cmim_side_um(design.c_lo_pf)
         r_len = rppd_length_um(design.r_lo_bias_ohm, 0.5)
         for gate, pin in gates:
             add(f"xc_{gate} {gate} {pin} cap_cmim w={on_grid(side)} l={on_grid(side)}")
             add(f"xr_{gate} {gate} lo_bias vss rppd w=0.5u l={on_grid(r_len)} b=0")
+    if design.lo_coupling == "replica":
+        # a switch copy at the switches' current density, fed by one more bleeding unit
+        unit = design.switch_w_um / design.switch_fingers
+        add(f"xm_rep lo_bias lo_bias rep_s vss {_mos(nmos, unit * design.rep_fingers, design.switch_l_um, design.rep_fingers)}")
+        add(f"xr_rep rep_s vss vss rppd w=0.5u l={on_grid(rppd_length_um(design.r_rep_ohm, 0.5))} b=0")
+        add(f"xm_rep_src lo_bias bleed vdd vdd {_mos('sg13_lv_pmos', BLEED_W_UM, BLEED_L_UM, BLEED_FINGERS)}")
+        add("xc_lo_bias lo_bias vss cap_cmim w=20u l=20u")
+    if design.lo_coupling == "ac":
         top = rppd_length_um(design.r_divider_ohm * (1 - design.lo_bias), 0.5)
         bottom = rppd_length_um(design.r_divider_ohm * design.lo_bias, 0.5)
         add(f"xr_div_top vdd lo_bias vss rppd w=0.5u l={on_grid(top)} b=0")
@@ -129,7 +166,7 @@ def netlist(design):
     if design.bleed_units:
         bleed = _mos("sg13_lv_pmos", BLEED_W_UM, BLEED_L_UM, BLEED_FINGERS)
         add(f"xm_bleed_ref bleed bleed vdd vdd {bleed}")
-        add(f"xm_bleed_sink bleed ibias vss vss {reference}")
+        add(f"xm_bleed_sink bleed {ref} vss vss {reference}")
         for node in ("a", "b"):
             for k in range(1, design.bleed_units + 1):
                 add(f"xm_bleed_{node}{k} {node} bleed vdd vdd {bleed}")

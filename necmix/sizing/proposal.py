@@ -3,7 +3,7 @@ from dataclasses import replace
 
 from necmix.drive import Drive
 from necmix.sizing.conditions import (BLEED_L_UM, BLEED_W_UM, BODY_ALLOWANCE_V, CURRENT_SHARE, F_IF,
-                                      FINGER_UM, GAIN_AIM_DB, GAIN_ALLOWANCE_DB, IF_LOAD_PF, IF_POLE_HZ,
+                                      FINGER_UM, GAIN_AIM_DB, LO_DRIVE, GAIN_ALLOWANCE_DB, IF_LOAD_PF, IF_POLE_HZ,
                                       PAIR_FINGER_STEP, PAIR_GM_ID, PAIR_MARGIN_V, R_LOAD_STEP_OHM,
                                       REF_FINGERS, RF_COUPLING_LOSS_DB, SWITCH_FINGER_STEP, SWITCH_VDS_V, VDD,
                                       rows)
@@ -33,7 +33,7 @@ def _round_up(value, step):
     return step * math.ceil(value / step - 1e-9)
 
 
-def propose(tables, drive_lo=(0.6, 0.375), loss_db=0.0, limits=None):
+def propose(tables, drive_lo=LO_DRIVE, loss_db=0.0, limits=None):
     """A first proposal of the pseudo-differential core from the device tables alone."""
     limits = limits or rows()
     lo_cm, lo_amplitude = drive_lo

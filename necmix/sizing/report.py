@@ -4,7 +4,7 @@ import subprocess
 from necmix.netlist import read as read_netlist
 from necmix.passives import cmim_pf, rppd_ohm
 from necmix.sizing import curves as device_curves, theory
-from necmix.sizing.conditions import (BLEED_L_UM, BLEED_W_UM, CORNERS, CROSSINGS, GAIN_ALLOWANCE_DB, GAIN_ROW_DB,
+from necmix.sizing.conditions import (BLEED_L_UM, BLEED_W_UM, CORNERS, CROSSING_LOSS_EXTRA_DB, CROSSINGS, GAIN_ALLOWANCE_DB, GAIN_ROW_DB,
                                       METAL_TC_PER_K, OXIDE_V, PAIR_MARGIN_V, REF_FINGERS, ROOT, SWITCH_VDS_V, VDD)
 from necmix.sizing.design import netlist
 from necmix.sizing.headroom import worst_crossings
@@ -99,9 +99,14 @@ def report(study, run, seconds):
                      f"{bleed_ua:g} uA a node nominal, mirrored from ibias" if d.bleed_units else "none")]))
     out += ["", "How each value was reached:", ""]
     out += [f"- {note}" for note in d.notes]
-    out += ["", "Correction passes (conv at tt, ss and ff, 1.2 V):", ""]
-    out.append(_table(("pass", "R_L (ohm)", "bleeding units", "least gain (dB)"),
-                      [(k, f"{r:g}", b, _f(g)) for k, (r, b, g) in enumerate(study["passes"])]))
+    out += ["", f"Correction passes: conv at tt, ss and ff at 1.2 V against the target of "
+            f"{study['target']:.2f} dB, and at the six crossings against {study['crossing_target']:.2f} dB "
+            f"(a crossing's layout loss taken {CROSSING_LOSS_EXTRA_DB:g} dB over the ss loss at 27 C; the sizing "
+            "run of 2026-12-24 19:57 UTC predicted 0.46 dB more at ss_hot. The crossings' checks below use the "
+            "loss predicted at each):", ""]
+    out.append(_table(("pass", "R_L (ohm)", "bleeding units", "least gain at 1.2 V (dB)", "least margin (dB)",
+                       "where"),
+                      [(k, f"{r:g}", b, _f(g), _f(m), w) for k, (r, b, g, m, w) in enumerate(study["passes"])]))
     out += ["", "Every device (the proposal's netlist is build/sizing/qmixer_proposal.spice):", ""]
     out.append(_table(("instance", "nodes", "model", "parameters", "value"), device_rows(d)))
 
@@ -158,6 +163,7 @@ def report(study, run, seconds):
 
     out += crossings_section(study)
 
+    out += attempts_section(study)
     out += ["", "## Alternatives", "",
             "Each alternative of the necmix architecture (3.1) as a whole design, at 1.2 V. The tail designs "
             "use the architecture's first cut (pair 64/0.13 um, switches 8 um, a 1:40 tail mirror of L 0.3 um "
@@ -235,3 +241,91 @@ def run_label(what="the sizing run"):
         head, dirty = "unknown", ""
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return f"{what} of {when} at commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
+# ATTEMPTS AT THE HOT CROSSINGS
+
+def attempt_misses(rows, targets):
+    """Each check that an attempt misses: gain against 8 dB plus the loss predicted at the crossing
+    (and against the sizing target, with its 1 dB), the pair's 100 mV, the switches' and bleeding's
+    saturation, the current row at 27 C, the oxide rule."""
+    misses = []
+    for where, r in rows.items():
+        if where in targets:
+            if r["gain"] < targets[where]:
+                misses.append(f"gain {r['gain']:.2f} < {targets[where]:.2f} dB at {where}")
+        if r["pair"] < PAIR_MARGIN_V:
+            misses.append(f"pair {r['pair'] * 1e3:.0f} mV over Vdsat at {where}")
+        if r["switch"] < 0:
+            misses.append(f"switch {r['switch'] * 1e3:.0f} mV over Vdsat at {where}")
+        if r["bleed"] is not None and r["bleed"] < 0:
+            misses.append(f"bleeding {r['bleed'] * 1e3:.0f} mV over Vdsat at {where}")
+        if where in CORNERS and r["current"] > 3.0:
+            misses.append(f"core current {r['current']:.2f} mA at {where}")
+        if r["oxide"] > OXIDE_V:
+            misses.append(f"device voltage {r['oxide']:.3f} V at {where}")
+    return misses
+
+
+def attempts_section(study):
+    from necmix.sizing.attempts import summary
+    losses = study["crossing_loss"]
+    row = study["limits"]["conversion_gain_i"][0]
+    bare = {c.name: row + losses[c.name]["loss"] for c in CROSSINGS}
+    sized = {c.name: v + GAIN_ALLOWANCE_DB for c, v in zip(CROSSINGS, bare.values())}
+    sized.update({c: study["target"] for c in CORNERS})
+    out = ["", "## Attempts at the hot crossings", "",
+           "The core of the 17:31 sizing run gave 8.07 dB at ss_hot and 8.18 dB at ff_hot against 8 dB plus the "
+           "predicted layout loss there. We ran each attempt under the benches' conditions: conv and twotone "
+           "at tt, ss and ff (1.2 V), conv at the six crossings, twotone at the two crossings of least gain, and "
+           "image rejection over the 40 fixed-seed mismatch samples at tt (signoff sim on the attempt's "
+           "schematic). Margins are at the LO crossover of the conv run (the transient's crossover instants; "
+           "Vdsat is the model's vdss). Every attempt is held to the layout loss predicted for the proposal "
+           "at each crossing; the replica and constant-gm attempts add devices that the prediction leaves out.",
+           "", "| attempt | what changes |", "|---|---|"]
+    for key, what, _, _ in study["attempts"]:
+        out.append(f"| {key} | {what} |")
+    for attempt in study["attempts"]:
+        key, what, design, found = attempt
+        rows = summary(attempt)
+        out += ["", f"### {key}", "",
+                f"Image rejection over {found['samples']} samples at tt: worst {found['irr_samples']:.1f} dB. "
+                f"Twotone at the crossings of least gain: {', '.join(found['worst'])}.", ""]
+        body = []
+        for where, r in rows.items():
+            body.append((where, _f(r["gain"]), _f(sized[where]), _f(r["iip3"]), _f(r["current"], 3),
+                         _f(r["pair"], 3), _f(r["switch"], 3), _f(r["bleed"], 3), _f(r["oxide"], 3)))
+        out.append(_table(("where", "gain (dB)", "sizing target (dB)", "IIP3 (dBm)", "core current (mA)",
+                           "pair Vds - Vdsat", "switch Vds - Vdsat", "bleed Vsd - Vdsat", "largest device V"),
+                          body))
+        hard = attempt_misses(rows, bare)
+        soft = [m for m in attempt_misses(rows, sized) if m not in hard]
+        out += ["", "Against 8 dB plus the predicted loss: " + ("every crossing met" if not hard else
+                                                                 "; ".join(hard)) + ".",
+                "Against the sizing target (1 dB more) and the other checks: "
+                + ("all met" if not soft else "; ".join(soft)) + "."]
+    rows = {key: summary(attempt) for attempt in study["attempts"] for key in [attempt[0]]}
+    misses = {key: attempt_misses(r, bare) for key, r in rows.items()}
+    resize = misses.get("resize", ["no resize attempt"])
+    out += ["", "We carry the resize into the schematic. Against 8 dB plus the predicted loss it "
+            + ("meets every crossing" if not resize else "misses " + "; ".join(resize))
+            + ". It uses the devices the core already has, and its LO stays DC-coupled, so coreop's "
+            "crossover state holds and no new device kind needs a test cell."]
+    if "replica" in rows:
+        r = rows["replica"]
+        worst = max(r.values(), key=lambda x: x["oxide"])["oxide"]
+        out.append("")
+        out.append(f"The replica keeps the pair {min(x['pair'] for x in r.values()) * 1e3:.0f} to "
+                   f"{max(x['pair'] for x in r.values()) * 1e3:.0f} mV over its Vdsat in the nine runs "
+                   f"and keeps the switches at least {min(x['switch'] for x in r.values()) * 1e3:.0f} mV over "
+                   f"their Vdsat, but a device sees up to {worst:.3f} V against the {OXIDE_V:g} V rule, "
+                   f"and it misses {len(misses['replica'])} checks against 8 dB plus the loss.")
+    if "cgm" in rows:
+        r = rows["cgm"]
+        out.append("")
+        out.append(f"The constant-gm reference moves the core current from {r['ss_cold']['current']:.2f} mA at "
+                   f"ss_cold to {r['ff_hot']['current']:.2f} mA at ff_hot (the resize: "
+                   f"{rows['resize']['ss_cold']['current']:.2f} and {rows['resize']['ff_hot']['current']:.2f} mA), "
+                   f"so it gives up cold gain ({r['ss_cold']['gain']:.2f} dB at ss_cold) and switch margin at "
+                   f"ff_hot ({r['ff_hot']['switch'] * 1e3:.0f} mV).")
+    return out

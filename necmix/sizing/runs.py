@@ -86,23 +86,26 @@ def slug(name):
     return "".join(c if c.isalnum() else "_" for c in name).strip("_")
 
 
-def run_design(design, out_dir, corners=CORNERS, supplies=(VDD,), twotone=True, jobs=2):
-    """conv at every corner and supply, twotone at every corner at 1.2 V; figures per run."""
+def run_design(design, out_dir, corners=CORNERS, supplies=(VDD,), twotone=True, jobs=2, crossings=(),
+               twotone_at=()):
+    """conv at every corner and supply, twotone at every corner at 1.2 V, conv at each crossing and
+    twotone at each of twotone_at; figures per run, keyed (corner, vdd) or (crossing name, its vdd)."""
     tasks = []
     for corner in corners:
         for vdd in supplies:
-            tasks.append(("conv", corner, vdd))
+            tasks.append(("conv", replace(nominal(corner), vdd=vdd)))
         if twotone:
-            tasks.append(("twotone", corner, VDD))
+            tasks.append(("twotone", nominal(corner)))
+    tasks += [("conv", c) for c in crossings] + [("twotone", c) for c in twotone_at]
 
     def one(task):
-        kind, corner, vdd = task
-        run = os.path.join(out_dir, slug(design.name), f"{kind}_{corner}_{vdd:g}")
-        simulate(bench(design, corner, kind, vdd), run)
+        kind, c = task
+        run = os.path.join(out_dir, slug(design.name), f"{kind}_{c.name}_{c.vdd:g}")
+        simulate(bench(design, c.process, kind, crossing=c), run)
         if kind == "conv":
             figures = conv_figures(os.path.join(run, "conv.dat"), P_IN_DBM, F_LO, F_IF, CONV_WINDOW_NS,
                                    SETTLING_NS)
-            figures["chain"] = chain(run, design, vdd)
+            figures["chain"] = chain(run, design, c.vdd)
             figures["oxide_v"], figures["oxide_at"] = oxide(run, design)
         else:
             figures = twotone_figures(os.path.join(run, "twotone.dat"), P_IN_DBM, F_LO, F_IF, F_IF2,
@@ -111,8 +114,8 @@ def run_design(design, out_dir, corners=CORNERS, supplies=(VDD,), twotone=True, 
 
     results = {}
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        for (kind, corner, vdd), figures in pool.map(one, tasks):
-            results.setdefault((corner, vdd), {}).update(figures)
+        for (kind, c), figures in pool.map(one, tasks):
+            results.setdefault((c.name, c.vdd), {}).update(figures)
     return results
 
 

@@ -11,8 +11,9 @@ from necmix.measure.phasor import WaveformError
 from necmix.netlist import read as read_netlist
 from necmix.passives import PassiveError
 from necmix.sizing import curves as device_curves
-from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, CORRECTIONS, CROSSINGS, F_IF, F_LO, GAIN_AIM_DB,
+from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, CORRECTIONS, CROSSING_LOSS_EXTRA_DB, CROSSINGS, F_IF, F_LO, GAIN_AIM_DB,
                                       OUT, ROOT, SETTLING_NS, VDD, SizingError, rows)
+from necmix.sizing.attempts import run_attempts
 from necmix.sizing.design import netlist
 from necmix.sizing.headroom import crossing_checks, crossover_margins, headroom_checks, oxide, verdicts
 from necmix.sizing.loss import crossing_loss, layout_loss, quad_copies
@@ -80,7 +81,22 @@ def write_loss(losses, path, run):
 # FLOW
 
 def least_gain(results):
-    return min(min(f["gain_i_db"], f["gain_q_db"]) for (corner, vdd), f in results.items() if vdd == VDD)
+    return min(min(f["gain_i_db"], f["gain_q_db"]) for (corner, vdd), f in results.items()
+               if corner in CORNERS and vdd == VDD)
+
+
+def least_margin(results, target, crossing_target):
+    """The least gain over its target: the corners at 1.2 V against the sizing target, the crossings
+    against the target with a crossing's extra layout loss. (margin dB, where)."""
+    out = []
+    for (where, vdd), f in results.items():
+        if where in CORNERS and vdd != VDD:
+            continue
+        aim = target if where in CORNERS else crossing_target
+        out.append((min(f["gain_i_db"], f["gain_q_db"]) - aim, where))
+    if not out:
+        raise SizingError("the correction pass gave no gain")
+    return min(out)
 
 
 def size_all(out_dir=OUT, jobs=2, log=print):
@@ -100,16 +116,19 @@ def size_all(out_dir=OUT, jobs=2, log=print):
     design = propose(tables, loss_db=max(0.0, loss["ss"][2]), limits=limits)
     design = couple(design, operating_point(design, "tt", os.path.join(out_dir, "op")), design.notes)
     target = gain_target_db(max(0.0, loss["ss"][2]), limits)
-    study["target"] = target
+    crossing_target = target + CROSSING_LOSS_EXTRA_DB
+    study["target"], study["crossing_target"] = target, crossing_target
     passes = []
     for k in range(CORRECTIONS):
-        results = run_design(design, os.path.join(out_dir, f"pass{k}"), twotone=False, jobs=jobs)
-        gain = least_gain(results)
-        passes.append((design.r_load_ohm, design.bleed_units, gain))
-        log(f"pass {k}: R_L {design.r_load_ohm:g} ohm, {design.bleed_units} bleeding units, least gain {gain:.2f} dB")
-        if target <= gain <= target + GAIN_AIM_DB + 0.75:
+        results = run_design(design, os.path.join(out_dir, f"pass{k}"), twotone=False, jobs=jobs,
+                             crossings=CROSSINGS)
+        margin, where = least_margin(results, target, crossing_target)
+        passes.append((design.r_load_ohm, design.bleed_units, least_gain(results), margin, where))
+        log(f"pass {k}: R_L {design.r_load_ohm:g} ohm, {design.bleed_units} bleeding units, least margin "
+            f"{margin:.2f} dB at {where}")
+        if 0.0 <= margin <= GAIN_AIM_DB + 0.75:
             break
-        design = correct(design, tables, gain, target, design.notes)
+        design = correct(design, tables, target + margin, target, design.notes)
     study["passes"] = passes
 
     study["drive_pins"] = design.drive.pins()
@@ -124,6 +143,8 @@ def size_all(out_dir=OUT, jobs=2, log=print):
     study["crossings"], study["crossing_loss"] = at_crossings, losses
     study["crossing_checks"] = crossing_checks(at_crossings)
     log("crossings: " + ", ".join(f"{c} {f['gain_i_db']:.2f} dB" for c, f in at_crossings.items()))
+
+    study["attempts"] = run_attempts(design, out_dir, jobs, log)
 
     study["alternatives"] = []
     for alt in alternatives(design):
