@@ -147,3 +147,14 @@ def test_every_attempt_is_a_distinct_design():
     texts = {netlist(d) for _, _, d in found}
     assert len(texts) == 4
     assert all(" m=" not in line for text in texts for line in text.splitlines())
+
+
+# THE GATE NODE'S CAPACITANCE
+
+def test_the_gate_load_is_the_same_through_two_coupling_capacitors(tmp_path):
+    from necmix.sizing.runs import operating_point
+    found = [operating_point(replace(CORE, c_rf_pf=c), "tt", str(tmp_path / f"c{c}"))["c_gate"] for c in (1.0, 4.0)]
+    # a divider read the wrong way round would scale with c_rf
+    assert found[0] == pytest.approx(found[1], rel=0.01)
+    # 2/3 of 128 um x 0.13 um at the model's toxo of 2.24 nm (15.4 fF/um2) is 0.17 pF, before the overlaps
+    assert 0.12e-12 < found[0] < 0.3e-12

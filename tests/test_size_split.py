@@ -49,6 +49,7 @@ def made_up_runs(design, out_dir, corners=size.CORNERS, supplies=(size.VDD,), tw
                 gain_i_db=gain, gain_q_db=gain - 0.013, irr_db=42.0 + 3 * shift,
                 core_current_ma=2.1 + 0.05 * design.bleed_units + 0.2 * shift, chain=row,
                 oxide_v=(design.drive.lo_cm + design.drive.lo_amplitude) * vdd + 0.01 * shift,
+                oxide_settled_v=(design.drive.lo_cm + design.drive.lo_amplitude) * vdd,
                 oxide_at="xm_sw_i1 Vgb")
         if two:
             at = size.VDD if corner in size.CORNERS else next(c.vdd for c in size.CROSSINGS if c.name == corner)

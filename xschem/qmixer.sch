@@ -125,8 +125,8 @@ C {lab_pin.sym} 1940 -160 0 0 {name=l7 sig_type=std_logic lab=g_rf_n}
 C {lab_pin.sym} 2080 -160 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 120 -560 0 0 {name=c_rf_p
 model=cap_cmim
-w=31.57u
-l=31.57u
+w=44.67u
+l=44.67u
 m=1
 spiceprefix=X
 }
@@ -145,8 +145,8 @@ C {lab_pin.sym} 300 -610 1 0 {name=l11 sig_type=std_logic lab=g_rf_p}
 C {lab_pin.sym} 300 -510 3 0 {name=l12 sig_type=std_logic lab=ibias}
 C {sg13g2_pr/cap_cmim.sym} 120 -300 0 0 {name=c_rf_n
 model=cap_cmim
-w=31.57u
-l=31.57u
+w=44.67u
+l=44.67u
 m=1
 spiceprefix=X
 }
@@ -273,7 +273,7 @@ C {lab_pin.sym} 2640 -500 0 0 {name=l51 sig_type=std_logic lab=lo_q_p}
 C {lab_pin.sym} 2780 -500 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 640 -840 0 0 {name=r_load_i_p
 w=2u
-l=7.08u
+l=6.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -284,8 +284,8 @@ C {lab_pin.sym} 640 -890 1 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 -790 3 0 {name=l54 sig_type=std_logic lab=if_i_p}
 C {sg13g2_pr/cap_cmim.sym} 800 -840 0 0 {name=c_if_i_p
 model=cap_cmim
-w=27.995u
-l=27.995u
+w=29.61u
+l=29.61u
 m=1
 spiceprefix=X
 }
@@ -293,7 +293,7 @@ C {lab_pin.sym} 800 -890 1 0 {name=l55 sig_type=std_logic lab=if_i_p}
 C {lab_pin.sym} 800 -790 3 0 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 1200 -840 0 0 {name=r_load_i_n
 w=2u
-l=7.08u
+l=6.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -304,8 +304,8 @@ C {lab_pin.sym} 1200 -890 1 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 -790 3 0 {name=l58 sig_type=std_logic lab=if_i_n}
 C {sg13g2_pr/cap_cmim.sym} 1360 -840 0 0 {name=c_if_i_n
 model=cap_cmim
-w=27.995u
-l=27.995u
+w=29.61u
+l=29.61u
 m=1
 spiceprefix=X
 }
@@ -313,7 +313,7 @@ C {lab_pin.sym} 1360 -890 1 0 {name=l59 sig_type=std_logic lab=if_i_n}
 C {lab_pin.sym} 1360 -790 3 0 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 2000 -840 0 0 {name=r_load_q_p
 w=2u
-l=7.08u
+l=6.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -324,8 +324,8 @@ C {lab_pin.sym} 2000 -890 1 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 -790 3 0 {name=l62 sig_type=std_logic lab=if_q_p}
 C {sg13g2_pr/cap_cmim.sym} 2160 -840 0 0 {name=c_if_q_p
 model=cap_cmim
-w=27.995u
-l=27.995u
+w=29.61u
+l=29.61u
 m=1
 spiceprefix=X
 }
@@ -333,7 +333,7 @@ C {lab_pin.sym} 2160 -890 1 0 {name=l63 sig_type=std_logic lab=if_q_p}
 C {lab_pin.sym} 2160 -790 3 0 {name=l64 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 2560 -840 0 0 {name=r_load_q_n
 w=2u
-l=7.08u
+l=6.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -344,8 +344,8 @@ C {lab_pin.sym} 2560 -890 1 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2560 -790 3 0 {name=l66 sig_type=std_logic lab=if_q_n}
 C {sg13g2_pr/cap_cmim.sym} 2720 -840 0 0 {name=c_if_q_n
 model=cap_cmim
-w=27.995u
-l=27.995u
+w=29.61u
+l=29.61u
 m=1
 spiceprefix=X
 }
@@ -439,22 +439,6 @@ C {lab_pin.sym} 4300 -720 1 0 {name=lb_a4_1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4300 -620 3 0 {name=lb_a4_2 sig_type=std_logic lab=a}
 C {lab_pin.sym} 4240 -670 0 0 {name=lb_a4_3 sig_type=std_logic lab=bleed}
 C {lab_pin.sym} 4380 -670 0 1 {name=lb_a4_4 sig_type=std_logic lab=vdd}
-N 4580 -700 4580 -720 {lab=vdd}
-N 4580 -640 4580 -620 {lab=a}
-N 4540 -670 4520 -670 {lab=bleed}
-N 4580 -670 4660 -670 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4560 -670 0 0 {name=m_bleed_a5
-l=0.5u
-w=4u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4580 -720 1 0 {name=lb_a5_1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4580 -620 3 0 {name=lb_a5_2 sig_type=std_logic lab=a}
-C {lab_pin.sym} 4520 -670 0 0 {name=lb_a5_3 sig_type=std_logic lab=bleed}
-C {lab_pin.sym} 4660 -670 0 1 {name=lb_a5_4 sig_type=std_logic lab=vdd}
 N 3460 -360 3460 -380 {lab=vdd}
 N 3460 -300 3460 -280 {lab=b}
 N 3420 -330 3400 -330 {lab=bleed}
@@ -519,19 +503,3 @@ C {lab_pin.sym} 4300 -380 1 0 {name=lb_b4_1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4300 -280 3 0 {name=lb_b4_2 sig_type=std_logic lab=b}
 C {lab_pin.sym} 4240 -330 0 0 {name=lb_b4_3 sig_type=std_logic lab=bleed}
 C {lab_pin.sym} 4380 -330 0 1 {name=lb_b4_4 sig_type=std_logic lab=vdd}
-N 4580 -360 4580 -380 {lab=vdd}
-N 4580 -300 4580 -280 {lab=b}
-N 4540 -330 4520 -330 {lab=bleed}
-N 4580 -330 4660 -330 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4560 -330 0 0 {name=m_bleed_b5
-l=0.5u
-w=4u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4580 -380 1 0 {name=lb_b5_1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4580 -280 3 0 {name=lb_b5_2 sig_type=std_logic lab=b}
-C {lab_pin.sym} 4520 -330 0 0 {name=lb_b5_3 sig_type=std_logic lab=bleed}
-C {lab_pin.sym} 4660 -330 0 1 {name=lb_b5_4 sig_type=std_logic lab=vdd}

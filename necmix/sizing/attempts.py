@@ -141,5 +141,5 @@ def summary(attempt):
                            iip3=min(f["iip3_i_dbm"], f["iip3_q_dbm"]) if "iip3_i_dbm" in f else None,
                            pair=chain["pair_margin"], switch=chain["switch_vds"] - chain["switch_vdsat"],
                            bleed=chain["bleed_vsd"] - chain["bleed_vdsat"] if "bleed_vsd" in chain else None,
-                           oxide=f["oxide_v"])
+                           oxide=f["oxide_v"], oxide_settled=f["oxide_settled_v"])
     return rows

@@ -60,16 +60,20 @@ def chain(run_dir, design, vdd, window_ns=CONV_WINDOW_NS):
     return row
 
 
-def oxide(run_dir, design):
-    """The largest |Vgs|, |Vgd|, |Vgb| or |Vds| of any device at any instant: (volts, where)."""
+def oxide(run_dir, design, from_s=0.0):
+    """The largest |Vgs|, |Vgd|, |Vgb| or |Vds| of any device at any instant from from_s on:
+    (volts, where)."""
     core = netlist(design)
     voltages, _ = probes(core)
     t, waves = read_waveforms(os.path.join(run_dir, "nodes.dat"), voltages)
+    keep = t >= from_s
+    if not keep.any():
+        raise SizingError(f"{run_dir}: the run ends before {from_s:g} s")
 
     def wave(node):
         if node == "vss":
-            return np.zeros_like(t)
-        return waves[f"v({node})" if node in PINS else f"v(xdut.{node})"]
+            return np.zeros(int(keep.sum()))
+        return waves[f"v({node})" if node in PINS else f"v(xdut.{node})"][keep]
 
     return largest_device_v(devices(core), wave)
 

@@ -19,7 +19,7 @@ def predicted_db(design, op):
     theory = predicted_gain_db(op["gm"], design.r_load_ohm)
     divider = 1.0
     if design.topology == "pseudo":
-        divider = design.c_rf_pf * 1e-12 / (design.c_rf_pf * 1e-12 + op["cgg"])
+        divider = design.c_rf_pf * 1e-12 / (design.c_rf_pf * 1e-12 + op["c_gate"])
     pole = 2 * math.pi * F_IF * design.r_load_ohm * (design.c_if_pf + IF_LOAD_PF) * 1e-12
     return theory + 20 * math.log10(divider) - 10 * math.log10(1 + pole ** 2)
 
@@ -129,9 +129,10 @@ def correct(design, tables, measured_min_db, target_db, notes):
 
 def couple(design, op_tt, notes):
     """RF coupling capacitor against the pair's gate capacitance."""
-    c_rf = op_tt["cgg"] / (10 ** (RF_COUPLING_LOSS_DB / 20) - 1) * 1e12
+    c_rf = op_tt["c_gate"] / (10 ** (RF_COUPLING_LOSS_DB / 20) - 1) * 1e12
     c_rf = math.ceil(c_rf * 10 - 1e-9) / 10
-    notes = list(notes) + [f"RF coupling: the pair's gate holds {op_tt['cgg'] * 1e15:.1f} fF at tt; "
+    notes = list(notes) + [f"RF coupling: the pair's gate node holds {op_tt['c_gate'] * 1e15:.1f} fF at tt at the RF "
+                           f"(an AC run; the model's cgg reads {op_tt['cgg'] * 1e15:.1f} fF); "
                            f"{RF_COUPLING_LOSS_DB:g} dB of divider loss allows {c_rf:g} pF, biased from the "
                            f"mirror's diode through {design.r_rf_bias_ohm / 1e3:g} kohm"]
     return replace(design, c_rf_pf=c_rf, notes=tuple(notes))

@@ -268,7 +268,7 @@ def attempt_misses(rows, targets):
 
 
 def attempts_section(study):
-    from necmix.sizing.attempts import summary
+    from necmix.sizing.attempts import REPLICA_C_LO_PF, summary
     losses = study["crossing_loss"]
     row = study["limits"]["conversion_gain_i"][0]
     bare = {c.name: row + losses[c.name]["loss"] for c in CROSSINGS}
@@ -280,7 +280,8 @@ def attempts_section(study):
            "at tt, ss and ff (1.2 V), conv at the six crossings, twotone at the two crossings of least gain, and "
            "image rejection over the 40 fixed-seed mismatch samples at tt (signoff sim on the attempt's "
            "schematic). Margins are at the LO crossover of the conv run (the transient's crossover instants; "
-           "Vdsat is the model's vdss). Every attempt is held to the layout loss predicted for the proposal "
+           "Vdsat is the model's vdss), so they differ from the Crossings section's, which come from coreop's DC "
+           "solve at the crossover; the largest difference is given under the resize. Every attempt is held to the layout loss predicted for the proposal "
            "at each crossing; the replica and constant-gm attempts add devices that the prediction leaves out.",
            "", "| attempt | what changes |", "|---|---|"]
     for key, what, _, _ in study["attempts"]:
@@ -298,12 +299,19 @@ def attempts_section(study):
         out.append(_table(("where", "gain (dB)", "sizing target (dB)", "IIP3 (dBm)", "core current (mA)",
                            "pair Vds - Vdsat", "switch Vds - Vdsat", "bleed Vsd - Vdsat", "largest device V"),
                           body))
+        if key == "resize":
+            dc = study["crossings"]
+            diff = max((abs(rows[c.name][k] - dc[c.name]["margins"][m][0]), k, c.name)
+                       for c in CROSSINGS for k, m in (("pair", "pair"), ("switch", "switch")))
+            out += ["", f"The transient's margins and coreop's DC state differ by up to {diff[0] * 1e3:.0f} mV "
+                    f"({diff[1]} at {diff[2]}); the sizing checks hold the DC state."]
         hard = attempt_misses(rows, bare)
         soft = [m for m in attempt_misses(rows, sized) if m not in hard]
         out += ["", "Against 8 dB plus the predicted loss: " + ("every crossing met" if not hard else
                                                                  "; ".join(hard)) + ".",
                 "Against the sizing target (1 dB more) and the other checks: "
                 + ("all met" if not soft else "; ".join(soft)) + "."]
+    from necmix.sizing.attempts import REPLICA_C_LO_PF
     rows = {key: summary(attempt) for attempt in study["attempts"] for key in [attempt[0]]}
     misses = {key: attempt_misses(r, bare) for key, r in rows.items()}
     resize = misses.get("resize", ["no resize attempt"])
@@ -315,17 +323,26 @@ def attempts_section(study):
         r = rows["replica"]
         worst = max(r.values(), key=lambda x: x["oxide"])["oxide"]
         out.append("")
+        settled = max(x["oxide_settled"] for x in r.values())
         out.append(f"The replica keeps the pair {min(x['pair'] for x in r.values()) * 1e3:.0f} to "
                    f"{max(x['pair'] for x in r.values()) * 1e3:.0f} mV over its Vdsat in the nine runs "
                    f"and keeps the switches at least {min(x['switch'] for x in r.values()) * 1e3:.0f} mV over "
-                   f"their Vdsat, but a device sees up to {worst:.3f} V against the {OXIDE_V:g} V rule, "
-                   f"and it misses {len(misses['replica'])} checks against 8 dB plus the loss.")
+                   f"their Vdsat. A device sees up to {worst:.3f} V against the {OXIDE_V:g} V rule, and "
+                   f"{settled:.3f} V after the settling.")
+        if worst > settled + 0.01:
+            out[-1] += (" The peak comes at the start, because the benches' operating point holds each LO pin at "
+                        "its common mode and the sine starts a full amplitude away, which an AC-coupled gate "
+                        f"keeps until its 10 kohm and {REPLICA_C_LO_PF:g} pF settle. A real LO buffer that leaves a "
+                        "rail gives the gates the same step, so the replica would need a start-up check of its "
+                        "own before it could be chosen.")
     if "cgm" in rows:
         r = rows["cgm"]
         out.append("")
         out.append(f"The constant-gm reference moves the core current from {r['ss_cold']['current']:.2f} mA at "
                    f"ss_cold to {r['ff_hot']['current']:.2f} mA at ff_hot (the resize: "
-                   f"{rows['resize']['ss_cold']['current']:.2f} and {rows['resize']['ff_hot']['current']:.2f} mA), "
-                   f"so it gives up cold gain ({r['ss_cold']['gain']:.2f} dB at ss_cold) and switch margin at "
-                   f"ff_hot ({r['ff_hot']['switch'] * 1e3:.0f} mV).")
+                   f"{rows['resize']['ss_cold']['current']:.2f} and {rows['resize']['ff_hot']['current']:.2f} mA). "
+                   f"Its gain at ss_cold is {r['ss_cold']['gain']:.2f} dB (the resize: "
+                   f"{rows['resize']['ss_cold']['gain']:.2f} dB) and its switches keep "
+                   f"{r['ff_hot']['switch'] * 1e3:.0f} mV over their Vdsat at ff_hot (the resize: "
+                   f"{rows['resize']['ff_hot']['switch'] * 1e3:.0f} mV).")
     return out

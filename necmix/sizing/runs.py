@@ -10,6 +10,8 @@ from necmix.measure.twotone import twotone_figures
 from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, F_IF, F_IF2, F_LO, IF_LOAD_PF, RUN_TIMEOUT_S,
                                       SETTLING_NS, STEP, TWOTONE_WINDOW_NS, VDD, SizingError, nominal)
 from necmix.sizing.design import netlist, probes
+
+F_RF = F_LO + F_IF
 from necmix.sizing.headroom import chain, oxide
 
 
@@ -107,6 +109,7 @@ def run_design(design, out_dir, corners=CORNERS, supplies=(VDD,), twotone=True, 
                                    SETTLING_NS)
             figures["chain"] = chain(run, design, c.vdd)
             figures["oxide_v"], figures["oxide_at"] = oxide(run, design)
+            figures["oxide_settled_v"] = oxide(run, design, SETTLING_NS * 1e-9)[0]
         else:
             figures = twotone_figures(os.path.join(run, "twotone.dat"), P_IN_DBM, F_LO, F_IF, F_IF2,
                                       TWOTONE_WINDOW_NS, SETTLING_NS)
@@ -122,7 +125,8 @@ def run_design(design, out_dir, corners=CORNERS, supplies=(VDD,), twotone=True, 
 def operating_point(design, corner, run_dir):
     """The pair's current, gm and cgg at a corner, from an op run of the proposal at the LO
     crossover (the state the core passes through at each quarter period, where the four loads
-    share the current as under the running LO)."""
+    share the current as under the running LO), and the capacitance that the gate node g_rf_p
+    holds at the RF, from an AC run about the same state (c_gate)."""
     core = netlist(design)
     drive = design.drive
     inner = "@n.xdut.xm_gm_p.nsg13_lv_nmos"
@@ -133,10 +137,12 @@ def operating_point(design, corner, run_dir):
         f".param vdd={VDD}", core,
         "vdd vdd 0 {vdd}", f"iref vdd ibias {drive.ibias_ua:g}u"]
         + [f"v{pin} {pin} 0 {level:.9g}" for pin, level in lo.items()] + [
-        f"vrf_p rf_p 0 {drive.rf_cm * VDD}", f"vrf_n rf_n 0 {drive.rf_cm * VDD}",
+        f"vrf_p rf_p 0 dc {drive.rf_cm * VDD} ac 1", f"vrf_n rf_n 0 {drive.rf_cm * VDD}",
         "xdut vdd 0 rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n ibias qmixer",
         ".control", "op",
         f"print {inner}[ids] {inner}[gm] {inner}[cgg] > op.txt",
+        f"ac lin 1 {F_RF:g} {F_RF:g}",
+        "print vr(xdut.g_rf_p) vi(xdut.g_rf_p) >> op.txt",
         "quit", ".endc", ".end"]) + "\n"
     simulate(text, run_dir)
     values = {}
@@ -145,7 +151,12 @@ def operating_point(design, corner, run_dir):
             if "=" in line:
                 name, value = line.split("=")
                 values[name.strip().split("[")[-1].rstrip("]")] = float(value)
-    for key in ("ids", "gm", "cgg"):
+    for key in ("ids", "gm", "cgg", "vr(xdut.g_rf_p)", "vi(xdut.g_rf_p)"):
         if key not in values:
             raise SizingError(f"{run_dir}: the op run printed no {key}")
+    # the divider c_rf / (c_rf + c_gate), the 10 kohm bias resistor left out at the RF
+    h = complex(values.pop("vr(xdut.g_rf_p)"), values.pop("vi(xdut.g_rf_p)"))
+    if not 0 < abs(h) < 1:
+        raise SizingError(f"{run_dir}: the gate node's AC voltage {abs(h):.4g} is no divider of 1 V")
+    values["c_gate"] = design.c_rf_pf * 1e-12 * (1 / abs(h) - 1)
     return values
