@@ -391,17 +391,18 @@ only time or touches a stretch row.
      - The crossings run on the schematic first, and the sizing closes them with the predicted
        layout loss taken off before the layout is drawn. A constant-gm reference inside the
        block is one attempt beside a resize.
-     - ``make crossings`` on the schematic (crossings run of 2026-12-24 18:03 UTC at commit
-       3da4d2b) gives 8.07 dB at ss, 125 C, 1.08 V and 8.18 dB at ff, 125 C, 1.08 V, against
-       targets of 8.75 and 8.73 dB: 8 dB plus the layout loss that the sizing run of
-       2026-12-24 17:31 UTC at commit ff63bd5 predicts there with the wiring at 125 C. The
-       sizing script's crossing checks (doc/sizing.md, Crossings) add the study's 1 dB and miss
-       at ss_hot, ff_hot and ss_bcs, and find the pair's 100 mV rule missed at the LO crossover
-       at ss_cold (75 mV) and ss_hot (91 mV). tests/test_size_crossings.py holds each check
-       at and just past its limit. Open: "A core that keeps its gain row at the hot, low-supply
-       crossings". Pending as necmix:crossings:qmixer:ss_hot and :ff_hot,
-       necmix:sizing:crossings, and necmix:crossings:qmixer until the extracted block runs
-       them.
+     - ``make crossings`` on the schematic of the 17:31 UTC core (crossings run of 2026-12-24
+       18:03 UTC at commit 3da4d2b) gave 8.07 dB at ss, 125 C, 1.08 V and 8.18 dB at ff, 125 C,
+       1.08 V, against targets of 8.75 and 8.73 dB. The sizing study (doc/sizing.md, Attempts at
+       the hot crossings, sizing run of 2026-12-24 20:58 UTC) ran a resize, a replica-biased
+       AC-coupled LO and a constant-gm reference, and the core carries the resize (pair 128 um
+       from a 4-finger diode, R_L 875 ohm, four bleeding units a node, LO at 0.58 vdd, c_rf
+       3.0 pF). The crossings run of 2026-12-24 21:30 UTC at commit d39ec2d gives 10.47 dB at
+       ss_hot and 10.81 dB at ff_hot against 9.21 and 9.13 dB, and meets the target at every
+       crossing (doc/qmixer.md, Crossings). The sizing script's checks miss only the pair's
+       100 mV rule at ss_cold, by 5 mV (necmix:sizing:crossings). tests/test_size_crossings.py
+       and tests/test_attempts.py hold each check at and just past its limit.
+       necmix:crossings:qmixer stands until the extracted block runs them.
    * - R6-2 The core's DC operating point is a state it never runs in
      - With every LO pin at its common mode the op puts node a at 0.190 V and the pair 8 mV
        from triode at 0.889 mA. Under the LO node a sits at 0.389 V at the crossover and
@@ -501,6 +502,84 @@ only time or touches a stretch row.
      - tests/test_ngspice.py counts the threads of a running ngspice (one with the line, two
        without, with OMP_NUM_THREADS=1 in both) and checks that the test decks, the sizing
        runs and both signoff configurations carry the line.
+   * - R7-1 The RF coupling divider lost 1.19 dB, not the 0.25 dB it was sized for
+     - The review's AC run of the core of the 20:26 UTC sizing run (tt, 27 C, 1.2 V, LO frozen at
+       its crossover) gives |v(g_rf_p)/v(rf_p)| = 0.872 at 2.41 GHz. The gate node holds about
+       0.21 pF, while the sizing script sized c_rf (1.5 pF) from the model's cgg, 41 fF. The
+       predicted gain was about 0.9 dB high and that gap was put down to soft commutation.
+     - medium
+     - The sizing script's op run adds an AC run at the RF and takes the gate node's capacitance
+       from the divider it measures. c_rf is sized for 0.6 dB of divider loss (0.25 dB would take
+       7 pF a side), which gives 3.0 pF.
+     - tests/test_attempts.py, test_the_gate_load_is_the_same_through_two_coupling_capacitors
+       (the same gate load through 1 pF and 4 pF, within a hand range from the model's oxide).
+       sizing run of 2026-12-24 20:58 UTC at commit d6195c6.
+   * - R7-2 The switches' headroom at ff_hot is what binds next
+     - On the core of the 20:26 UTC sizing run the review's transient at the LO crossover
+       gives the switches 49 mV over their Vdsat at
+       ff_hot and an IIP3 of 0.0 dBm there. With the reference diode 3 sigma off (11.5 mV) they
+       keep 8 mV, IIP3 -1.9 dBm and 2.93 mA. At ff, 125 C and 1.32 V, which is inside the
+       specification's ranges but not one of its six crossings, they keep 42 mV at 3.10 mA
+       (25 mV and 3.39 mA with the diode 3 sigma off).
+     - medium
+     - No change in this issue: the six crossings are the specification's, and IIP3 and the
+       current rows hold at 27 C. The replica attempt keeps the switches 132 mV or more over
+       Vdsat at every crossing and stays a way out, with a start-up check of its own (R7-6),
+       should the extracted block lose this margin.
+     - The sizing run of 2026-12-24 20:58 UTC gives the chosen core 57 mV and an IIP3 of
+       0.2 dBm at ff_hot (conv and twotone transients). The sizing script's decks at ff, 125 C
+       and 1.32 V give 50 mV, 3.08 mA and -0.6 dBm (2026-12-24 21:30 UTC). Pending as necmix:review:ff_hot_switch_headroom until the extracted block
+       runs the crossings ("The core laid out whole", part 7).
+   * - R7-3 The core current is 2.6 sigma of the diode's mismatch from its row at ff
+     - The diode (8/0.13 um) has a sigma Vth of 3.8 mV and moves the core current by about
+       0.11 mA a sigma. In the review's runs on the core of the 20:26 UTC sizing run, at ff,
+       27 C and 1.2 V, the core drew 2.704 mA nominal and 3.042 mA with the diode 3 sigma off.
+       The chosen core draws 2.691 mA there.
+     - medium
+     - A larger diode or a smaller share of the row for the pair, measured over 300 samples,
+       in "The core's mirrors as common-centroid primitives", part 5.
+     - doc/qmixer.md: over 300 samples at tt the core current spreads from 2.01 to 2.84 mA
+       (sigma 0.129 mA, run of 2026-12-24 21:27 UTC at commit d39ec2d). Pending as
+       necmix:mismatch:core_current_ff.
+   * - R7-4 The sizing report gave two margins for one state
+     - The Crossings section took its margins from coreop's DC solve at the crossover and the
+       attempts from the conv transient's crossover instants. For one design the pair's margin
+       at ss_cold read 0.100 V against 0.112 V and the switches' at ff_hot 0.067 V against
+       0.049 V, and the 19:57 UTC report marked ss_cold missed in one table and met in the other.
+     - low
+     - The report names the source of each margin and prints the largest difference between
+       the two under the resize. The sizing checks hold the DC state.
+     - doc/sizing.md, Attempts at the hot crossings (sizing run of 2026-12-24 20:58 UTC at commit d6195c6).
+   * - R7-5 Node a follows the LO amplitude
+     - On the core of the 20:26 UTC sizing run, with the LO amplitude 10 % under its declared
+       value at ss_hot, the gain falls from 10.54
+       to 10.23 dB and the pair's margin from 0.119 to 0.097 V (0.088 V at ss_cold). Switching
+       stays complete at 1.08 V: the off switch carries at most 2.6e-6 of the pair current.
+     - low
+     - None in the rows, which run at the declared drive. The datasheet's LO amplitude sweep
+       ("The qmixer datasheet run by CACE", part 2) shows the gain against it.
+     - Open: "The qmixer datasheet run by CACE", part 2.
+   * - R7-6 The replica attempt's device voltage came from the bench's start
+     - The 1.5 to 1.6 V that the replica attempt showed is a switch's Vgb in the first
+       nanosecond. The benches' operating point holds each LO pin at its common mode, the sine
+       starts a full amplitude away and the AC-coupled gate keeps the step until 10 kohm and
+       0.5 pF settle. After 50 ns the largest is 1.16 V. A 3 sigma replica offset (17.5 mV)
+       moves node a by 10 mV and the gain by 0.06 dB.
+     - medium
+     - The sizing report prints each attempt's largest device voltage after the settling beside
+       the whole run's, and says why the replica would need a start-up check before it could
+       be chosen.
+     - doc/sizing.md, Attempts at the hot crossings (sizing run of 2026-12-24 20:58 UTC at commit d6195c6).
+   * - R7-7 Start-up and supply ramp of the chosen core
+     - On the core of the 20:26 UTC sizing run, vdd ramped over 1 us and over 10 ns to 1.08 V
+       and 1.32 V at ss, -40 C and at ff, 125 C, with the LO frozen at its crossover: every final state equals the DC solve to about
+       1e-6, and no latch was found. On the 10 ns ramp the vdd current peaks at 7.4 mA and
+       settles to 1 % in about 140 ns. The constant-gm attempt also starts at all four, but draws
+       3.18 mA at ff_hot.
+     - low
+     - None needed: the core takes its reference from the ibias pin and the PMOS mirror has no
+       loop. A running-LO ramp and a real LO buffer were not run.
+     - The review's ramp runs (not kept in the project).
 
 DR-3 times
 ----------

@@ -100,11 +100,13 @@ def states(core_op):
 
 @pytest.mark.parametrize("state", coreop.STATES)
 def test_the_diode_and_a_load_against_hand_figures(core_netlist, states, state):
-    """The diode carries the declared ibias; a load carries its voltage drop over the kit model's
-    rppd value."""
+    """The diode carries the declared ibias, within what the state balances each net to (the cycle
+    mean still holds the gates' 3 pF settling through 10 kohm); a load carries its voltage drop over
+    the kit model's rppd value."""
     op = states[state]
     inst = read_file(core_netlist)["qmixer"]["instances"]
-    assert op["terminals"]["Xm_ref"]["ibias"] == pytest.approx(read_drive(DRIVE).ibias_ua * 1e-6, rel=1e-4)
+    ibias = read_drive(DRIVE).ibias_ua * 1e-6
+    assert op["terminals"]["Xm_ref"]["ibias"] == pytest.approx(ibias, rel=1e-4, abs=coreop.KCL_A[state])
     load = inst["Xr_load_i_p"]
     r = passives.rppd_ohm(load["params"]["l"] * 1e6, load["params"]["w"] * 1e6)
     drop = op["nodes"]["vdd"] - op["nodes"]["if_i_p"]

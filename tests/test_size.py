@@ -520,9 +520,6 @@ def test_variant_netlists(tables, changes):
     assert sum(n.startswith("xm_tail") for n in names) == changes.get("tail_units", 0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss necmix:tests:predicted_gain: with the pair's gm at the LO "
-                   "crossover the first-order gain overshoots the first proposal's simulated 7.35 dB by 2.42 dB; "
-                   "it met 2 dB only with the lower gm of the all-common-mode point")
 def test_predicted_against_simulated_gain(proposal, tmp_path):
     design, op = proposal
     results = runs.run_design(design, str(tmp_path), corners=("tt",), twotone=False, jobs=1)

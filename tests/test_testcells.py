@@ -67,7 +67,7 @@ def test_a_cell_named_like_a_unit_copy_is_refused(tmp_path, core_netlist):
 
 def test_the_core_size_cells_are_the_core_s_pair_and_switch(core_netlist):
     table = testcells.resolve(testcells.load(SIZES), testcells.read_core(core_netlist))
-    assert (table["diffpair"]["w_um"], table["diffpair"]["fingers"]) == (64.0, 32)
+    assert (table["diffpair"]["w_um"], table["diffpair"]["fingers"]) == (128.0, 64)
     assert (table["quad"]["w_um"], table["quad"]["l_um"], table["quad"]["fingers"]) == (24.0, 0.13, 12)
 
 
@@ -83,10 +83,10 @@ def test_port_currents_come_from_the_core_s_operating_state(core_netlist, core_o
         gm = ids["Xm_gm_p"]["a"] * 1e3
         a = -(ids["Xm_sw_i1"]["a"] + ids["Xm_sw_i2"]["a"]) * 1e3
         out_p = (ids["Xm_sw_i1"]["if_i_p"] + ids["Xm_sw_i3"]["if_i_p"]) * 1e3
-        # node a: the pair's current less the two bleed currents, over the I and Q quads
-        bleed = -ids["Xm_bleed_a1"]["a"] * 1e3
+        # node a: the pair's current less the bleeding units', over the I and Q quads
+        bleed = -sum(flow["a"] for name, flow in ids.items() if name.startswith("Xm_bleed_a")) * 1e3
         q = -(ids["Xm_sw_q1"]["a"] + ids["Xm_sw_q2"]["a"]) * 1e3
-        assert a + q == pytest.approx(gm - 2 * bleed, rel=1e-4)
+        assert a + q == pytest.approx(gm - bleed, rel=1e-4)
         hand[state] = dict(gm=gm, a=a, out_p=out_p)
     big = {k: max(h[k] for h in hand.values()) for k in ("gm", "a", "out_p")}
     # the two states differ, so the choice between them shows
@@ -241,7 +241,7 @@ def test_garbled_passive_cells_fail(tmp_path, text, words):
     ("Xc_if_q_n ", "Xc_other ", "no instance c_if_q_n"),
     ("Xr_load_i_n vdd if_i_n vss rppd w=2u", "Xr_load_i_n vdd if_i_n vss rppd w=2.5u", "differ in size"),
     ("Xr_load_i_n vdd if_i_n", "Xr_load_i_n vss if_i_n", "share exactly one end"),
-    ("Xc_if_q_n if_q_n vdd cap_cmim w=30.170u", "Xc_if_q_n if_q_n vdd cap_cmim w=31u", "not equal"),
+    ("Xc_if_q_n if_q_n vdd cap_cmim w=29.61u", "Xc_if_q_n if_q_n vdd cap_cmim w=31u", "not equal"),
     ("Xc_if_q_n if_q_n vdd", "Xc_if_q_n if_q_p vdd", "top plate of its own"),
     ("Xr_rf_p g_rf_p ibias vss rppd", "Xr_rf_p g_rf_p ibias vss cap_cmim", "not a rppd"),
 ])
@@ -256,14 +256,14 @@ def test_a_core_that_does_not_fit_a_cell_is_refused_by_name(tmp_path, core_netli
 
 def test_a_passive_size_changed_in_the_core_reaches_the_test_cells(tmp_path):
     sch = open(os.path.join(ROOT, "xschem", "qmixer.sch")).read()
-    assert sch.count("l=6.305u") == 4 and sch.count("w=30.170u") == 4
-    (tmp_path / "qmixer.sch").write_text(sch.replace("l=6.305u", "l=8.000u").replace("w=30.170u", "w=25.000u"))
+    assert sch.count("l=6.5u") == 4 and sch.count("w=29.61u") == 4
+    (tmp_path / "qmixer.sch").write_text(sch.replace("l=6.5u", "l=8.000u").replace("w=29.61u", "w=25.000u"))
     core, _ = xschem(str(tmp_path / "qmixer.sch"), tmp_path, "qmixer.spice", top_is_subckt=True)
     op_path = tmp_path / "op.json"
     op_path.write_text(json.dumps(coreop.run(core, os.path.join(ROOT, "xschem", "drive.toml"), str(tmp_path / "op"))))
     cells = tmp_path / "cells"
     assert testcells.main(["--sizes", SIZES, "--out", str(cells), "--core", core, "rload", "capmim"]) == 0
-    side = passives.cmim_unit_side_um(passives.cmim_ff(25.0, 30.17) * 1e-3, 2)
+    side = passives.cmim_unit_side_um(passives.cmim_ff(25.0, 29.61) * 1e-3, 2)
     for cell in ("rload", "capmim"):
         gds = tmp_path / f"{cell}.gds"
         proc = klayout("necmix/build.py", tmp_path, cell=cell, out=str(gds), cells_dir=str(cells), core=core,
@@ -275,4 +275,4 @@ def test_a_passive_size_changed_in_the_core_reaches_the_test_cells(tmp_path):
         else:
             areas = [d["area_um2"] for d in devices if d["top"] != "vss"]
             assert len(areas) == 8 and areas == pytest.approx([side * side] * 8)
-            assert side != passives.cmim_unit_side_um(passives.cmim_pf(30.17), 2)
+            assert side != passives.cmim_unit_side_um(passives.cmim_pf(29.61), 2)

@@ -143,7 +143,7 @@ def bench_run(tmp_path, bench, core_netlist, change=None, res="res_typ", cap="ca
 def test_rload_against_sheet_resistance_squares_and_heads(tmp_path, core_netlist):
     out = bench_run(tmp_path, "rload", core_netlist)
     # 260 ohm a square over the width and its 6 nm and 6 nm offsets, and 35 ohm um a head
-    for name, (w_um, l_um) in (("r_rload_a", (2.0, 6.305)), ("r_rload_bias_b", (0.5, 19.415))):
+    for name, (w_um, l_um) in (("r_rload_a", (2.0, 6.5)), ("r_rload_bias_b", (0.5, 19.415))):
         hand = 260.0 * l_um / (w_um + 0.012) + 2 * 35.0 / w_um
         assert out[f"{name}_ohm"] == pytest.approx(hand, rel=1e-3)
     assert out["value_error_abs_pct"] < 0.01
@@ -152,7 +152,7 @@ def test_rload_against_sheet_resistance_squares_and_heads(tmp_path, core_netlist
 def test_cap_against_area_perimeter_and_specific_capacitance(tmp_path, core_netlist):
     out = bench_run(tmp_path, "cap", core_netlist)
     # two square units each: 1.5 fF/um2 of area and 40 aF/um of edge
-    for name, side in (("c_capmim_d", 21.32), ("c_capmim_rf_a", 17.265)):
+    for name, side in (("c_capmim_d", 20.925), ("c_capmim_rf_a", 31.57)):
         hand = 2 * (1.5 * side * side + 0.04 * 4 * side)
         assert out[f"{name}_ff"] == pytest.approx(hand, rel=1e-3)
     assert out["value_error_abs_pct"] < 0.05
@@ -269,7 +269,7 @@ def test_an_unknown_reference_is_refused(tmp_path, core_netlist, asked):
 def test_at_res_bcs_the_unit_moves_with_the_model_and_a_schematic_copy_reads_no_error(tmp_path, core_netlist):
     out = bench_run(tmp_path, "rload", core_netlist, res="res_bcs")
     # 234 ohm a square at res_bcs; the heads' 35 ohm um do not move
-    for name, (w_um, l_um) in (("r_rload_a", (2.0, 6.305)), ("r_rload_bias_b", (0.5, 19.415))):
+    for name, (w_um, l_um) in (("r_rload_a", (2.0, 6.5)), ("r_rload_bias_b", (0.5, 19.415))):
         hand = 234.0 * l_um / (w_um + 0.012) + 2 * 35.0 / w_um
         assert out[f"{name}_unit_ohm"] == pytest.approx(hand, rel=1e-3)
         assert out[f"{name}_error_pct"] < -5.0

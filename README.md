@@ -53,7 +53,7 @@ signed off. `SIGNOFF OPEN` is not a sign-off. It means that everything that fail
 | `necmix/coreop.py` | the core's operating state at tt under its LO (`make netlists`): a DC solve at the LO crossover and the mean over LO periods of a short run, each with every net's voltage and each device's current, for the test cells' port currents and the dp bench's bias |
 | `necmix/testcells.py` | writes each test cell's LVS schematic from `cells/sizes.toml` and, for the cells that stand for a part of the core, the core's instances and operating state |
 | `necmix/build.py` | `klayout -zz -r necmix/build.py -rd cell=NAME -rd out=PATH` |
-| `necmix/sizing/` | the gain theory in sympy (`theory.py`), the kit's device curves (`curves.py`) and the sizing script: `size.py` runs the steps of `proposal.py`, `runs.py` (benches and transients), `headroom.py` (headroom, oxide and crossing checks), `loss.py` (layout loss, also with the wiring at a crossing's temperature) and `report.py`, over `conditions.py` (the bench conditions and the six crossings) and `design.py` |
+| `necmix/sizing/` | the gain theory in sympy (`theory.py`), the kit's device curves (`curves.py`) and the sizing script: `size.py` runs the steps of `proposal.py`, `runs.py` (benches and transients), `headroom.py` (headroom, oxide and crossing checks), `loss.py` (layout loss, also with the wiring at a crossing's temperature), `attempts.py` (the attempts at the hot crossings, with their mismatch runs through `signoff sim`) and `report.py`, over `conditions.py` (the bench conditions and the six crossings) and `design.py` (the netlist of a design, with the replica-biased LO and the constant-gm reference of the attempts) |
 | `necmix/crossings.py` | `make crossings`: `signoff sim signoff/crossings.toml` at the six crossings, one table of every figure against its row in build/crossings/table.md |
 | `necmix/measure/phasor.py` and its neighbours | post processing of the conv and twotone benches: phasors, image rejection, IIP3, core current |
 | `xschem/qmixer.sch`, `xschem/qmixer.sym` | the core's schematic, drawn from the sizing proposal: the one source of its topology and device sizes |
@@ -87,8 +87,10 @@ in LVS, extracted with wiring resistance, and the pair's offset at the core's LO
 its row at tt, ss and ff. Figures and the runs that made them are in `doc/primitives.md`.
 
 `make sizing` proposes the core from the kit's device curves and checks the proposal in
-simulation at tt, ss and ff (`doc/sizing.md`). The core is a pseudo-differential pair, because a
-tail mirror cannot stay in saturation under the pin and oxide rules at 1.2 V.
+simulation at tt, ss and ff and at the six crossings (`doc/sizing.md`). The core is a
+pseudo-differential pair, because a tail mirror cannot stay in saturation under the pin and oxide
+rules at 1.2 V. The study also records three attempts at the hot, low-supply crossings (a resize,
+an AC-coupled LO biased from a switch replica, a constant-gm reference) and carries the resize.
 
 The core is drawn in xschem from that proposal (`xschem/qmixer.sch`). `make netlists` writes
 its netlist and the conv and twotone decks, and `signoff run signoff/qmixer.toml` holds every
@@ -102,10 +104,10 @@ All four cells are clean in DRC and LVS, and their values after extraction meet 
 
 `make crossings` runs the core's schematic and the primitive test cells at the six crossings of
 the supply, temperature and passive ranges (`signoff/crossings.toml`, never run by CI). Every test
-cell meets its row at all six, and the schematic meets every row. At 125 C and 1.08 V the
-schematic keeps too little gain for the layout loss that `make sizing` predicts there. The sizing
-script's crossing checks, which add the study's 1 dB and the pair's 100 mV rule, miss at four of
-the six (`doc/sizing.md`). Both stand in `signoff/pending` (`doc/qmixer.md`, Crossings).
+cell meets its row at all six, and the schematic meets every row and keeps 8 dB plus the layout
+loss that `make sizing` predicts at each crossing (`doc/qmixer.md`, Crossings). The sizing
+script's own crossing checks miss the pair's 100 mV rule at ss_cold by 5 mV, which stands in
+`signoff/pending`.
 
 `make checks` runs the project's own guard ring, LU.b and wide-metal checks on every built
 cell, and all nine pass (`doc/primitives.md`, own layout checks).

@@ -12,10 +12,10 @@ build/spice/qmixer_op.json (necmix/coreop.py). Each port takes the larger of two
 - the cycle mean, each node voltage and device current averaged over 24 LO periods of a sine-LO
   run after 120 periods of settling (RF pins at their common mode, 0.5 pF on each IF pin).
 
-The DC point with every LO pin at its common mode is a state the core never runs in (node a at
-0.190 V against 0.389 V at the crossover), so nothing reads it. The *_small cells keep sizes of
-their own at the same current a micron of width. The figures come from these runs, all with
-signoff 1.6c:
+The DC point with every LO pin at its common mode is a state the core never runs in, so nothing
+reads it. In the core of P10, node a sat at 0.190 V there against 0.389 V at the crossover. The
+*_small cells keep sizes of their own at the same current a micron of width. The figures come
+from these runs, all with signoff 1.6c:
 
 | run | what was run |
 |---|---|
@@ -32,6 +32,10 @@ signoff 1.6c:
 | P10 | `make mixer` at commit e1f475a, with the port currents and the dp bias from the crossover and cycle-mean states, 2026-12-24 15:08 UTC. Every GDS is the same as P7's (KLayout's LayoutDiff), so P9's own checks and P7's DRC and LVS stand |
 | P11 | `klayout -zz -r necmix/checks/capacity.py` on each GDS of P10 at the currents that `python3 -m necmix.testcells --currents` prints, 2026-12-24 |
 | P12 | `make crossings` at commit 3da4d2b (the test cells of P10's sizes at the six crossings, `signoff sim signoff/crossings.toml dp rload cap`), 2026-12-24 18:03 UTC |
+| P13 | `make layouts` and `signoff run signoff/primitives.toml -v -j 4` at commit d39ec2d (the 128 um pair, 875 ohm loads, c_if 1.32 pF and c_rf 3.0 pF), 2026-12-24 21:35 UTC |
+| P14 | `make crossings` at commit d39ec2d, whose uncommitted changes were documents only (the test cells of P13's sizes at the six crossings), 2026-12-24 21:30 UTC |
+| P15 | `klayout -zz -r necmix/checks/capacity.py` on each GDS of P13 at the currents that `python3 -m necmix.testcells --currents` prints, commit d39ec2d, 2026-12-24 21:45 UTC |
+| P16 | `make checks` on the GDS of P13, commit d39ec2d, 2026-12-24 21:45 UTC |
 | T1 | layout trials of the capacitor array on scratch copies of capmim.py (not committed), `signoff run --only lvs,pex` with "c", 2026-12-24 |
 
 An extracted resistance (P0, P2) is the mean voltage at a device's finger terminals per ampere
@@ -68,22 +72,23 @@ which is the vss pin. The sheet reaches the ring's left side through a Metal3 st
 Via2 and Via1 column. It is tied on that side only, because a tie on both sides closes a loop
 through the ring that the capacity check cannot split between its paths.
 
-| cell | each device | placement | current under the core's LO (tt) | area (P7) | wiring C, rc (P7) |
+| cell | each device | placement | current under the core's LO (tt, P15) | area (P13) | wiring C, rc (P13) |
 |---|---|---|---|---|---|
-| diffpair | m_gm_p, m_gm_n: 64 um / 0.13 um, 32 fingers of 2 um | D + ABBABAAB x 4 + D | 1.099 mA a device, 2.198 mA on vss | 271.87 um2 | 86.12 fF |
-| diffpair_small | 16 um / 0.13 um, 8 fingers of 2 um | D + ABBABAAB + D | 0.275 mA a device, 0.550 mA on vss | 98.55 um2 | 22.87 fF |
+| diffpair | m_gm_p, m_gm_n: 128 um / 0.13 um, 64 fingers of 2 um | D + ABBABAAB x 8 + D | 1.166 mA a device, 2.333 mA on vss | 503.81 um2 (71.16 x 7.08 um) | 170.44 fF |
+| diffpair_small | 16 um / 0.13 um, 8 fingers of 2 um | D + ABBABAAB + D | 0.146 mA a device, 0.292 mA on vss | 98.55 um2 | 22.87 fF |
 
-The pair carries 1.082 mA a device at the crossover and 1.099 mA in the cycle mean, so its ports
-take the mean.
+The pair carries 1.142 mA a device at the crossover and 1.166 mA in the cycle mean
+(build/spice/qmixer_op.json at d39ec2d), so its ports take the mean (P15). diffpair_small takes
+the same current a micron, so its currents fell with the wider pair.
 
 Each gate is contacted on one side only. g_p is contacted on a Metal1 line above the row and
 g_n on one below, so the two gate nets never run side by side.
 
-| port | metal | where | capacity, diffpair (P11) | tightest element |
+| port | metal | where | capacity, diffpair (P15) | tightest element |
 |---|---|---|---|---|
-| d_p | Metal3 | bus above the row | 2.24 mA, 2.04 times the current | the bus, 1.12 um |
-| d_n | Metal3 | bus below the row | 2.24 mA, 2.04 times | the bus, 1.12 um |
-| vss | Metal3 | sheet over the row, tied to the ring's left side | 4.0 mA, 1.82 times | the sheet, 2.0 um |
+| d_p | Metal3 | bus above the row | 2.24 mA, 1.92 times the current | the bus, 1.12 um |
+| d_n | Metal3 | bus below the row | 2.24 mA, 1.92 times | the bus, 1.12 um |
+| vss | Metal3 | sheet over the row, tied to the ring's left side | 4.0 mA, 1.71 times | the sheet, 2.0 um |
 | g_p | Metal2 | pad at the left end of g_p's line | no DC current | |
 | g_n | Metal2 | pad at the right end of g_n's line | no DC current | |
 
@@ -91,10 +96,12 @@ The dummies and the ring are on vss as well. The block must tap d_p, d_n and the
 via arrays of its own. Each bus and the sheet are whole pins, so the block can tap them anywhere
 along their length.
 
-Extracted figures of the core-size pair (ohm and fF). P0 and P2 are the pair with a tail pin,
-before the sheet became vss:
+Extracted figures of the pair before the resize (ohm and fF). P8 is the 64 um pair of 32
+fingers, and P0 and P2 are the core-size pair of their time with a tail pin, before the sheet
+became vss. The 128 um pair of P13 has not been through the network measure yet, so no column
+belongs to it:
 
-| figure | as landed (P0) | tail pin (P2) | now (P8) |
+| figure | as landed (P0) | tail pin (P2) | sheet on vss (P8) |
 |---|---|---|---|
 | d_p to device A's drains | 12.03 | 0.725 | 0.725 |
 | d_n to device B's drains | 12.03 | 0.725 | 0.725 |
@@ -106,31 +113,32 @@ before the sheet became vss:
 | g_p to d_n / g_n to d_p | 1.06 / 1.06 | 0.87 / 0.87 | 0.87 / 0.87 |
 | d_p to d_n | 0.62 | 0.22 | 0.22 |
 
-Contacting each gate on one side nearly doubles the gate resistance, to 14.5 ohm. That is small
-against a 100 ohm differential source, and in exchange the g_p to g_n coupling falls from
-12.0 fF to 0.87 fF.
+In the 64 um pair, contacting each gate on one side nearly doubled the gate resistance, to
+14.5 ohm. That is small against a 100 ohm differential source, and in exchange the g_p to g_n
+coupling fell from 12.0 fF to 0.87 fF.
 
 Offset row (diffpair_offset, at most 50 uV). The `dp` bench runs the extracted pair at the
 core's LO crossover at tt, which `make netlists` writes into build/benches/dp_core.spice:
 
-- The gates sit at the core's bias: a kit diode of m_ref's size (4 um / 0.13 um, 2 fingers) at
-  the core's ibias of 77.5 uA, 0.592 V.
+- The gates sit at the core's bias, a kit diode of m_ref's size (8 um / 0.13 um, 4 fingers) at
+  the core's ibias of 82.2 uA. The core's crossover state at d39ec2d puts this node at 0.540 V.
 - Each drain is fed through an equal 500 ohm ideal load from a source at node a's voltage plus
-  the drop of the core's pair current (0.3892 V at 1.082 mA).
+  the drop of the core's pair current (0.3787 V at 1.142 mA, P13).
 - The sources reach vss through the cell's own extracted sheet.
 - A DC sweep of the differential input finds the input that zeroes the differential output.
 
-| corner | offset (P10) | dc gain (P10) | drain voltage at zero input (P10) | offset at the all-common-mode point (P7) | dc gain (P7) |
-|---|---|---|---|---|---|
-| tt | 1.361 uV | 4.150 | 0.393 V | 1.173 uV | 3.094 |
-| ss | 1.325 uV | 4.260 | 0.402 V | 1.145 uV | 3.244 |
-| ff | 1.398 uV | 4.191 | 0.380 V | 1.210 uV | 3.013 |
+| corner | offset (P13) | dc gain (P13) | drain voltage at zero input (P13) | offset of the 64 um pair (P10) |
+|---|---|---|---|---|
+| tt | 0.356 uV | 4.844 | 0.383 V | 1.361 uV |
+| ss | 0.344 uV | 5.041 | 0.396 V | 1.325 uV |
+| ff | 0.368 uV | 4.891 | 0.366 V | 1.398 uV |
 
-The row is met at all three corners with 35 times its figure to spare. At the crossover the pair
-sits 207 mV above its Vdsat instead of 8 mV, so its dc gain into 500 ohm rises by a third, as
-gm / (1/500 ohm + gds) of the crossover state predicts (tests/test_dp_bench.py holds the schematic
-pair to that hand figure within 5 %). The drains sit at the core's node voltage at tt only; at ss
-and ff the same bias moves them by about 10 mV.
+The row is met at all three corners with 136 times its figure to spare. The offset is about a
+quarter of the 64 um pair's. At the crossover the pair sits 219 mV above its Vdsat (0.379 V
+against 0.159 V in the same state). Its dc gain into 500 ohm is close to gm / (1/500 ohm + gds)
+of that state, 4.86 against the 4.844 measured at tt (tests/test_dp_bench.py holds the schematic
+pair to that hand figure within 5 %). The drains sit 4.3 mV above node a's crossover voltage at
+tt. At ss and ff the same bias moves them by 13 mV and 17 mV.
 
 ## quad (commutating switch quad)
 
@@ -138,11 +146,13 @@ The quad is one of the core's two quads: m_sw_i1 and m_sw_i2 on a, m_sw_i4 and m
 
 | cell | each switch | placement a row | current on a, b and each output under the core's LO (tt) | area (P7) | wiring C, rc (P7) |
 |---|---|---|---|---|---|
-| quad | 24 um / 0.13 um, 12 fingers of 2 um | D + ABAB x 3 + D | 0.482 mA | 234.20 um2 (18.24 x 12.84 um) | 87.79 fF |
-| quad_small | 4 um / 0.13 um, 2 fingers of 2 um | D + AB + D | 0.080 mA | 100.15 um2 | 21.27 fF |
+| quad | 24 um / 0.13 um, 12 fingers of 2 um | D + ABAB x 3 + D | 0.441 mA (P15) | 234.20 um2 (18.24 x 12.84 um) | 87.79 fF |
+| quad_small | 4 um / 0.13 um, 2 fingers of 2 um | D + AB + D | 0.0735 mA (P15) | 100.15 um2 | 21.27 fF |
 
-At the crossover one switch of each node in this quad carries 0.474 mA and the other none. Over
-the cycle the quad's share of node a is 0.482 mA, which the ports take.
+At the crossover one switch of each node in this quad carries 0.429 mA and the other none. Over
+the cycle the quad's share of node a is 0.441 mA (build/spice/qmixer_op.json at d39ec2d), which
+the ports take (P15). The switches kept their size at d39ec2d, and only the core's current
+through them moved.
 
 Row a on top holds the two switches on a, which are out_p/lo_p (A) and out_n/lo_n (B). Row b is
 the mirror image of row a on b, with out_n/lo_p (A) and out_p/lo_n (B). Every finger is
@@ -157,20 +167,20 @@ contacted at both ends.
 - A Metal3 line on vss between the two facing buses shields each row's source from the other
   row's outputs. It is tied to the ring at both ends.
 
-| port | metal | where | capacity, quad (P11) | tightest element |
+| port | metal | where | capacity, quad (P15) | tightest element |
 |---|---|---|---|---|
-| a | Metal3 | sheet over row a | 4.0 mA, 8.30 times the current | the sheet, 2.0 um |
-| b | Metal3 | sheet over row b | 4.0 mA, 8.30 times | the sheet, 2.0 um |
-| out_p | Metal3 | row a's top bus and row b's upper bus | 2.24 mA, 4.65 times | a bus, 1.12 um |
-| out_n | Metal3 | row a's lower bus and row b's bottom bus | 2.24 mA, 4.65 times | a bus, 1.12 um |
+| a | Metal3 | sheet over row a | 4.0 mA, 9.07 times the current | the sheet, 2.0 um |
+| b | Metal3 | sheet over row b | 4.0 mA, 9.07 times | the sheet, 2.0 um |
+| out_p | Metal3 | row a's top bus and row b's upper bus | 2.24 mA, 5.08 times | a bus, 1.12 um |
+| out_n | Metal3 | row a's lower bus and row b's bottom bus | 2.24 mA, 5.08 times | a bus, 1.12 um |
 | lo_p | Metal2 | left connector, both rows | no DC current | |
 | lo_n | Metal2 | right connector, both rows | no DC current | |
 | vss | Metal1 | ring, bottom side | no DC current | |
 
-At the core's current the 1.12 um output buses are the tightest element (P11). A drain stub is
+At the core's current the 1.12 um output buses are the tightest element (P15). A drain stub is
 as wide as the PCell's 0.51 um stripe pitch allows beside a 0.21 um source stub, under the
 0.39 um at which Mn.e asks for more space, and carries two fingers, so it holds 0.76 mA. That
-is the tightest element of quad_small's outputs (9.46 times its 0.080 mA, P11).
+is the tightest element of quad_small's outputs (10.34 times its 0.0735 mA, P15).
 
 The four switches, extracted (ohm and fF). P0 and P2 are the earlier 8 um quad, P8 the core's
 24 um switch:
@@ -206,9 +216,9 @@ switch make them coincide, and neither is used:
 
 - ABBA puts two fingers of one switch on a shared source stripe, whose 0.21 um stub carries
   0.6 mA, so the primitive refuses ABBA above 1.2 mA a switch. It was ruled out at the first
-  cut's 1.5 mA a switch. At the core's 0.376 mA it would fit, but ABBA does not reverse into its
-  own swap, so the row would no longer turn into itself under a half turn. The quad keeps ABAB
-  until the block's recipe weighs the two.
+  cut's 1.5 mA a switch. At the core's 0.441 mA (P15) it would fit, but ABBA does not reverse
+  into its own swap, so the row would no longer turn into itself under a half turn. The quad
+  keeps ABAB until the block's recipe weighs the two.
 - Row b as a shifted copy of row a, with the roles of A and B exchanged, would make the centroids
   coincide with ABAB. lo_p would then join row a's left connector to row b's right one, and lo_n
   the other two, so the LO nets would cross between the rows and their connectors would differ.
@@ -233,7 +243,7 @@ pitches apart can therefore be placed in two ways:
 - They can keep facing centre lines 3 pitches (1.08 um) apart or more. pSD.b sets this spacing.
 
 pair_quad places the core-size quad with its left ring side on the core-size pair's right side,
-their bottom sides on one line (56.04 x 12.84 um, 719.55 um2, P7). The pair's vss sheet and the
+their bottom sides on one line (88.80 x 12.84 um, 1140.19 um2, P13). The pair's vss sheet and the
 quad's shield both reach the shared ring, so the two cells' vss is one net.
 
 ## rload (rppd load pair)
@@ -257,14 +267,14 @@ under 0.01 %.
   the body (1.2 mA per um of width, from the kit's PCell table), the head's contacts, its Via1
   row or its Metal2 pad.
 
-| cell | from the core | each resistor | value asked for | area |
+| cell | from the core | each resistor | value asked for | area (P13) |
 |---|---|---|---|---|
-| rload | r_load_i_p, r_load_i_n | 2 um x 6.305 um | 849.76 ohm | 129.83 um2 |
+| rload | r_load_i_p, r_load_i_n | 2 um x 6.5 um | 874.96 ohm | 134.06 um2 |
 | rload_bias | r_rf_p, r_rf_n | 0.5 um x 19.415 um | 9999.18 ohm | 137.39 um2 |
 
 Ports of rload (rload_bias has the same, on g_rf_p, g_rf_n and ibias):
 
-| port | metal | where | capacity, rload (P5) | capacity, rload_bias (P5) | tightest element |
+| port | metal | where | capacity, rload (P15) | capacity, rload_bias (P5) | tightest element |
 |---|---|---|---|---|---|
 | if_i_p | Metal2 | pad over resistor A's top head | 1.8 mA | 0.3 mA | the head's contact bar |
 | if_i_n | Metal2 | pad over resistor B's top head | 1.8 mA | 0.3 mA | the head's contact bar |
@@ -273,16 +283,17 @@ Ports of rload (rload_bias has the same, on g_rf_p, g_rf_n and ibias):
 
 A contact bar counts as the contacts that fit along it (six on a 2 um head, one on a 0.5 um
 head), as the kit's PCell counts it for its own current limit, at 0.3 mA a contact. Under the
-core's LO each load carries 0.482 mA and the common end 0.964 mA, which leaves 3.74 and 1.87
-times the current (P11). The bias pair carries no DC current, so it declares none.
+core's LO each load carries 0.441 mA and the common end 0.882 mA, which leaves 4.08 and 2.04
+times the current (P15). The bias pair carries only the pair's gate current, 16.7 pA a
+resistor (P15).
 
 Row rload_value_error (at most 2 %). The `rload` bench holds both cells and sets each
 resistor's own end to 0.1 V with the common end and the substrate at 0 V. necmix/measure/values.py
-takes each resistor against the value asked for (P4):
+takes each resistor against the value asked for (P13). rload_bias read the same in P4.
 
 | resistor | tt | ss | ff |
 |---|---|---|---|
-| rload A, B | 849.762 ohm, +0.00004 % | the same | the same |
+| rload A, B | 874.961 ohm, +0.00004 % | the same | the same |
 | rload_bias A, B | 9999.18 ohm, +0.00002 % | the same | the same |
 
 With "c" extraction the figure holds the generator's length and Magic's reading of the drawn
@@ -313,34 +324,36 @@ is refused unless all capacitors share one centroid.
 - The dummies are shorted, so LVS drops them. The schematic holds each unit as its own
   cap_cmim, top plate first.
 
-| cell | from the core | units | unit side | value asked for | area |
+| cell | from the core | units | unit side | value asked for | area (P13) |
 |---|---|---|---|---|---|
-| capmim | c_if_i_p, c_if_i_n, c_if_q_p, c_if_q_n (bottoms on vdd) | 2 a capacitor, ABCD/DCBA | 21.32 um | 1370.17 fF | 7702.7 um2 |
-| capmim_rf | c_rf_p, c_rf_n (bottoms on rf_p, rf_n) | 2 a capacitor, AB/BA | 17.265 um | 899.88 fF | 3168 um2 |
+| capmim | c_if_i_p, c_if_i_n, c_if_q_p, c_if_q_n (bottoms on vdd) | 2 a capacitor, ABCD/DCBA | 20.92 um | 1319.87 fF | 7459.5 um2 |
+| capmim_rf | c_rf_p, c_rf_n (bottoms on rf_p, rf_n) | 2 a capacitor, AB/BA | 31.57 um | 3000.26 fF | 7184.9 um2 |
 
 Row cap_value_error (at most 3 %). The `cap` bench holds both cells and drives one top plate at
-a time at 10 MHz, with every other top plate, the bottoms and the substrate at 0 V (P4):
+a time at 10 MHz, with every other top plate, the bottoms and the substrate at 0 V (P13):
 
 | capacitor | net | measured | error |
 |---|---|---|---|
-| capmim A | if_i_p | 1396.10 fF | +1.892 % |
-| capmim B | if_i_n | 1395.66 fF | +1.860 % |
-| capmim C | if_q_p | 1395.66 fF | +1.860 % |
-| capmim D | if_q_n | 1396.12 fF | +1.894 % |
-| capmim_rf A | g_rf_p | 913.59 fF | +1.523 % |
-| capmim_rf B | g_rf_n | 913.52 fF | +1.515 % |
+| capmim A | if_i_p | 1341.11 fF | +1.610 % |
+| capmim B | if_i_n | 1340.20 fF | +1.541 % |
+| capmim C | if_q_p | 1340.20 fF | +1.541 % |
+| capmim D | if_q_n | 1341.14 fF | +1.611 % |
+| capmim_rf A | g_rf_p | 3028.15 fF | +0.930 % |
+| capmim_rf B | g_rf_n | 3028.02 fF | +0.925 % |
 
-The units themselves give 0.02 % (capmim) and -0.01 % (capmim_rf) of it, from the grid. The
-rest is what the extraction adds to the top plate. Of the 25.2 to 25.7 fF that each c_if top
-plate gets (P4), a lone unit of the same size accounts for about 4.9 fF, so two units about
-9.7 fF (T1). The track and tabs add the remainder.
+The units themselves give -0.02 % (capmim) and -0.005 % (capmim_rf) of it, from the grid (their
+unit copies in P13). The rest is what the extraction adds to the top plate, 20.6 to 21.5 fF for
+each c_if (P13). The trials of T1 were made on the earlier 21.32 um unit. There a lone unit
+accounted for about 4.9 fF of the 25.2 to 25.7 fF that each top plate got (P4), two units for
+about 9.7 fF, and the track and tabs for the remainder.
 
 The wiring is equal between the capacitors to within what the geometry allows. A and D have
 the two outer tracks, each beside one other track, and B and C the inner ones. The
-outer tracks couple more to the substrate and less to their neighbours, so A and D read 0.46 fF
-(0.03 %) more than B and C. I and Q differ by that much at most (A against C, B against D).
+outer tracks couple more to the substrate and less to their neighbours, so A and D read 0.91 to
+0.94 fF (0.07 %) more than B and C (P13). I and Q differ by that much at most (A against C, B
+against D).
 
-How the track was chosen (T1, top plate's extracted wiring a capacitor, c_if):
+How the track was chosen (T1, top plate's extracted wiring a capacitor, c_if of 21.32 um units):
 
 | top-plate route | wiring |
 |---|---|
@@ -352,13 +365,14 @@ How the track was chosen (T1, top plate's extracted wiring a capacitor, c_if):
 
 The TopMetal2 design met the row at 2.9 %, but the same parasitics over the 10 % lower kit
 capacitance of cap_bcs, which that crossing takes the value against, come to 3.3 %. For the
-design as drawn the same estimate gives 2.1 %. Both were estimates. The crossing run gives
-2.08 % (P12, see Crossings).
+design as drawn the same estimate gave 2.1 %. Both were estimates for the 21.32 um units, and
+the crossing run of those cells gave 2.08 % (P12). The present cells give 1.81 % at cap_bcs
+(P14, see Crossings).
 
 ## Crossings
 
 `make crossings` runs each test cell's bench at the six crossings of the supply, temperature and
-passive ranges (P12). The rows stay those of the sign-off. At a crossing the rload and cap benches
+passive ranges (P14). The rows stay those of the sign-off. At a crossing the rload and cap benches
 take each value against a unit copy, the kit devices of the cell's own LVS schematic simulated in
 the same run, so that the row holds what the layout adds and not the process spread. The two
 benches have no supply, so at the four supply crossings they run at the crossing's process and
@@ -367,37 +381,39 @@ drain voltages at the LO crossover) and takes the crossing's process, temperatur
 
 | crossing | process, temp, vdd, res and cap | dp offset (uV) | dp dc gain | rload unit A (ohm) | rload error | capmim unit A (fF) | capmim_rf unit A (fF) | cap error |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, -40 C, 1.08 V, typ | 1.308 | 4.63 | 844.17 | 0 % | 1370.1 | 899.56 | 1.874 % |
-| ss_hot | ss, 125 C, 1.08 V, typ | 1.371 | 3.65 | 863.21 | 0 % | 1371.0 | 900.10 | 1.872 % |
-| ff_hot | ff, 125 C, 1.08 V, typ | 1.459 | 3.61 | 863.21 | 0 % | 1371.0 | 900.10 | 1.872 % |
-| ff_cold | ff, -40 C, 1.32 V, typ | 1.371 | 4.54 | 844.17 | 0 % | 1370.1 | 899.56 | 1.874 % |
-| ss_bcs | ss, 27 C, 1.2 V, res_bcs, cap_bcs | 1.325 | 4.26 | 768.29 | 0 % | 1234.1 | 810.34 | 2.080 % |
-| ff_wcs | ff, 27 C, 1.2 V, res_wcs, cap_wcs | 1.398 | 4.19 | 931.24 | 0 % | 1506.8 | 989.19 | 1.704 % |
+| ss_cold | ss, -40 C, 1.08 V, typ | 0.338 | 5.57 | 869.13 | 0 % | 1319.3 | 2999.4 | 1.630 % |
+| ss_hot | ss, 125 C, 1.08 V, typ | 0.360 | 4.29 | 888.92 | 0 % | 1320.1 | 3001.2 | 1.629 % |
+| ff_hot | ff, 125 C, 1.08 V, typ | 0.388 | 4.21 | 888.92 | 0 % | 1320.1 | 3001.2 | 1.629 % |
+| ff_cold | ff, -40 C, 1.32 V, typ | 0.358 | 5.36 | 869.13 | 0 % | 1319.3 | 2999.4 | 1.630 % |
+| ss_bcs | ss, 27 C, 1.2 V, res_bcs, cap_bcs | 0.344 | 5.04 | 790.97 | 0 % | 1188.3 | 2701.1 | 1.809 % |
+| ff_wcs | ff, 27 C, 1.2 V, res_wcs, cap_wcs | 0.368 | 4.89 | 958.96 | 0 % | 1450.9 | 3299.1 | 1.482 % |
 
 Every cell meets its row at every crossing: diffpair_offset (at most 50 uV), rload_value_error
-(at most 2 %) and cap_value_error (at most 3 %). A load resistor reads 849.76 ohm at tt (P4), and
-its unit copy 9.6 % less at res_bcs and 9.6 % more at res_wcs (P12). That is the process spread
-which the unit copy takes out.
+(at most 2 %) and cap_value_error (at most 3 %). A load resistor reads 874.96 ohm at tt (P13),
+and its unit copy 9.6 % less at res_bcs and 9.6 % more at res_wcs (P14). That is the process
+spread which the unit copy takes out.
 
 - The rload error is 0 at every crossing because the passive cells are extracted with "c": the
   extracted resistor is the kit device at the drawn size, so the figure only catches a wrong size
   or a device that Magic reads otherwise.
-- The capacitor error grows at cap_bcs (2.08 %) and shrinks at cap_wcs (1.70 %), because the
+- The capacitor error grows at cap_bcs (1.81 %) and shrinks at cap_wcs (1.48 %), because the
   wiring's own capacitance stays while the MIM capacitance moves by about 10 %.
-- The dp dc gain falls at 125 C with the pair's gm, while the offset stays between 1.31 and
-  1.46 uV.
+- The dp dc gain falls at 125 C with the pair's gm, while the offset stays between 0.338 and
+  0.388 uV.
 
 ## DRC and LVS
 
-All nine cells are clean in the kit's KLayout deck and match their schematics in LVS (P4, and
-again P7 with the core-size pair and quad).
+All nine cells are clean in the kit's KLayout deck and match their schematics in LVS (P4, again
+P7 with the core-size pair and quad, and P13 with the 128 um pair and the resized loads and
+capacitors). In P13 the drc, lvs and pex checks stay open only on the mirror and guardring
+cells, which are not drawn yet.
 signoff ran no density and no antenna rules. The dummies are shorted devices, so LVS drops them
 on both sides.
 
 ## Own layout checks
 
-`make checks` runs three KLayout scripts of the project on every built cell (P6; P9 gives the
-same figures with the core's pair and switch). Each prints
+`make checks` runs three KLayout scripts of the project on every built cell (P6). P9 gives the
+same figures with the core's pair and switch, and P16 with the resized cells of P13. Each prints
 its worst case with its place and value, and exits 1 on a violation and 2 on an input it cannot
 read. The rule numbers come from the kit's DRC table.
 

@@ -10,17 +10,17 @@ figure on this page is at schematic level.
 
 ## Circuit
 
-- Transconductor: a pseudo-differential pair of sg13_lv_nmos, 64/0.13 um in 32 fingers a
+- Transconductor: a pseudo-differential pair of sg13_lv_nmos, 128/0.13 um in 64 fingers a
   device, sources on vss. Drains are nodes a and b.
-- RF inputs are AC-coupled into the gates through cap_cmim (0.90 pF). The gates are biased
-  from the mirror's diode through rppd (10 kohm), so ibias sets the pair's current at 16 times
-  the reference.
+- RF inputs are AC-coupled into the gates through cap_cmim (1.5 pF). The gates are biased
+  from the mirror's diode (8/0.13 um in 4 fingers) through rppd (10 kohm), so ibias sets the
+  pair's current at 16 times the reference.
 - Quads: eight switches of 24/0.13 um in 12 fingers. Each of nodes a and b feeds one switch
   of each polarity in both quads. The LO pins are the switch gates (DC-coupled).
-- Loads: rppd of 850 ohm (2 um wide), each shunted by cap_cmim of 1.37 pF for an IF pole near
+- Loads: rppd of 950 ohm (2 um wide), each shunted by cap_cmim of 1.18 pF for an IF pole near
   100 MHz with the 0.5 pF next-stage load.
-- Bleeding: four PMOS units (4/0.5 um, two on each of nodes a and b) carry part of the pair's
-  current past the loads, mirrored from the reference.
+- Bleeding: ten PMOS units (4/0.5 um, five on each of nodes a and b) carry part of the pair's
+  current past the loads, mirrored from the reference through a 1:1 NMOS sink.
 - Every element is a kit device. No m= on any subcircuit of the project's own.
 
 ## Pins
@@ -30,11 +30,11 @@ figure on this page is at schematic level.
 | vdd | supply | 1.2 V | |
 | vss | supply | ground, substrate | 0 V |
 | rf_p, rf_n | in | differential RF, AC-coupled inside | common mode 0.60 V (0.5 vdd) |
-| lo_i_p, lo_i_n | in | I LO, switch gates | 0.72 +- 0.45 V (0.6 +- 0.375 vdd) |
+| lo_i_p, lo_i_n | in | I LO, switch gates | 0.696 +- 0.45 V (0.58 +- 0.375 vdd) |
 | lo_q_p, lo_q_n | in | Q LO, 90 degrees after I | as the I LO |
-| if_i_p, if_i_n | out | I output, differential | 0.79 V mean at tt |
-| if_q_p, if_q_n | out | Q output, differential | 0.79 V mean at tt |
-| ibias | in | reference current sunk into the mirror's diode | 77.5 uA |
+| if_i_p, if_i_n | out | I output, differential | 0.81 V mean at tt |
+| if_q_p, if_q_n | out | Q output, differential | 0.81 V mean at tt |
+| ibias | in | reference current sunk into the mirror's diode | 82.2 uA |
 
 ## Drive
 
@@ -43,9 +43,9 @@ RF levels as expressions of {vdd}, so the pins stay between the rails at every s
 
 | vdd (V) | LO low (V) | LO high (V) | RF common mode (V) |
 |---|---|---|---|
-| 1.08 | 0.243 | 1.053 | 0.540 |
-| 1.2 | 0.270 | 1.170 | 0.600 |
-| 1.32 | 0.297 | 1.287 | 0.660 |
+| 1.08 | 0.221 | 1.031 | 0.540 |
+| 1.2 | 0.246 | 1.146 | 0.600 |
+| 1.32 | 0.271 | 1.261 | 0.660 |
 
 ## Benches
 
@@ -63,31 +63,33 @@ project's tests run.
 
 ## Figures at schematic level
 
-From `signoff sim signoff/qmixer.toml conv twotone --schematic` at commit 8f039c4 (run of
-2026-12-24 03:28 UTC), 1.2 V and 27 C. Every output drives the benches' IF load: 0.5 pF to
+From `signoff sim signoff/qmixer.toml conv twotone --schematic` at commit d39ec2d (run of
+2026-12-24 21:27 UTC), 1.2 V and 27 C. Every output drives the benches' IF load: 0.5 pF to
 ground on each IF pin and no resistor, so the gains are into that load alone.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| gain I (dB), 0.5 pF per output | 10.085 | 10.085 | 10.322 | >= 8 |
-| gain Q (dB), 0.5 pF per output | 10.085 | 10.085 | 10.322 | >= 8 |
-| IIP3 I (dBm) | 6.79 | 7.53 | 3.81 | >= -4 |
-| IIP3 Q (dBm) | 6.70 | 7.45 | 3.75 | >= -4 |
-| image rejection, no mismatch (dB) | over 90 | over 90 | over 90 | >= 30 |
-| core current (mA) | 2.344 | 2.226 | 2.492 | <= 3 |
-| IM3 margin I at -30 dBm (dB) | 73.6 | 75.1 | 67.6 | |
-| largest device voltage (V) | 1.17 | 1.17 | 1.17 | (1.32 V rule) |
+| gain I (dB), 0.5 pF per output | 12.526 | 12.511 | 12.901 | >= 8 |
+| gain Q (dB), 0.5 pF per output | 12.525 | 12.510 | 12.899 | >= 8 |
+| IIP3 I (dBm) | 5.76 | 6.87 | 2.48 | >= -4 |
+| IIP3 Q (dBm) | 4.96 | 6.45 | 1.99 | >= -4 |
+| image rejection, no mismatch (dB) | over 70 | over 70 | over 70 | >= 30 |
+| core current (mA) | 2.486 | 2.320 | 2.691 | <= 3 |
+| IM3 margin I at -30 dBm (dB) | 71.5 | 73.7 | 65.0 | |
+| largest device voltage (V) | 1.146 | 1.146 | 1.146 | (1.32 V rule) |
 
-The nominal image rejection is given as "over 90 dB" because its digits are the simulator's
-floor, not the circuit's. signoff prints 98.5, 103.6 and 96.7 dB for the three corners. In a
-second simulation, the conv deck at tt from `python3 -m necmix.decks --form ngspice` run in
-plain ngspice to 250 ns (commit 28c5537, 2026-12-24 08:47 UTC), the same 100 ns window gives
-98.5 dB after 50 ns of settling and 135.5 dB after 150 ns. The gains agree to 0.0003 dB between the two windows.
+The nominal image rejection is given as "over 70 dB". signoff prints 81.1, 90.1 and 76.8 dB for
+the three corners, with 0.002 dB or less of gain error and 0.013 degrees or less of phase error
+between I and Q. The core has no mismatch in these runs, so we read the digits as the
+simulator's floor, not the circuit's. For the older core (pair 64 um) a second simulation of
+the conv deck at tt in plain ngspice, run to 250 ns (commit 28c5537, 2026-12-24 08:47 UTC),
+gave 98.5 dB after 50 ns of settling and 135.5 dB after 150 ns in the same 100 ns window. We
+did not repeat that run on this core.
 
 Every binding row is met on the schematic at every corner. The transconductor W fault (both
 pair devices at a quarter of their width, tests/faults/transconductor_w_quartered.patch) drops
-the gain to -0.36 dB at ss and is caught by conversion_gain_i (`signoff run
-signoff/qmixer.toml` in `.ci/run` at commit b0f400c).
+the gain far under the row and is caught by conversion_gain_i (`signoff run
+signoff/qmixer.toml` in `.ci/run`). Its patch now quarters the 128 um pair (32 um in 16 fingers).
 
 ## Image rejection over mismatch
 
@@ -96,47 +98,67 @@ long form of 300 samples, so that a pass by a hair would show.
 
 | run | samples | worst (dB) | sample | spread of gain I (dB) | spread of core current (mA) |
 |---|---|---|---|---|---|
-| 40 samples, the run above | 40 | 40.60 | 36 | 9.71 to 10.55 | 2.15 to 2.62 |
-| `signoff sim signoff/qmixer.toml conv --schematic --samples 300` at commit bec99d2 (run of 2026-12-24 03:23 UTC) | 300 | 40.24 | 231 | 9.03 to 10.69 | 1.89 to 2.68 |
+| 40 samples, the run above | 40 | 40.59 | 36 | 12.07 to 13.06 | 2.28 to 2.76 |
+| `signoff sim signoff/qmixer.toml conv --schematic --samples 300` at commit d39ec2d (run of 2026-12-24 21:27 UTC) | 300 | 40.08 | 141 | 11.35 to 13.19 | 2.01 to 2.84 |
 
-The worst sample of 300 keeps 10.2 dB over the row. The mismatch of the 1:16 mirror moves the
-core current by 0.13 mA (1 sigma) and the gain with it. The gain and phase errors between I and
-Q stay under 0.17 dB and 0.15 degrees.
+The worst sample of 300 keeps 10.1 dB over the row. The gain and phase errors between I and Q
+stay under 0.18 dB and 0.15 degrees. The mismatch of the 1:16 mirror moves the core current by
+0.13 mA (1 sigma at tt), and the gain with it. At ff the core draws 2.69 mA, so a diode three
+sigma off would take it past the 3 mA row (design review R7-3, necmix:mismatch:core_current_ff).
 
 ## Crossings
 
 The rows are signed off at 27 C and 1.2 V. We also run the conv bench on the schematic at the six
 crossings of the supply, temperature and passive ranges, outside CI, with `make crossings`
 (`signoff sim signoff/crossings.toml conv --schematic --samples 0` at each). The LO and RF levels
-follow the supply. The figures below come from the crossings run of 2026-12-24 18:03 UTC at
-commit 3da4d2b. On the schematic each gain is also held to 8 dB plus the layout loss that the
-sizing run of 2026-12-24 17:31 UTC at commit ff63bd5 predicts at that crossing (doc/sizing.md,
-Crossings), because the layout will cost that much.
+follow the supply. The figures below come from the crossings run of 2026-12-24 21:30 UTC at
+commit d39ec2d (its uncommitted changes were documents). On the schematic each gain is also held
+to 8 dB plus the layout loss that the sizing run of 2026-12-24 20:58 UTC predicts at that crossing
+(doc/sizing.md, Crossings), because the layout will cost that much.
 
 | crossing | process | temp (C) | vdd (V) | res, cap | gain I (dB) | gain Q (dB) | target on the schematic (dB) | image rejection | core current (mA) | largest device voltage (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | mos_ss | -40 | 1.08 | typ | 10.009 | 10.009 | 8.60 | over 90 dB | 2.043 | 1.053 |
-| ss_hot | mos_ss | 125 | 1.08 | typ | 8.075 | 8.075 | 8.75 (missed) | over 90 dB | 2.135 | 1.053 |
-| ff_hot | mos_ff | 125 | 1.08 | typ | 8.185 | 8.184 | 8.73 (missed) | over 90 dB | 2.436 | 1.053 |
-| ff_cold | mos_ff | -40 | 1.32 | typ | 11.364 | 11.364 | 8.59 | over 90 dB | 2.570 | 1.287 |
-| ss_bcs | mos_ss | 27 | 1.2 | bcs | 9.213 | 9.212 | 8.66 | over 90 dB | 2.229 | 1.170 |
-| ff_wcs | mos_ff | 27 | 1.2 | wcs | 10.950 | 10.950 | 8.67 | over 90 dB | 2.486 | 1.170 |
+| ss_cold | mos_ss | -40 | 1.08 | typ | 12.489 | 12.489 | 8.99 | over 70 dB | 2.086 | 1.031 |
+| ss_hot | mos_ss | 125 | 1.08 | typ | 10.472 | 10.471 | 9.21 | over 70 dB | 2.230 | 1.031 |
+| ff_hot | mos_ff | 125 | 1.08 | typ | 10.806 | 10.806 | 9.13 | over 70 dB | 2.645 | 1.031 |
+| ff_cold | mos_ff | -40 | 1.32 | typ | 14.017 | 14.015 | 8.90 | over 70 dB | 2.779 | 1.261 |
+| ss_bcs | mos_ss | 27 | 1.2 | bcs | 11.669 | 11.669 | 9.05 | over 70 dB | 2.323 | 1.146 |
+| ff_wcs | mos_ff | 27 | 1.2 | wcs | 13.536 | 13.534 | 9.02 | over 70 dB | 2.687 | 1.146 |
 
 Every row (gain at least 8 dB, image rejection at least 30 dB, current at most 3 mA) is met at
-every crossing, and no device sees more than 1.287 V. The two hot crossings at 1.08 V miss the
-schematic's target by 0.68 and 0.55 dB, so the block would fall under 8 dB there once its layout
-costs what the sizing predicts. Design review R6 traces this to the pair's gm, which falls by about
-17 % from 27 C to 125 C at a constant ibias. These misses stand in signoff/pending (necmix:crossings:qmixer:ss_hot and :ff_hot).
-The sizing script's own checks at the crossings, with the study's 1 dB allowance and the pair's
-100 mV rule, are in doc/sizing.md. The crossings on the extracted block follow its layout
+every crossing, and so is the schematic's target, by 1.26 dB at ss_hot and 1.68 dB at ff_hot. No
+device sees more than 1.261 V.
+
+The core of the 17:31 UTC sizing run (pair 64 um, R_L 850 ohm, LO at 0.6 vdd) missed the target at
+both hot crossings at 1.08 V (8.07 and 8.18 dB). A constant ibias loses about 17 % of the pair's
+gm from 27 C to 125 C. The sizing study (doc/sizing.md, Attempts at the hot crossings) ran three
+ways out:
+
+| attempt | ss_hot gain (dB) | ff_hot gain (dB) | least IIP3 at 27 C (dBm) | why not chosen |
+|---|---|---|---|---|
+| resize under a constant ibias (chosen) | 10.47 | 10.81 | 1.99 (ff) | |
+| LO AC-coupled, gates biased from a switch replica | 10.34 | 10.60 | -0.11 (ss) | the benches' start step puts a switch gate up to 1.605 V against the 1.32 V rule (1.159 V after the settling), the IIP3 is lower, and it adds twelve devices |
+| constant-gm reference inside | 9.98 | 10.96 | 1.73 (ff) | 2.98 mA at ff against the 3 mA row, 1.55 mA at ss_cold and 3.20 mA at ff_hot, where its switches keep 17 mV over their Vdsat; under the sizing target at ss_hot |
+
+The resize doubles the pair's width at the same mirror ratio (a 4-finger diode), which raises its
+gm/Id and lowers its Vdsat. Four PMOS bleeding units a node let the loads rise to 875 ohm
+without taking the switches' Vds at ff_hot, and the LO common mode drops to 0.58 vdd. The RF
+coupling capacitor grows to 3.0 pF, because the gate node holds 0.21 pF at the RF (design
+review R7-1).
+
+The sizing script's own checks, which add the study's 1 dB and the pair's 100 mV rule, are met
+but one: the pair keeps 95 mV over its Vdsat at ss_cold in coreop's DC state at the LO crossover
+(106 mV in the conv transient). That stands in signoff/pending (necmix:sizing:crossings). The
+switches keep 57 mV over their Vdsat at ff_hot, the thinnest headroom left (design review R7-2,
+necmix:review:ff_hot_switch_headroom). The crossings on the extracted block follow its layout
 (necmix:crossings:qmixer).
 
 ## Agreement with the sizing study
 
 The conv bench and the sizing script's own conv deck are written apart. At tt they agree to
-the digits that the sizing report prints (sizing run of 2026-12-24 15:16 UTC at commit
-1027a40: 10.09 and 10.08 dB, 2.344 mA, against 10.085 dB and 2.344 mA here).
-tests/test_decks.py holds the gain within 0.02 dB of the sizing report.
+the digits that the sizing report prints (sizing run of 2026-12-24 20:58 UTC: 12.53 dB and
+2.486 mA, against 12.526 dB and 2.486 mA here). tests/test_decks.py holds the gain within
+0.02 dB of the sizing report.
 
 ## Run times
 
@@ -153,6 +175,5 @@ uses KLU because the extracted netlists gain the most from it.
 ## Not yet done
 
 - The layout, and every row after "rc" extraction: the figures above carry no wiring.
-- The crossings on the extracted block, and a design that keeps 8 dB plus the layout loss at the
-  two hot crossings.
-- The CACE datasheet and its long forms (input power sweep, more samples).
+- The crossings on the extracted block.
+- The CACE datasheet and its long forms (input power sweep, LO amplitude, more samples).
