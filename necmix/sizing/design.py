@@ -144,7 +144,8 @@ def netlist(design):
     if design.lo_coupling == "replica":
         # a switch copy at the switches' current density, fed by one more bleeding unit
         unit = design.switch_w_um / design.switch_fingers
-        add(f"xm_rep lo_bias lo_bias rep_s vss {_mos(nmos, unit * design.rep_fingers, design.switch_l_um, design.rep_fingers)}")
+        replica = _mos(nmos, unit * design.rep_fingers, design.switch_l_um, design.rep_fingers)
+        add(f"xm_rep lo_bias lo_bias rep_s vss {replica}")
         add(f"xr_rep rep_s vss vss rppd w=0.5u l={on_grid(rppd_length_um(design.r_rep_ohm, 0.5))} b=0")
         add(f"xm_rep_src lo_bias bleed vdd vdd {_mos('sg13_lv_pmos', BLEED_W_UM, BLEED_L_UM, BLEED_FINGERS)}")
         add("xc_lo_bias lo_bias vss cap_cmim w=20u l=20u")

@@ -3,7 +3,7 @@ from dataclasses import replace
 
 from necmix.drive import Drive
 from necmix.sizing.conditions import (BLEED_L_UM, BLEED_W_UM, BODY_ALLOWANCE_V, CURRENT_SHARE, F_IF,
-                                      FINGER_UM, GAIN_AIM_DB, LO_DRIVE, GAIN_ALLOWANCE_DB, IF_LOAD_PF, IF_POLE_HZ,
+                                      FINGER_UM, GAIN_AIM_DB, GAIN_ALLOWANCE_DB, IF_LOAD_PF, IF_POLE_HZ, LO_DRIVE,
                                       PAIR_FINGER_STEP, PAIR_GM_ID, PAIR_MARGIN_V, R_LOAD_STEP_OHM,
                                       REF_FINGERS, RF_COUPLING_LOSS_DB, SWITCH_FINGER_STEP, SWITCH_VDS_V, VDD,
                                       rows)
@@ -131,8 +131,8 @@ def couple(design, op_tt, notes):
     """RF coupling capacitor against the pair's gate capacitance."""
     c_rf = op_tt["c_gate"] / (10 ** (RF_COUPLING_LOSS_DB / 20) - 1) * 1e12
     c_rf = math.ceil(c_rf * 10 - 1e-9) / 10
-    notes = list(notes) + [f"RF coupling: the pair's gate node holds {op_tt['c_gate'] * 1e15:.1f} fF at tt at the RF "
-                           f"(an AC run; the model's cgg reads {op_tt['cgg'] * 1e15:.1f} fF); "
+    notes = list(notes) + [f"RF coupling: the pair's gate node holds {op_tt['c_gate'] * 1e15:.1f} fF at tt at "
+                           f"the RF (an AC run; the model's cgg reads {op_tt['cgg'] * 1e15:.1f} fF); "
                            f"{RF_COUPLING_LOSS_DB:g} dB of divider loss allows {c_rf:g} pF, biased from the "
                            f"mirror's diode through {design.r_rf_bias_ohm / 1e3:g} kohm"]
     return replace(design, c_rf_pf=c_rf, notes=tuple(notes))

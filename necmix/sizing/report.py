@@ -4,7 +4,8 @@ import subprocess
 from necmix.netlist import read as read_netlist
 from necmix.passives import cmim_pf, rppd_ohm
 from necmix.sizing import curves as device_curves, theory
-from necmix.sizing.conditions import (BLEED_L_UM, BLEED_W_UM, CORNERS, CROSSING_LOSS_EXTRA_DB, CROSSINGS, GAIN_ALLOWANCE_DB, GAIN_ROW_DB,
+from necmix.sizing.conditions import (BLEED_L_UM, BLEED_W_UM, CORNERS, CROSSING_LOSS_EXTRA_DB, CROSSINGS,
+                                      GAIN_ALLOWANCE_DB, GAIN_ROW_DB,
                                       METAL_TC_PER_K, OXIDE_V, PAIR_MARGIN_V, REF_FINGERS, ROOT, SWITCH_VDS_V, VDD)
 from necmix.sizing.design import netlist
 from necmix.sizing.headroom import worst_crossings

@@ -10,9 +10,9 @@ from necmix.measure.twotone import twotone_figures
 from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, F_IF, F_IF2, F_LO, IF_LOAD_PF, RUN_TIMEOUT_S,
                                       SETTLING_NS, STEP, TWOTONE_WINDOW_NS, VDD, SizingError, nominal)
 from necmix.sizing.design import netlist, probes
+from necmix.sizing.headroom import chain, oxide
 
 F_RF = F_LO + F_IF
-from necmix.sizing.headroom import chain, oxide
 
 
 # BENCHES

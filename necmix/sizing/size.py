@@ -11,7 +11,8 @@ from necmix.measure.phasor import WaveformError
 from necmix.netlist import read as read_netlist
 from necmix.passives import PassiveError
 from necmix.sizing import curves as device_curves
-from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, CORRECTIONS, CROSSING_LOSS_EXTRA_DB, CROSSINGS, F_IF, F_LO, GAIN_AIM_DB,
+from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, CORRECTIONS, CROSSING_LOSS_EXTRA_DB, CROSSINGS,
+                                      F_IF, F_LO, GAIN_AIM_DB,
                                       OUT, ROOT, SETTLING_NS, VDD, SizingError, rows)
 from necmix.sizing.attempts import run_attempts
 from necmix.sizing.design import netlist
