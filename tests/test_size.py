@@ -535,6 +535,8 @@ def test_predicted_against_simulated_gain(proposal, tmp_path):
     crossing = (design.drive.lo_cm + design.drive.lo_amplitude / math.sqrt(2)) * size.VDD
     assert chain["gate_x"] == pytest.approx(crossing, abs=0.005)
     assert fig["oxide_v"] >= (design.drive.lo_cm + design.drive.lo_amplitude) * size.VDD - 0.005
+    # the LO peak recurs in every period, so the settled window holds it too
+    assert fig["oxide_v"] >= fig["oxide_settled_v"] >= (design.drive.lo_cm + design.drive.lo_amplitude) * size.VDD - 0.005
 
 
 # SWEEP FILE

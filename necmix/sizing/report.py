@@ -312,7 +312,6 @@ def attempts_section(study):
                                                                  "; ".join(hard)) + ".",
                 "Against the sizing target (1 dB more) and the other checks: "
                 + ("all met" if not soft else "; ".join(soft)) + "."]
-    from necmix.sizing.attempts import REPLICA_C_LO_PF
     rows = {key: summary(attempt) for attempt in study["attempts"] for key in [attempt[0]]}
     misses = {key: attempt_misses(r, bare) for key, r in rows.items()}
     resize = misses.get("resize", ["no resize attempt"])
