@@ -108,7 +108,8 @@ def worst_two(results):
 
 def run_attempt(design, out_dir, jobs=2):
     """conv and twotone at tt, ss and ff, conv at the six crossings, twotone at the two of least gain,
-    and image rejection over 40 samples: the figures keyed as run_design keys them, plus 'mismatch'."""
+    and image rejection over 40 samples: the runs keyed as run_design keys them, the two crossings,
+    the worst sample and the sample count."""
     folder = os.path.join(out_dir, "attempts")
     results = run_design(design, folder, twotone=True, jobs=jobs, crossings=CROSSINGS)
     worst = [c for c in CROSSINGS if c.name in worst_two(results)]

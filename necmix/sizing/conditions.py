@@ -32,6 +32,7 @@ def rows(path=LIMITS):
 
 F_LO = 2.4e9
 F_IF = 10e6
+F_RF = F_LO + F_IF  # the conv bench's tone
 F_IF2 = 12e6
 IF_LOAD_PF = 0.5
 STEP = "10.4p"  # T_LO / 40

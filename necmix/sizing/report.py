@@ -282,14 +282,16 @@ def attempts_section(study):
            "image rejection over the 40 fixed-seed mismatch samples at tt (signoff sim on the attempt's "
            "schematic). Margins are at the LO crossover of the conv run (the transient's crossover instants; "
            "Vdsat is the model's vdss), so they differ from the Crossings section's, which come from coreop's DC "
-           "solve at the crossover; the largest difference is given under the resize. Every attempt is held to the layout loss predicted for the proposal "
-           "at each crossing; the replica and constant-gm attempts add devices that the prediction leaves out.",
+           "solve at the crossover; the largest difference is given under the resize. Every attempt is held to "
+           "the layout loss predicted for the proposal at each crossing; the replica and constant-gm attempts "
+           "add devices that the prediction leaves out.",
            "", "| attempt | what changes |", "|---|---|"]
     for key, what, _, _ in study["attempts"]:
         out.append(f"| {key} | {what} |")
-    for attempt in study["attempts"]:
-        key, what, design, found = attempt
-        rows = summary(attempt)
+    summaries = {attempt[0]: summary(attempt) for attempt in study["attempts"]}
+    misses = {key: attempt_misses(rows, bare) for key, rows in summaries.items()}
+    for key, what, design, found in study["attempts"]:
+        rows = summaries[key]
         out += ["", f"### {key}", "",
                 f"Image rejection over {found['samples']} samples at tt: worst {found['irr_samples']:.1f} dB. "
                 f"Twotone at the crossings of least gain: {', '.join(found['worst'])}.", ""]
@@ -302,25 +304,23 @@ def attempts_section(study):
                           body))
         if key == "resize":
             dc = study["crossings"]
-            diff = max((abs(rows[c.name][k] - dc[c.name]["margins"][m][0]), k, c.name)
-                       for c in CROSSINGS for k, m in (("pair", "pair"), ("switch", "switch")))
+            diff = max((abs(rows[c.name][k] - dc[c.name]["margins"][k][0]), k, c.name)
+                       for c in CROSSINGS for k in ("pair", "switch"))
             out += ["", f"The transient's margins and coreop's DC state differ by up to {diff[0] * 1e3:.0f} mV "
                     f"({diff[1]} at {diff[2]}); the sizing checks hold the DC state."]
-        hard = attempt_misses(rows, bare)
+        hard = misses[key]
         soft = [m for m in attempt_misses(rows, sized) if m not in hard]
         out += ["", "Against 8 dB plus the predicted loss: " + ("every crossing met" if not hard else
                                                                  "; ".join(hard)) + ".",
                 "Against the sizing target (1 dB more) and the other checks: "
                 + ("all met" if not soft else "; ".join(soft)) + "."]
-    rows = {key: summary(attempt) for attempt in study["attempts"] for key in [attempt[0]]}
-    misses = {key: attempt_misses(r, bare) for key, r in rows.items()}
     resize = misses.get("resize", ["no resize attempt"])
     out += ["", "We carry the resize into the schematic. Against 8 dB plus the predicted loss it "
             + ("meets every crossing" if not resize else "misses " + "; ".join(resize))
             + ". It uses the devices the core already has, and its LO stays DC-coupled, so coreop's "
             "crossover state holds and no new device kind needs a test cell."]
-    if "replica" in rows:
-        r = rows["replica"]
+    if "replica" in summaries:
+        r = summaries["replica"]
         worst = max(r.values(), key=lambda x: x["oxide"])["oxide"]
         out.append("")
         settled = max(x["oxide_settled"] for x in r.values())
@@ -335,14 +335,14 @@ def attempts_section(study):
                         f"keeps until its 10 kohm and {REPLICA_C_LO_PF:g} pF settle. A real LO buffer that leaves a "
                         "rail gives the gates the same step, so the replica would need a start-up check of its "
                         "own before it could be chosen.")
-    if "cgm" in rows:
-        r = rows["cgm"]
+    if "cgm" in summaries:
+        r = summaries["cgm"]
         out.append("")
         out.append(f"The constant-gm reference moves the core current from {r['ss_cold']['current']:.2f} mA at "
                    f"ss_cold to {r['ff_hot']['current']:.2f} mA at ff_hot (the resize: "
-                   f"{rows['resize']['ss_cold']['current']:.2f} and {rows['resize']['ff_hot']['current']:.2f} mA). "
+                   f"{summaries['resize']['ss_cold']['current']:.2f} and {summaries['resize']['ff_hot']['current']:.2f} mA). "
                    f"Its gain at ss_cold is {r['ss_cold']['gain']:.2f} dB (the resize: "
-                   f"{rows['resize']['ss_cold']['gain']:.2f} dB) and its switches keep "
+                   f"{summaries['resize']['ss_cold']['gain']:.2f} dB) and its switches keep "
                    f"{r['ff_hot']['switch'] * 1e3:.0f} mV over their Vdsat at ff_hot (the resize: "
-                   f"{rows['resize']['ff_hot']['switch'] * 1e3:.0f} mV).")
+                   f"{summaries['resize']['ff_hot']['switch'] * 1e3:.0f} mV).")
     return out

@@ -7,12 +7,10 @@ from necmix.coreop import CROSSOVER_DEG, lo_levels
 from necmix.drive import GENERATED, P_IN_DBM, V_RF
 from necmix.measure.conv import conv_figures
 from necmix.measure.twotone import twotone_figures
-from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, F_IF, F_IF2, F_LO, IF_LOAD_PF, RUN_TIMEOUT_S,
+from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, F_IF, F_IF2, F_LO, F_RF, IF_LOAD_PF, RUN_TIMEOUT_S,
                                       SETTLING_NS, STEP, TWOTONE_WINDOW_NS, VDD, SizingError, nominal)
 from necmix.sizing.design import netlist, probes
 from necmix.sizing.headroom import chain, oxide
-
-F_RF = F_LO + F_IF
 
 
 # BENCHES

@@ -5,22 +5,20 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from necmix import coreop
-from necmix.drive import P_IN_DBM, SUPPLIES, DriveError, write_drive
-from necmix.measure.conv import conv_figures
+from necmix.drive import SUPPLIES, DriveError, write_drive
 from necmix.measure.phasor import WaveformError
 from necmix.netlist import read as read_netlist
 from necmix.passives import PassiveError
 from necmix.sizing import curves as device_curves
-from necmix.sizing.conditions import (CONV_WINDOW_NS, CORNERS, CORRECTIONS, CROSSING_LOSS_EXTRA_DB, CROSSINGS,
-                                      F_IF, F_LO, GAIN_AIM_DB,
-                                      OUT, ROOT, SETTLING_NS, VDD, SizingError, rows)
+from necmix.sizing.conditions import (CORNERS, CORRECTIONS, CROSSING_LOSS_EXTRA_DB, CROSSINGS, GAIN_AIM_DB, OUT,
+                                      ROOT, VDD, SizingError, rows)
 from necmix.sizing.attempts import run_attempts
 from necmix.sizing.design import netlist
-from necmix.sizing.headroom import crossing_checks, crossover_margins, headroom_checks, oxide, verdicts
+from necmix.sizing.headroom import crossing_checks, crossover_margins, headroom_checks, verdicts
 from necmix.sizing.loss import crossing_loss, layout_loss, quad_copies
 from necmix.sizing.proposal import alternatives, correct, couple, gain_target_db, propose
 from necmix.sizing.report import report, run_label
-from necmix.sizing.runs import bench, operating_point, run_design, simulate
+from necmix.sizing.runs import operating_point, run_design
 
 
 # CROSSINGS
@@ -38,27 +36,19 @@ def run_crossings(design, out_dir, jobs=2):
         fh.write(netlist(design))
     instances = read_netlist(netlist(design))["qmixer"]["instances"]
 
-    def one(task):
-        kind, c = task
-        run = os.path.join(folder, f"{kind}_{c.name}")
-        if kind == "op":
-            try:
-                return task, coreop.crossover(core_path, design.drive, run, c.process, c.vdd, c.temp, c.res, c.cap)
-            except coreop.OpError as e:
-                raise SizingError(str(e)) from e
-        simulate(bench(design, c.process, "conv", crossing=c), run)
-        figures = conv_figures(os.path.join(run, "conv.dat"), P_IN_DBM, F_LO, F_IF, CONV_WINDOW_NS, SETTLING_NS)
-        figures["oxide_v"], figures["oxide_at"] = oxide(run, design)
-        return task, figures
+    def state(c):
+        try:
+            return coreop.crossover(core_path, design.drive, os.path.join(folder, f"op_{c.name}"), c.process,
+                                    c.vdd, c.temp, c.res, c.cap)
+        except coreop.OpError as e:
+            raise SizingError(str(e)) from e
 
-    results = {c.name: {} for c in CROSSINGS}
+    runs = run_design(design, folder, corners=(), twotone=False, jobs=jobs, crossings=CROSSINGS)
+    results = {c.name: dict(runs[(c.name, c.vdd)]) for c in CROSSINGS}
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        for (kind, c), out in pool.map(one, [(k, c) for c in CROSSINGS for k in ("conv", "op")]):
-            if kind == "op":
-                results[c.name]["state"] = out
-                results[c.name]["margins"] = crossover_margins(out, instances)
-            else:
-                results[c.name].update(out)
+        for c, out in zip(CROSSINGS, pool.map(state, CROSSINGS)):
+            results[c.name]["state"] = out
+            results[c.name]["margins"] = crossover_margins(out, instances)
     losses = crossing_loss(design, out_dir, CROSSINGS, jobs, share_at=SHARE_AT)
     for name, found in losses.items():
         results[name]["loss_db"] = found["loss"]
