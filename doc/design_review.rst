@@ -580,6 +580,12 @@ only time or touches a stretch row.
      - None needed: the core takes its reference from the ibias pin and the PMOS mirror has no
        loop. A running-LO ramp and a real LO buffer were not run.
      - The review's ramp runs (not kept in the project).
+   * - R8-4 Stale qmixer datasheet
+     - Circuit held pre-resize values (c_rf 1.5 pF, R_L 950 ohm). Crossings implied 3 mA
+       everywhere, yet ff, 125 C, 1.32 V draws 3.08 mA.
+     - low
+     - Schematic's values. Claim narrowed to six.
+     - No test holds it yet.
 
 DR-3 times
 ----------

@@ -102,12 +102,13 @@ The core's load and bias resistor pairs and its two capacitor arrays are drawn a
 All four cells are clean in DRC and LVS, and their values after extraction meet their rows
 (`doc/primitives.md`).
 
-`make crossings` runs the core's schematic and the primitive test cells at the six crossings of
-the supply, temperature and passive ranges (`signoff/crossings.toml`, never run by CI). Every test
-cell meets its row at all six, and the schematic meets every row and keeps 8 dB plus the layout
-loss that `make sizing` predicts at each crossing (`doc/qmixer.md`, Crossings). The sizing
-script's own crossing checks miss the pair's 100 mV rule at ss_cold by 5 mV, which stands in
-`signoff/pending`.
+`make crossings` runs the core's schematic and the primitive test cells at six crossings of the
+supply, temperature and passive ranges (`signoff/crossings.toml`, never run by CI). Every test
+cell meets its row at all six. The schematic meets every row and keeps 8 dB plus the layout loss
+that `make sizing` predicts at each of the six crossings (`doc/qmixer.md`, Crossings). At ff,
+125 C and 1.32 V it draws 3.08 mA (the sizing script's conv deck, 2026-12-24 21:30 UTC), over the
+current row, which stands in `signoff/pending`. The sizing script's own crossing checks miss the
+pair's 100 mV rule at ss_cold by 5 mV, which also stands there.
 
 `make checks` runs the project's own guard ring, LU.b and wide-metal checks on every built
 cell, and all nine pass (`doc/primitives.md`, own layout checks).

@@ -12,14 +12,16 @@ figure on this page is at schematic level.
 
 - Transconductor: a pseudo-differential pair of sg13_lv_nmos, 128/0.13 um in 64 fingers a
   device, sources on vss. Drains are nodes a and b.
-- RF inputs are AC-coupled into the gates through cap_cmim (1.5 pF). The gates are biased
+- RF inputs are AC-coupled into the gates through cap_cmim (3.0 pF). The gates are biased
   from the mirror's diode (8/0.13 um in 4 fingers) through rppd (10 kohm), so ibias sets the
-  pair's current at 16 times the reference.
+  pair's current through a 1:16 ratio of widths. Under the LO at tt a pair device carries
+  1.166 mA, 14.2 times ibias (coreop's cycle mean in build/spice/qmixer_op.json, `make netlists`
+  at commit 34a6fc2).
 - Quads: eight switches of 24/0.13 um in 12 fingers. Each of nodes a and b feeds one switch
   of each polarity in both quads. The LO pins are the switch gates (DC-coupled).
-- Loads: rppd of 950 ohm (2 um wide), each shunted by cap_cmim of 1.18 pF for an IF pole near
+- Loads: rppd of 875 ohm (2 um wide), each shunted by cap_cmim of 1.32 pF for an IF pole near
   100 MHz with the 0.5 pF next-stage load.
-- Bleeding: ten PMOS units (4/0.5 um, five on each of nodes a and b) carry part of the pair's
+- Bleeding: eight PMOS units (4/0.5 um, four on each of nodes a and b) carry part of the pair's
   current past the loads, mirrored from the reference through a 1:1 NMOS sink.
 - Every element is a kit device. No m= on any subcircuit of the project's own.
 
@@ -108,7 +110,7 @@ sigma off would take it past the 3 mA row (design review R7-3, necmix:mismatch:c
 
 ## Crossings
 
-The rows are signed off at 27 C and 1.2 V. We also run the conv bench on the schematic at the six
+The rows are signed off at 27 C and 1.2 V. We also run the conv bench on the schematic at six
 crossings of the supply, temperature and passive ranges, outside CI, with `make crossings`
 (`signoff sim signoff/crossings.toml conv --schematic --samples 0` at each). The LO and RF levels
 follow the supply. The figures below come from the crossings run of 2026-12-24 21:30 UTC at
@@ -126,8 +128,10 @@ to 8 dB plus the layout loss that the sizing run of 2026-12-24 20:58 UTC predict
 | ff_wcs | mos_ff | 27 | 1.2 | wcs | 13.536 | 13.534 | 9.02 | over 70 dB | 2.687 | 1.146 |
 
 Every row (gain at least 8 dB, image rejection at least 30 dB, current at most 3 mA) is met at
-every crossing, and so is the schematic's target, by 1.26 dB at ss_hot and 1.68 dB at ff_hot. No
-device sees more than 1.261 V.
+each of the six crossings in the table, and so is the schematic's target, by 1.26 dB at ss_hot and
+1.68 dB at ff_hot. No device sees more than 1.261 V. At ff, 125 C and 1.32 V, inside the ranges but
+not one of the six, the core draws 3.08 mA, over the 3 mA row (the sizing script's conv deck,
+2026-12-24 21:30 UTC, listed in signoff/pending as necmix:review:ff_hot_switch_headroom).
 
 The core of the 17:31 UTC sizing run (pair 64 um, R_L 850 ohm, LO at 0.6 vdd) missed the target at
 both hot crossings at 1.08 V (8.07 and 8.18 dB). A constant ibias loses about 17 % of the pair's
